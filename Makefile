@@ -1,0 +1,34 @@
+# OSTRA build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlists test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf cell as a subcircuit. xschem needs its own folder in HOME
+# and fails without one, so the rule makes it first.
+$(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
+	@mkdir -p "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(BUILD)/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+$(BUILD)/xschem:
+	mkdir -p $@
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/ostra.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,101 @@
+OSTRA function over the full scale
+
+* The staircase holds 24 conversions at code centres, in LSB after offset
+* removal: steps from +28 and -28 LSB to mid-scale, the four codes around a
+* last-comparison threshold (marked exact, where code and FLAG must both be
+* right), and quarter-LSB steps across the first and last transitions.
+
+.include spice/ostra_core.spice
+.include spice/ostra_adc.spice
+.include spice/window_replica.spice
+.include bench/lib/converter.inc
+.include bench/lib/window_search.inc
+.include bench/lib/offset_search.inc
+
+.csparam supply = {vdd}
+
+* staircase in LSB, changed 2 ns after each sampling edge
+vstair stair 0 pwl(
++ 0 0.5
++ 6n 0.5 6.1n 28.5
++ 31n 28.5 31.1n 0.5
++ 56n 0.5 56.1n -28.5
++ 81n -28.5 81.1n -0.5
++ 106n -0.5 106.1n 1.5
++ 131n 1.5 131.1n 2.5
++ 156n 2.5 156.1n 3.5
++ 181n 3.5 181.1n 12.5
++ 206n 12.5 206.1n -12.5
++ 231n -12.5 231.1n 20.5
++ 256n 20.5 256.1n -20.5
++ 281n -20.5 281.1n -31.5
++ 306n -31.5 306.1n -31.375
++ 331n -31.375 331.1n -31.125
++ 356n -31.125 356.1n -30.875
++ 381n -30.875 381.1n -30.625
++ 406n -30.625 406.1n 29.625
++ 431n 29.625 431.1n 29.875
++ 456n 29.875 456.1n 30.125
++ 481n 30.125 481.1n 30.375
++ 506n 30.375 506.1n 31.5
++ 531n 31.5 531.1n -5.5
++ 556n -5.5 556.1n 9.5
++ )
+vexact exact 0 pwl(
++ 0 1
++ 6n 1 6.1n 0
++ 31n 0 31.1n 1
++ 56n 1 56.1n 0
++ 81n 0 81.1n 0
++ 106n 0 106.1n 1
++ 131n 1 131.1n 1
++ 156n 1 156.1n 1
++ 181n 1 181.1n 0
++ 206n 0 206.1n 0
++ 231n 0 231.1n 0
++ 256n 0 256.1n 0
++ 281n 0 281.1n 0
++ 306n 0 306.1n 0
++ 331n 0 331.1n 0
++ 356n 0 356.1n 0
++ 381n 0 381.1n 0
++ 406n 0 406.1n 0
++ 431n 0 431.1n 0
++ 456n 0 456.1n 0
++ 481n 0 481.1n 0
++ 506n 0 506.1n 0
++ 531n 0 531.1n 0
++ 556n 0 556.1n 0
++ )
+
+* offset and controls
+voffset offset 0 0
+vclock clock_source 0 pulse({vdd} 0 4n 100p 100p 12.4n 25n)
+vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
+vpd pd_source 0 0
+vcal_en cal_en_source 0 0
+vdither_en dither_en_source 0 0
+vdither dither_source 0 0
+
+.control
+set num_threads=1
+
+* Run the staircase with the offset applied, so that the recorded staircase
+* is the input after offset removal.
+if search_ok eq 1
+  alter @voffset[dc] = $&offset_lsb
+  save v(clk) v(stair) v(exact) v(flag) v(xadc.xcore.clkc)
+  save v(xadc.xcore.ph16) v(xadc.xcore.ph8) v(xadc.xcore.ph4) v(xadc.xcore.ph2)
+  save v(xadc.xcore.nh16) v(xadc.xcore.nh8) v(xadc.xcore.nh4) v(xadc.xcore.nh2)
+  echo "running the staircase"
+  tran 20p 603n
+  set wr_singlescale
+  set wr_vecnames
+  wrdata function.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+  + v(flag) v(stair) v(exact) v(xadc.xcore.clkc) v(xadc.xcore.ph16) v(xadc.xcore.ph8)
+  + v(xadc.xcore.ph4) v(xadc.xcore.ph2) v(xadc.xcore.nh16) v(xadc.xcore.nh8)
+  + v(xadc.xcore.nh4) v(xadc.xcore.nh2)
+end
+.endc
+
+.end

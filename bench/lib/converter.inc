@@ -1,0 +1,59 @@
+* Converter fixture
+
+* The including deck defines the sources stair (input in LSB), offset (LSB
+* added to it), clock_source, reset_source, pd_source, cal_en_source,
+* dither_en_source and dither_source. Stimulus buffers run from vdd_bench,
+* so the macro's VDD pin carries the macro's current alone.
+
+* supplies
+vdd vdd 0 {vdd}
+vdd_bench vdd_bench 0 {vdd}
+vss vss 0 0
+vreference reference_source 0 {vref}
+rreference reference_source vref 5
+vref_bench vref_bench 0 {vref}
+
+* differential input through the source impedance
+binput_p input_source_p 0 v = {vcm} + {vref/64} * (v(stair) + v(offset))
+binput_n input_source_n 0 v = {vcm} - {vref/64} * (v(stair) + v(offset))
+rinput_p input_source_p inp 50
+rinput_n input_source_n inn 50
+
+* clock and controls through kit buffers
+xclock clock_source vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
+xreset reset_source vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+xpd pd_source vss vss vdd_bench vdd_bench pd sky130_fd_sc_hd__buf_2
+xcal_en cal_en_source vss vss vdd_bench vdd_bench cal_en sky130_fd_sc_hd__buf_2
+xdither_en dither_en_source vss vss vdd_bench vdd_bench dither_en sky130_fd_sc_hd__buf_2
+xdither dither_source vss vss vdd_bench vdd_bench dither sky130_fd_sc_hd__buf_2
+
+* delay code, set by the search
+vcode5 code_source5 0 0
+vcode4 code_source4 0 0
+vcode3 code_source3 0 0
+vcode2 code_source2 0 0
+vcode1 code_source1 0 0
+vcode0 code_source0 0 0
+xcode5 code_source5 vss vss vdd_bench vdd_bench delay_code5 sky130_fd_sc_hd__buf_2
+xcode4 code_source4 vss vss vdd_bench vdd_bench delay_code4 sky130_fd_sc_hd__buf_2
+xcode3 code_source3 vss vss vdd_bench vdd_bench delay_code3 sky130_fd_sc_hd__buf_2
+xcode2 code_source2 vss vss vdd_bench vdd_bench delay_code2 sky130_fd_sc_hd__buf_2
+xcode1 code_source1 vss vss vdd_bench vdd_bench delay_code1 sky130_fd_sc_hd__buf_2
+xcode0 code_source0 vss vss vdd_bench vdd_bench delay_code0 sky130_fd_sc_hd__buf_2
+
+* converter
+xadc vdd vss vref inp inn clk pd rst_n cal_en dither_en dither
++ delay_code5 delay_code4 delay_code3 delay_code2 delay_code1 delay_code0
++ dout5 dout4 dout3 dout2 dout1 dout0 done flag flag_early code5 code4 code3 code2 code1 code0
++ ostra_adc
+
+* output loads, a 20 fF input each
+cload_dout5 dout5 vss 20f
+cload_dout4 dout4 vss 20f
+cload_dout3 dout3 vss 20f
+cload_dout2 dout2 vss 20f
+cload_dout1 dout1 vss 20f
+cload_dout0 dout0 vss 20f
+cload_done done vss 20f
+cload_flag flag vss 20f
+cload_flag_early flag_early vss 20f

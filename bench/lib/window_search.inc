@@ -1,0 +1,93 @@
+* Delay code search on a second instance
+
+* The replica of comparator, flag latch, delay line and bias DAC sees +1 LSB
+* on its first comparison and -1 LSB on its second. A flag on either means
+* the window is still wider than 1 LSB, so the trial bit stays set.
+
+.csparam search_supply = {vdd}
+
+* replica inputs through the source impedance
+vreplica_p replica_source_p 0 pwl(0 {vcm+vref/64} 3.4n {vcm+vref/64} 3.5n {vcm-vref/64})
+vreplica_n replica_source_n 0 pwl(0 {vcm-vref/64} 3.4n {vcm-vref/64} 3.5n {vcm+vref/64})
+rreplica_p replica_source_p replica_inp 50
+rreplica_n replica_source_n replica_inn 50
+
+* replica clock and controls through kit buffers
+vreplica_clock replica_clock_source 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 4.5n 0 4.55n {vdd} 6.5n {vdd} 6.55n 0)
+xreplica_clock replica_clock_source vss vss vdd_bench vdd_bench replica_clock sky130_fd_sc_hd__buf_2
+vsearch5 search_code5 0 0
+vsearch4 search_code4 0 0
+vsearch3 search_code3 0 0
+vsearch2 search_code2 0 0
+vsearch1 search_code1 0 0
+vsearch0 search_code0 0 0
+xsearch5 search_code5 vss vss vdd_bench vdd_bench replica_code5 sky130_fd_sc_hd__buf_2
+xsearch4 search_code4 vss vss vdd_bench vdd_bench replica_code4 sky130_fd_sc_hd__buf_2
+xsearch3 search_code3 vss vss vdd_bench vdd_bench replica_code3 sky130_fd_sc_hd__buf_2
+xsearch2 search_code2 vss vss vdd_bench vdd_bench replica_code2 sky130_fd_sc_hd__buf_2
+xsearch1 search_code1 vss vss vdd_bench vdd_bench replica_code1 sky130_fd_sc_hd__buf_2
+xsearch0 search_code0 vss vss vdd_bench vdd_bench replica_code0 sky130_fd_sc_hd__buf_2
+xreplica_pd vss vss vss vdd_bench vdd_bench replica_pd sky130_fd_sc_hd__buf_2
+
+xreplica replica_inp replica_inn replica_clock replica_code5 replica_code4 replica_code3
++ replica_code2 replica_code1 replica_code0 replica_pd replica_ready replica_late vref_bench vdd_bench vss
++ window_replica
+
+.control
+set num_threads=1
+let search_half = search_supply / 2
+let window_code = 0
+let weight = 32
+let bit = 5
+let level = 0
+save v(replica_late)
+echo "searching the delay code"
+while bit ge 0
+  let trial = window_code + weight
+
+  * apply the trial code
+  let level = search_supply * (floor(trial / 32) - 2 * floor(trial / 64))
+  alter @vsearch5[dc] = $&level
+  let level = search_supply * (floor(trial / 16) - 2 * floor(trial / 32))
+  alter @vsearch4[dc] = $&level
+  let level = search_supply * (floor(trial / 8) - 2 * floor(trial / 16))
+  alter @vsearch3[dc] = $&level
+  let level = search_supply * (floor(trial / 4) - 2 * floor(trial / 8))
+  alter @vsearch2[dc] = $&level
+  let level = search_supply * (floor(trial / 2) - 2 * floor(trial / 4))
+  alter @vsearch1[dc] = $&level
+  let level = search_supply * (floor(trial / 1) - 2 * floor(trial / 2))
+  alter @vsearch0[dc] = $&level
+
+  tran 10p 7n
+  meas tran late_above max v(replica_late) from=1n to=3.5n
+  meas tran late_below max v(replica_late) from=4.5n to=7n
+  if (late_above gt search_half) | (late_below gt search_half)
+    let window_code = trial
+  end
+  echo "trial code $&trial: flag at +1 LSB $&late_above V, at -1 LSB $&late_below V"
+  let weight = weight / 2
+  let bit = bit - 1
+end
+
+let search_ok = 1
+if (window_code = 0) | (window_code = 63)
+  echo "error: the delay code search ended at code $&window_code"
+  let search_ok = 0
+end
+echo "window_code = $&window_code"
+
+* apply the code to the converter
+let level = search_supply * (floor(window_code / 32) - 2 * floor(window_code / 64))
+alter @vcode5[dc] = $&level
+let level = search_supply * (floor(window_code / 16) - 2 * floor(window_code / 32))
+alter @vcode4[dc] = $&level
+let level = search_supply * (floor(window_code / 8) - 2 * floor(window_code / 16))
+alter @vcode3[dc] = $&level
+let level = search_supply * (floor(window_code / 4) - 2 * floor(window_code / 8))
+alter @vcode2[dc] = $&level
+let level = search_supply * (floor(window_code / 2) - 2 * floor(window_code / 4))
+alter @vcode1[dc] = $&level
+let level = search_supply * (floor(window_code / 1) - 2 * floor(window_code / 2))
+alter @vcode0[dc] = $&level
+.endc

@@ -1,0 +1,50 @@
+"""Function bench report"""
+
+import argparse
+import sys
+
+from conversions import decode, describe, judge
+from waves import WaveformError, figure, read_wrdata
+
+
+def transition(conversions, low_code, region):
+    """Input where the code first exceeds low_code, from the conversions inside region."""
+    lowest, highest = region
+    points = sorted((c.input_lsb, c.code) for c in conversions
+                    if not c.missing and lowest <= c.input_lsb <= highest)
+    below = [x for x, code in points if code <= low_code]
+    above = [x for x, code in points if code > low_code]
+    if not below or not above or max(below) > min(above):
+        raise WaveformError(f"the transition above code {low_code} is not bracketed in {region}")
+    return (max(below) + min(above)) / 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="wrdata file of the function bench")
+    parser.add_argument("--vdd", type=float, required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        print(f"reading {arguments.data}")
+        conversions = decode(read_wrdata(arguments.data), arguments.vdd)
+        bad = 0
+        for conversion in conversions:
+            reasons = judge(conversion)
+            print(describe(conversion, reasons))
+            bad += bool(reasons)
+
+        figure("conversions", len(conversions))
+        figure("missing_conversions", sum(c.missing for c in conversions))
+        figure("equal_controls", sum(c.equal_controls for c in conversions))
+        figure("bad_conversions", bad)
+        figure("first_transition_lsb", transition(conversions, 0, (-32.0, -29.0)))
+        figure("last_transition_lsb", transition(conversions, 62, (28.0, 32.0)))
+    except WaveformError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+* OSTRA macro
+
+* The delay code and the dither bit enter through ports in this release. The
+* calibration controller will drive them from inside the macro, and CODE then
+* reads its code back. CAL_EN is buffered and loaded but not yet used.
+
+.subckt ostra_adc VDD VSS VREF INP INN CLK PD RST_N CAL_EN DITHER_EN DITHER
++ DELAY_CODE5 DELAY_CODE4 DELAY_CODE3 DELAY_CODE2 DELAY_CODE1 DELAY_CODE0
++ DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE FLAG FLAG_EARLY
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
+
+xcore VDD VSS VREF INP INN CLK_CORE PD_CORE RST_N_CORE DITHER_CORE DITHER_EN_CORE
++ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0
++ DOUT5_CORE DOUT4_CORE DOUT3_CORE DOUT2_CORE DOUT1_CORE DOUT0_CORE DONE_CORE FLAG_CORE FLAG_EARLY_CORE
++ ostra_core
+
+* input buffers
+xin_clk CLK VSS VSS VDD VDD CLK_CORE sky130_fd_sc_hd__buf_4
+xin_pd PD VSS VSS VDD VDD PD_CORE sky130_fd_sc_hd__buf_2
+xin_rst_n RST_N VSS VSS VDD VDD RST_N_CORE sky130_fd_sc_hd__buf_2
+xin_cal_en CAL_EN VSS VSS VDD VDD CAL_EN_CORE sky130_fd_sc_hd__buf_2
+xin_dither_en DITHER_EN VSS VSS VDD VDD DITHER_EN_CORE sky130_fd_sc_hd__buf_2
+xin_dither DITHER VSS VSS VDD VDD DITHER_CORE sky130_fd_sc_hd__buf_2
+xin_code5 DELAY_CODE5 VSS VSS VDD VDD DCODE5 sky130_fd_sc_hd__buf_2
+xin_code4 DELAY_CODE4 VSS VSS VDD VDD DCODE4 sky130_fd_sc_hd__buf_2
+xin_code3 DELAY_CODE3 VSS VSS VDD VDD DCODE3 sky130_fd_sc_hd__buf_2
+xin_code2 DELAY_CODE2 VSS VSS VDD VDD DCODE2 sky130_fd_sc_hd__buf_2
+xin_code1 DELAY_CODE1 VSS VSS VDD VDD DCODE1 sky130_fd_sc_hd__buf_2
+xin_code0 DELAY_CODE0 VSS VSS VDD VDD DCODE0 sky130_fd_sc_hd__buf_2
+
+* output buffers
+xout_dout5 DOUT5_CORE VSS VSS VDD VDD DOUT5 sky130_fd_sc_hd__buf_2
+xout_dout4 DOUT4_CORE VSS VSS VDD VDD DOUT4 sky130_fd_sc_hd__buf_2
+xout_dout3 DOUT3_CORE VSS VSS VDD VDD DOUT3 sky130_fd_sc_hd__buf_2
+xout_dout2 DOUT2_CORE VSS VSS VDD VDD DOUT2 sky130_fd_sc_hd__buf_2
+xout_dout1 DOUT1_CORE VSS VSS VDD VDD DOUT1 sky130_fd_sc_hd__buf_2
+xout_dout0 DOUT0_CORE VSS VSS VDD VDD DOUT0 sky130_fd_sc_hd__buf_2
+xout_done DONE_CORE VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
+xout_flag FLAG_CORE VSS VSS VDD VDD FLAG sky130_fd_sc_hd__buf_2
+xout_flag_early FLAG_EARLY_CORE VSS VSS VDD VDD FLAG_EARLY sky130_fd_sc_hd__buf_2
+xout_code5 DCODE5 VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_2
+xout_code4 DCODE4 VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_2
+xout_code3 DCODE3 VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_2
+xout_code2 DCODE2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_2
+xout_code1 DCODE1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
+xout_code0 DCODE0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
+
+* clock route from the pad side to the SAR logic, 150 um
+cw_clk CLK_CORE VSS 15f
+
+* control routes, 100 um each
+cw_pd PD_CORE VSS 10f
+cw_rst_n RST_N_CORE VSS 10f
+cw_cal_en CAL_EN_CORE VSS 10f
+cw_dither_en DITHER_EN_CORE VSS 10f
+cw_dither DITHER_CORE VSS 10f
+
+* result routes, 100 um each
+cw_dout5 DOUT5_CORE VSS 10f
+cw_dout4 DOUT4_CORE VSS 10f
+cw_dout3 DOUT3_CORE VSS 10f
+cw_dout2 DOUT2_CORE VSS 10f
+cw_dout1 DOUT1_CORE VSS 10f
+cw_dout0 DOUT0_CORE VSS 10f
+cw_done DONE_CORE VSS 10f
+cw_flag FLAG_CORE VSS 10f
+cw_flag_early FLAG_EARLY_CORE VSS 10f
+.ends ostra_adc
