@@ -7,7 +7,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test signoff check clean
 
 all: netlists
 
@@ -27,8 +27,16 @@ $(BUILD)/xschem:
 test: netlists
 	python3 -m pytest -q tests
 
+# Run every configuration whole. Only a last line of SIGNOFF PASS is a
+# sign-off; SIGNOFF OPEN means that all that failed is in signoff/pending.
 signoff: netlists
-	signoff run signoff/ostra.toml
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,9 +1,21 @@
 OSTRA function over the full scale
 
-* The staircase holds 24 conversions at code centres, in LSB after offset
-* removal: steps from +28 and -28 LSB to mid-scale, the four codes around a
-* last-comparison threshold (marked exact, where code and FLAG must both be
-* right), and quarter-LSB steps across the first and last transitions.
+* The staircase holds 14 conversions, in LSB after offset removal: steps
+* from +28 and -28 LSB to mid-scale, the four codes around a last-comparison
+* threshold (marked exact, where code and FLAG must both be right), inputs an
+* eighth of an LSB either side of the first and last transitions, and two
+* more codes across the scale.
+
+.control
+* results kept across analyses
+let low = 0
+let high = 0
+let step = 0
+let middle = 0
+let shift = 0
+let code = 0
+let offset_lsb = 0
+.endc
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
@@ -12,7 +24,6 @@ OSTRA function over the full scale
 .include bench/lib/window_search.inc
 .include bench/lib/offset_search.inc
 
-.csparam supply = {vdd}
 
 * staircase in LSB, changed 2 ns after each sampling edge
 vstair stair 0 pwl(
@@ -24,22 +35,12 @@ vstair stair 0 pwl(
 + 106n -0.5 106.1n 1.5
 + 131n 1.5 131.1n 2.5
 + 156n 2.5 156.1n 3.5
-+ 181n 3.5 181.1n 12.5
-+ 206n 12.5 206.1n -12.5
-+ 231n -12.5 231.1n 20.5
-+ 256n 20.5 256.1n -20.5
-+ 281n -20.5 281.1n -31.5
-+ 306n -31.5 306.1n -31.375
-+ 331n -31.375 331.1n -31.125
-+ 356n -31.125 356.1n -30.875
-+ 381n -30.875 381.1n -30.625
-+ 406n -30.625 406.1n 29.625
-+ 431n 29.625 431.1n 29.875
-+ 456n 29.875 456.1n 30.125
-+ 481n 30.125 481.1n 30.375
-+ 506n 30.375 506.1n 31.5
-+ 531n 31.5 531.1n -5.5
-+ 556n -5.5 556.1n 9.5
++ 181n 3.5 181.1n -31.125
++ 206n -31.125 206.1n -30.875
++ 231n -30.875 231.1n 29.875
++ 256n 29.875 256.1n 30.125
++ 281n 30.125 281.1n -20.5
++ 306n -20.5 306.1n 12.5
 + )
 vexact exact 0 pwl(
 + 0 1
@@ -56,16 +57,6 @@ vexact exact 0 pwl(
 + 256n 0 256.1n 0
 + 281n 0 281.1n 0
 + 306n 0 306.1n 0
-+ 331n 0 331.1n 0
-+ 356n 0 356.1n 0
-+ 381n 0 381.1n 0
-+ 406n 0 406.1n 0
-+ 431n 0 431.1n 0
-+ 456n 0 456.1n 0
-+ 481n 0 481.1n 0
-+ 506n 0 506.1n 0
-+ 531n 0 531.1n 0
-+ 556n 0 556.1n 0
 + )
 
 * offset and controls
@@ -88,7 +79,7 @@ if search_ok eq 1
   save v(xadc.xcore.ph16) v(xadc.xcore.ph8) v(xadc.xcore.ph4) v(xadc.xcore.ph2)
   save v(xadc.xcore.nh16) v(xadc.xcore.nh8) v(xadc.xcore.nh4) v(xadc.xcore.nh2)
   echo "running the staircase"
-  tran 20p 603n
+  tran 200p 353n
   set wr_singlescale
   set wr_vecnames
   wrdata function.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

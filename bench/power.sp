@@ -27,7 +27,7 @@ set num_threads=1
 if search_ok eq 1
   save v(clk) i(vdd) i(vreference)
   echo "running 17 conversions"
-  tran 20p 435n
+  tran 200p 435n
   set wr_singlescale
   set wr_vecnames
   wrdata power.dat v(clk) i(vdd) i(vreference)

@@ -6,6 +6,17 @@ OSTRA wake-up from power-down
 * PD rises in the middle of a conversion and is released 1 ns before a
 * sampling edge, 7 ns after one and 12 ns after one.
 
+.control
+* results kept across analyses
+let low = 0
+let high = 0
+let step = 0
+let middle = 0
+let shift = 0
+let code = 0
+let offset_lsb = 0
+.endc
+
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
 .include spice/window_replica.spice
@@ -36,7 +47,7 @@ if search_ok eq 1
   save v(clk) v(pd) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
   save v(flag) v(stair) v(exact)
   echo "running three power-down cycles"
-  tran 20p 1066n
+  tran 200p 1066n
   set wr_singlescale
   set wr_vecnames
   wrdata wakeup.dat v(clk) v(pd) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

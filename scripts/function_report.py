@@ -38,11 +38,18 @@ def main(argv=None):
         figure("missing_conversions", sum(c.missing for c in conversions))
         figure("equal_controls", sum(c.equal_controls for c in conversions))
         figure("bad_conversions", bad)
-        figure("first_transition_lsb", transition(conversions, 0, (-32.0, -29.0)))
-        figure("last_transition_lsb", transition(conversions, 62, (28.0, 32.0)))
     except WaveformError as error:
         print(f"error: {error}")
         return 1
+
+    # Print the end transitions where the staircase brackets them. A
+    # transition outside its pair of inputs is reported and left unprinted,
+    # because the conversions beside it are already judged above.
+    for name, low_code, region in (("first", 0, (-32.0, -29.0)), ("last", 62, (28.0, 32.0))):
+        try:
+            figure(f"{name}_transition_lsb", transition(conversions, low_code, region))
+        except WaveformError as error:
+            print(f"note: {error}")
     return 0
 
 

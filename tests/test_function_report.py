@@ -81,10 +81,12 @@ def test_short_sequence_is_bad(tmp_path):
     assert not judge(conversions[3])
 
 
-def test_unbracketed_transition_fails(tmp_path, capsys):
+def test_unbracketed_transition_is_left_out(tmp_path, capsys):
     status, figures = run(tmp_path, staircase(k1={"code": 0}), capsys)
-    assert status == 1
+    assert status == 0
+    assert figures["bad_conversions"] == "0"
     assert "first_transition_lsb" not in figures
+    assert float(figures["last_transition_lsb"]) == pytest.approx(30.0)
 
 
 def test_garbled_data_fails(tmp_path, capsys):

@@ -3,7 +3,9 @@
 * The including deck defines the sources stair (input in LSB), offset (LSB
 * added to it), clock_source, reset_source, pd_source, cal_en_source,
 * dither_en_source and dither_source. Stimulus buffers run from vdd_bench,
-* so the macro's VDD pin carries the macro's current alone.
+* so the macro's VDD pin carries the macro's current alone. RST_N is held low
+* until the source release goes high, so that the converter rests while the
+* delay code is searched.
 
 * supplies
 vdd vdd 0 {vdd}
@@ -21,7 +23,8 @@ rinput_n input_source_n inn 50
 
 * clock and controls through kit buffers
 xclock clock_source vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
-xreset reset_source vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+vrelease release 0 0
+xreset reset_source release vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__and2_2
 xpd pd_source vss vss vdd_bench vdd_bench pd sky130_fd_sc_hd__buf_2
 xcal_en cal_en_source vss vss vdd_bench vdd_bench cal_en sky130_fd_sc_hd__buf_2
 xdither_en dither_en_source vss vss vdd_bench vdd_bench dither_en sky130_fd_sc_hd__buf_2

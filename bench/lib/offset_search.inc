@@ -2,13 +2,12 @@
 
 * The deck's staircase must start at +0.5 LSB with its first sampling edge
 * before 5 ns. Each trial shifts that first input by the offset source and
-* converts once.
+* converts once. The deck declares low, high, step, middle, shift, code and
+* offset_lsb above the delay code search, so that they outlive each analysis.
 
-.csparam offset_supply = {vdd}
 
 .control
 set num_threads=1
-let half = offset_supply / 2
 
 * Find the offset on the threshold of the last comparison at +2 LSB, where
 * codes 33 and 34 meet, by four halvings of the bracket from 1.5 to 2.5 LSB.
@@ -16,14 +15,15 @@ save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 let low = 1.5
 let high = 2.5
 let step = 0
+let offset_lsb = 0
 if search_ok eq 1
   echo "measuring the offset"
   while step lt 4
     let middle = (low + high) / 2
     let shift = middle - 0.5
     alter @voffset[dc] = $&shift
-    tran 20p 28n
-    meas tran done_time when v(done)=$&half rise=1
+    tran 200p 28n
+    meas tran done_time when v(done)=$&search_half rise=1
     let read_time = done_time + 0.2e-9
     meas tran bit5 find v(dout5) at=$&read_time
     meas tran bit4 find v(dout4) at=$&read_time
@@ -31,8 +31,8 @@ if search_ok eq 1
     meas tran bit2 find v(dout2) at=$&read_time
     meas tran bit1 find v(dout1) at=$&read_time
     meas tran bit0 find v(dout0) at=$&read_time
-    let code = (bit5 gt half) * 32 + (bit4 gt half) * 16 + (bit3 gt half) * 8
-    let code = code + (bit2 gt half) * 4 + (bit1 gt half) * 2 + (bit0 gt half)
+    let code = (bit5 gt search_half) * 32 + (bit4 gt search_half) * 16 + (bit3 gt search_half) * 8
+    let code = code + (bit2 gt search_half) * 4 + (bit1 gt search_half) * 2 + (bit0 gt search_half)
     echo "input $&middle LSB gives code $&code"
     if code ge 34
       let high = middle

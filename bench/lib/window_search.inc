@@ -1,19 +1,25 @@
 * Delay code search on a second instance
 
+* ngspice keeps a vector across analyses only if it was made before the
+* first one, so this search must run first, and a deck that keeps results of
+* its own declares them in a control block above this include.
+
 * The replica of comparator, flag latch, delay line and bias DAC sees +1 LSB
-* on its first comparison and -1 LSB on its second. A flag on either means
+* on its first comparison and -1 LSB on its second. The race between ready
+* and delayed clock is decided within a few picoseconds, so the search runs
+* with a maximum step of 20 ps. A flag on either means
 * the window is still wider than 1 LSB, so the trial bit stays set.
 
 .csparam search_supply = {vdd}
 
 * replica inputs through the source impedance
-vreplica_p replica_source_p 0 pwl(0 {vcm+vref/64} 3.4n {vcm+vref/64} 3.5n {vcm-vref/64})
-vreplica_n replica_source_n 0 pwl(0 {vcm-vref/64} 3.4n {vcm-vref/64} 3.5n {vcm+vref/64})
+vreplica_p replica_source_p 0 pwl(0 {vcm+vref/64} 2.4n {vcm+vref/64} 2.45n {vcm-vref/64})
+vreplica_n replica_source_n 0 pwl(0 {vcm-vref/64} 2.4n {vcm-vref/64} 2.45n {vcm+vref/64})
 rreplica_p replica_source_p replica_inp 50
 rreplica_n replica_source_n replica_inn 50
 
 * replica clock and controls through kit buffers
-vreplica_clock replica_clock_source 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 4.5n 0 4.55n {vdd} 6.5n {vdd} 6.55n 0)
+vreplica_clock replica_clock_source 0 pwl(0 0 1n 0 1.05n {vdd} 2.2n {vdd} 2.25n 0 2.8n 0 2.85n {vdd} 4n {vdd} 4.05n 0)
 xreplica_clock replica_clock_source vss vss vdd_bench vdd_bench replica_clock sky130_fd_sc_hd__buf_2
 vsearch5 search_code5 0 0
 vsearch4 search_code4 0 0
@@ -36,6 +42,7 @@ xreplica replica_inp replica_inn replica_clock replica_code5 replica_code4 repli
 .control
 set num_threads=1
 let search_half = search_supply / 2
+let search_ok = 1
 let window_code = 0
 let weight = 32
 let bit = 5
@@ -59,9 +66,15 @@ while bit ge 0
   let level = search_supply * (floor(trial / 1) - 2 * floor(trial / 2))
   alter @vsearch0[dc] = $&level
 
-  tran 10p 7n
-  meas tran late_above max v(replica_late) from=1n to=3.5n
-  meas tran late_below max v(replica_late) from=4.5n to=7n
+  tran 20p 4.3n
+  let late_above = -1
+  let late_below = -1
+  meas tran late_above max v(replica_late) from=1n to=2.4n
+  meas tran late_below max v(replica_late) from=2.8n to=4.3n
+  if (late_above lt 0) | (late_below lt 0)
+    echo "error: the flag of trial code $&trial was not measured"
+    let search_ok = 0
+  end
   if (late_above gt search_half) | (late_below gt search_half)
     let window_code = trial
   end
@@ -70,14 +83,13 @@ while bit ge 0
   let bit = bit - 1
 end
 
-let search_ok = 1
 if (window_code = 0) | (window_code = 63)
   echo "error: the delay code search ended at code $&window_code"
   let search_ok = 0
 end
 echo "window_code = $&window_code"
 
-* apply the code to the converter
+* apply the code to the converter and release it
 let level = search_supply * (floor(window_code / 32) - 2 * floor(window_code / 64))
 alter @vcode5[dc] = $&level
 let level = search_supply * (floor(window_code / 16) - 2 * floor(window_code / 32))
@@ -90,4 +102,5 @@ let level = search_supply * (floor(window_code / 2) - 2 * floor(window_code / 4)
 alter @vcode1[dc] = $&level
 let level = search_supply * (floor(window_code / 1) - 2 * floor(window_code / 2))
 alter @vcode0[dc] = $&level
+alter @vrelease[dc] = $&search_supply
 .endc

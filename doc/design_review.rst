@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan of OSTRA was reviewed before any design work by reviewers who had
+only the specification and the plan. They worked concrete cases through it by
+reading and hand arithmetic, and nothing was simulated. A second reading of the
+plan added the cases R1 to R6. Each finding below keeps its failing case, its
+severity, the fix, and the test or run that covers it. Where the covering run
+belongs to a later release, the table says so, and the item stands in
+``signoff/pending`` until then.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A higher code gave more current and a shorter delay, so the loop stepped
+       up on a wide window and ran to code 63 at ff, -20 C, from W = 1.2 LSB.
+     - Blocks flag rate and SNDR
+     - A higher code gives less current and a longer delay.
+     - ``delay_step`` at ff, -20 and 85 C prints the count of falling steps.
+       Convergence from codes 0 and 63 in the model and the sign of the step in
+       the logic bench come with the calibration controller.
+   * - DR2
+     - A 1/I delay over 63 current steps had a largest step of 44 ps at code 0
+       against 8 to 14 ps allowed at ff.
+     - Blocks delay step and flag rate
+     - The fixed inverter chain tracks the comparator and carries the corner
+       spread. The code trims about 0.8 to 1.2 tau, with end currents within a
+       factor of 1.5.
+     - ``delay_step`` over all 64 codes at ff, -20 and 85 C. The delay code
+       search of every full-circuit bench fails when it ends at code 0 or 63.
+   * - DR3
+     - Capturing the comparator at the flag put a synchronizer in the DAC loop.
+       A late capture at comparison 1 gave code 48 for 32.
+     - Blocks code error and function
+     - A flag on comparisons 1 to 4 drives the default into the DAC at once.
+       The comparator's sign goes to a late-sign register that only the output
+       register reads, and s is registered once.
+     - ``code_error`` bisects to within 100 uV of the transitions of
+       comparisons 1, 2 and 5. ``function`` counts bits whose two DAC controls
+       are equal after their cycle.
+   * - DR4
+     - PD turned off only the bias, so about 150 uA kept flowing with CLK
+       running.
+     - Blocks power-down current
+     - A latch-based clock gate stops conversions. A conversion under way
+       finishes and the DAC drivers rest at defined levels.
+     - ``powerdown`` with CLK at 40 MHz at ff and 85 C. ``wakeup`` asserts PD
+       in the middle of a conversion and releases it at three CLK phases.
+   * - DR5
+     - Tracking while CLK was high left the conversion only the low phase,
+       12.5 ns against 12.8 ns at ss.
+     - Blocks conversion time at ss
+     - Tracking runs from DONE to the falling edge of CLK, and the measured
+       tracking is added to the conversion time.
+     - ``conversion`` and ``function`` at ss, -20 and 85 C, with a 50% CLK.
+   * - DR6
+     - Bit 0 is s XOR f, so a swapped or stuck flag moves a code by 1 LSB,
+       which every transistor row accepts.
+     - Blocks the fault check
+     - The planted function fault crosses the controls of two DAC bits. The
+       swapped flag latch is planted against the model's flag rate.
+     - The fault entry of ``signoff/ostra.toml`` must fail ``function_typical``.
+       The flag latch fault comes with the model.
+   * - DR7
+     - Standard-threshold gates need 0.97 and 1.14 V of drive at ss and -20 C
+       against 0.8 and 0.9 V available at mid-scale.
+     - Blocks conversion time and function
+     - The sampling switch uses low-threshold devices, sized by resistance at
+       that point.
+     - ``function`` steps from about +28 and -28 LSB to mid-scale at ss and
+       -20 C.
+   * - DR8
+     - A 2 Cs termination of 21 fF could absorb only about 16 fF of top-plate
+       parasitic, against 14 to 20 fF expected.
+     - Costs margin, blocks function at ff
+     - A 3 um unit of about 19.8 fF and a dither capacitor of about Cs/4.
+     - ``function`` prints the first and last transitions at every corner.
+   * - DR9
+     - A whole-circuit search in every deck and the fault reruns needed about
+       245 CPU minutes.
+     - Blocks the CI time cap on 2 cores
+     - The delay code search runs on a second instance of the small blocks,
+       mismatch samples run on the short function bench, and the CPU time of one
+       conversion is measured.
+     - The CPU seconds of a conversion and the CI wall time in the README.
+   * - DR10
+     - The dither moves the residue by 0.5 LSB while the flag band repeats every
+       4 LSB, so a DC input sets the flag rate by its position.
+     - Blocks SNDR after an idle input
+     - A window steps only if bits 5 to 2 took at least eight values, and the
+       code saturates at 0 and 63.
+     - The model run with DC inputs comes with the controller.
+   * - DR11
+     - Code 32 after reset gives W above 6 LSB at ss and codes off by 2 LSB.
+     - Blocks code error after reset
+     - RST_N sets the longest delay, code 63.
+     - The logic bench from RST_N comes with the controller.
+   * - DR12
+     - A -1 dBFS tone fills the outer cells unevenly, and the flag's timing
+       noise blurs the odd thresholds, costing about 1.2 dB.
+     - Costs SNDR margin
+     - Conversions whose bits 5 to 2 are all 0 or all 1 are left out of the
+       count, and the model carries a window noise estimated from ``.noise``.
+     - The model bench comes with the controller.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A flag on comparisons 1 to 4 always gives "below", so every coarse
+       threshold sits at +W and the last residue spans W - 2 to W + 2 LSB.
+       For any W of 1 LSB or more the flag rate reads 50%, and the loop has no
+       restoring force above 1 LSB.
+     - Blocks flag rate and code error
+     - The SAR logic registers FLAG_EARLY, set by a flag on comparisons 1 to
+       4, beside FLAG. The controller will count a flagged last decision twice
+       when FLAG_EARLY is set.
+     - The controller and the model bench of the converged window come with the
+       calibration release.
+   * - R2
+     - At comparison 5 the flag fires while neither output inverter has
+       switched, so a sign registered at the flag reads the idle outputs.
+     - Costs about 5 dB of SNDR
+     - After a flag the comparator keeps evaluating for a hold time before its
+       sign is stored and it resets.
+     - ``function`` checks the four codes around a last-comparison threshold
+       exactly, and ``code_error`` bisects the sign of comparison 5.
+   * - R3
+     - A stuck bit 0 moves no code by more than 1 LSB and passes every row.
+     - Blocks the sixth bit
+     - ``function`` and ``wakeup`` hold inputs at residues of -1.5, -0.5, +0.5
+       and +1.5 LSB after offset removal and count a conversion as bad unless
+       code and FLAG are both exact.
+     - ``function`` and ``wakeup``.
+   * - R4
+     - When RDY and the delayed clock tie, one DAC bit could receive both
+       decisions and move the residue by up to 32 LSB.
+     - Blocks code error
+     - The flag latch is a mutual exclusion element with a metastability
+       filter, and the cycle ends only on one of its two exclusive outputs. The
+       DAC controls and code bits come from these alone.
+     - ``code_error`` also bisects the window edges of comparisons 1 and 2.
+   * - R5
+     - Clocked on the rising edge of CLK, the controller would change the dither
+       and the code during comparison 4 or 5 at ss.
+     - Blocks SNDR at ss
+     - The controller is clocked from a delayed DONE, so it changes the code
+       and the dither bit only during tracking.
+     - The calibration release, with the flow constraints.
+   * - R6
+     - RST_N reset only the controller, so an illegal sequencer state at
+       power-up could lock the converter.
+     - Blocks start-up
+     - RST_N also resets the conversion register, through which every
+       sequencer register, DAC control and flag capture is reset, so a low
+       RST_N forces the tracking state.
+     - The SAR logic bench starts from an illegal state and applies RST_N.
