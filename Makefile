@@ -7,7 +7,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists test signoff check clean
+.PHONY: all netlists sine blocks test signoff check clean
 
 all: netlists
 
@@ -23,6 +23,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
 
 $(BUILD)/xschem:
 	mkdir -p $@
+
+# Convert a -1 dBFS sine at the typical corner and print its codes and power.
+sine: netlists
+	signoff sim signoff/ostra.toml power --corner tt
+
+# Run the block benches at the typical corner.
+blocks: netlists
+	@for bench in cdac_steps window_search sar_sequence; do \
+		signoff sim signoff/ostra.toml $$bench --corner tt || exit 1; \
+	done
 
 test: netlists
 	python3 -m pytest -q tests

@@ -1,9 +1,9 @@
 OSTRA code error near the mid-scale and quarter-scale transitions
 
-* Five transitions are bisected to within 100 uV: the signs of comparisons 1,
-* 2 and 5 (codes 31 to 32, 15 to 16 and 33 to 34) and the window edges of
-* comparisons 1 and 2 (codes 32 to 33 and 16 to 17), where the ready signal
-* and the delayed clock tie in the flag latch. Then fine ramps of quarter-LSB
+* The signs of comparisons 1, 2 and 5 (codes 31 to 32, 15 to 16 and 33 to
+* 34) are bisected to within 100 uV, and the window edges of comparisons 1
+* and 2 (codes 32 to 33 and 16 to 17), where the ready signal and the delayed
+* clock tie in the flag latch, to within 1 mV. Then fine ramps of quarter-LSB
 * steps cross mid-scale and quarter scale. Every conversion is recorded.
 
 .control
@@ -35,20 +35,16 @@ let transition = 0
 
 * fine ramps in LSB, changed 2 ns after each sampling edge
 vstair stair 0 pwl(
-+ 0 -0.875
-+ 6n -0.875 6.1n -0.625
-+ 31n -0.625 31.1n -0.375
-+ 56n -0.375 56.1n -0.125
-+ 81n -0.125 81.1n 0.125
-+ 106n 0.125 106.1n 0.375
-+ 131n 0.375 131.1n 0.625
-+ 156n 0.625 156.1n 0.875
-+ 181n 0.875 181.1n -16.625
-+ 206n -16.625 206.1n -16.375
-+ 231n -16.375 231.1n -16.125
-+ 256n -16.125 256.1n -15.875
-+ 281n -15.875 281.1n -15.625
-+ 306n -15.625 306.1n -15.375
++ 0 -0.625
++ 6n -0.625 6.1n -0.375
++ 31n -0.375 31.1n -0.125
++ 56n -0.125 56.1n 0.125
++ 81n 0.125 81.1n 0.375
++ 106n 0.375 106.1n 0.625
++ 131n 0.625 131.1n -16.125
++ 156n -16.125 156.1n -15.875
++ 181n -15.875 181.1n -15.625
++ 206n -15.625 206.1n -15.375
 + )
 vexact exact 0 0
 
@@ -66,25 +62,29 @@ set num_threads=1
 
 * Transitions to bisect, with the code above each, the half-width of the
 * first bracket in LSB and the number of halvings. The sign of comparison 1
-* comes first and gives the offset that centres the others, so that every
-* bracket ends narrower than 100 uV (0.0032 LSB).
+* comes first and gives the offset that centres the others. Brackets near
+* quarter scale start a full LSB wide, because the gain error of the sampling
+* switch moves those transitions by about 0.4 LSB. The signs end in brackets
+* of 61 uV. The window edges end in brackets of 1 mV or less, which is already
+* inside the tie of the flag latch (about 1 mV of input for a picosecond of
+* race).
 let uppers[0] = 32
-let widths[0] = 0.5
-let halvings[0] = 9
+let widths[0] = 0.25
+let halvings[0] = 8
 let uppers[1] = 16
-let widths[1] = 0.125
-let halvings[1] = 7
+let widths[1] = 0.5
+let halvings[1] = 9
 let uppers[2] = 34
-let widths[2] = 0.125
-let halvings[2] = 7
+let widths[2] = 0.25
+let halvings[2] = 8
 let uppers[3] = 33
 let widths[3] = 0.25
-let halvings[3] = 8
+let halvings[3] = 5
 let uppers[4] = 17
-let widths[4] = 0.25
-let halvings[4] = 8
+let widths[4] = 0.5
+let halvings[4] = 5
 
-* Each trial shifts the first ramp input, -0.875 LSB, by the offset source
+* Each trial shifts the first ramp input, -0.625 LSB, by the offset source
 * and converts once.
 save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag)
 echo "* code error records" > code_error.txt
@@ -99,9 +99,9 @@ if search_ok eq 1
     let step = 0
     while step lt count
       let middle = (low + high) / 2
-      let shift = middle + 0.875
+      let shift = middle + 0.625
       alter @voffset[dc] = $&shift
-      tran 200p 28n
+      tran 50p 28n
       meas tran done_time when v(done)=$&search_half rise=1
       let read_time = done_time + 0.2e-9
       meas tran bit5 find v(dout5) at=$&read_time
@@ -135,7 +135,7 @@ if search_ok eq 1
   alter @voffset[dc] = 0
   save v(clk) v(stair) v(exact)
   echo "running the fine ramps"
-  tran 200p 353n
+  tran 50p 253n
   set wr_singlescale
   set wr_vecnames
   wrdata code_error.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -37,7 +37,7 @@ set num_threads=1
 if search_ok eq 1
   save v(clk) v(done) v(stair) v(exact) v(xadc.xcore.topp) v(xadc.xcore.topn)
   echo "running the conversions"
-  tran 200p 203n
+  tran 50p 203n
   set wr_singlescale
   set wr_vecnames
   wrdata conversion.dat v(clk) v(done) v(stair) v(exact) v(xadc.xcore.topp) v(xadc.xcore.topn)

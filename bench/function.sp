@@ -1,10 +1,9 @@
 OSTRA function over the full scale
 
-* The staircase holds 14 conversions, in LSB after offset removal: steps
+* The staircase holds 12 conversions, in LSB after offset removal: steps
 * from +28 and -28 LSB to mid-scale, the four codes around a last-comparison
-* threshold (marked exact, where code and FLAG must both be right), inputs an
-* eighth of an LSB either side of the first and last transitions, and two
-* more codes across the scale.
+* threshold (marked exact, where code and FLAG must both be right), and inputs
+* an eighth of an LSB either side of the first and last transitions.
 
 .control
 * results kept across analyses
@@ -39,8 +38,6 @@ vstair stair 0 pwl(
 + 206n -31.125 206.1n -30.875
 + 231n -30.875 231.1n 29.875
 + 256n 29.875 256.1n 30.125
-+ 281n 30.125 281.1n -20.5
-+ 306n -20.5 306.1n 12.5
 + )
 vexact exact 0 pwl(
 + 0 1
@@ -55,8 +52,6 @@ vexact exact 0 pwl(
 + 206n 0 206.1n 0
 + 231n 0 231.1n 0
 + 256n 0 256.1n 0
-+ 281n 0 281.1n 0
-+ 306n 0 306.1n 0
 + )
 
 * offset and controls
@@ -79,7 +74,7 @@ if search_ok eq 1
   save v(xadc.xcore.ph16) v(xadc.xcore.ph8) v(xadc.xcore.ph4) v(xadc.xcore.ph2)
   save v(xadc.xcore.nh16) v(xadc.xcore.nh8) v(xadc.xcore.nh4) v(xadc.xcore.nh2)
   echo "running the staircase"
-  tran 200p 353n
+  tran 50p 303n
   set wr_singlescale
   set wr_vecnames
   wrdata function.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

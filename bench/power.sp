@@ -12,6 +12,7 @@ OSTRA active power on a sine
 
 * input and controls
 vstair stair 0 sin(0 28.5 7.5meg)
+vexact exact 0 0
 voffset offset 0 0
 vclock clock_source 0 pulse({vdd} 0 4n 100p 100p 12.4n 25n)
 vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -25,12 +26,14 @@ vdither dither_source 0 pwl(0 0 31n 0 31.1n {vdd} 56n {vdd} 56.1n 0 81n 0 81.1n 
 .control
 set num_threads=1
 if search_ok eq 1
-  save v(clk) i(vdd) i(vreference)
+  save v(clk) i(vdd) i(vreference) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+  save v(flag) v(stair) v(exact)
   echo "running 17 conversions"
-  tran 200p 435n
+  tran 50p 435n
   set wr_singlescale
   set wr_vecnames
-  wrdata power.dat v(clk) i(vdd) i(vreference)
+  wrdata power.dat v(clk) i(vdd) i(vreference) v(done) v(dout5) v(dout4) v(dout3) v(dout2)
+  + v(dout1) v(dout0) v(flag) v(stair) v(exact)
 end
 .endc
 

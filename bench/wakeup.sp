@@ -35,7 +35,7 @@ voffset offset 0 0
 vclock clock_source 0 pulse({vdd} 0 4n 100p 100p 12.4n 25n)
 vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
 vpd pd_source 0 pwl(0 0 58n 0 58.1n {vdd} 178n {vdd} 178.1n 0
-+ 383n 0 383.1n {vdd} 511n {vdd} 511.1n 0 733n 0 733.1n {vdd} 866n {vdd} 866.1n 0)
++ 308n 0 308.1n {vdd} 411n {vdd} 411.1n 0 558n 0 558.1n {vdd} 666n {vdd} 666.1n 0)
 vcal_en cal_en_source 0 0
 vdither_en dither_en_source 0 0
 vdither dither_source 0 0
@@ -47,7 +47,7 @@ if search_ok eq 1
   save v(clk) v(pd) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
   save v(flag) v(stair) v(exact)
   echo "running three power-down cycles"
-  tran 200p 1066n
+  tran 50p 828n
   set wr_singlescale
   set wr_vecnames
   wrdata wakeup.dat v(clk) v(pd) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

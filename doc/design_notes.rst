@@ -11,8 +11,9 @@ Converter level and benches
 202 s on this machine, with 1,561 time points for 6,626 Newton iterations over
 9,526 circuit equations. The bench asked for a 20 ps print step, and ngspice
 caps its largest internal step at the print step, so quiet tracking phases
-were crossed in 20 ps steps. The benches now use a 200 ps print step, which
-gave 462 time points and 83 s for the same run. The remaining cost comes from
+were crossed in 20 ps steps. A 200 ps print step gave 462 time points and
+83 s for the same run. The benches now use 50 ps (see the next notes), which
+costs about a third more than 200 ps. The remaining cost comes from
 the kit's transistor model, whose body resistance network (rbodymod = 1) and
 source and drain resistances give each device about five internal nodes.
 
@@ -31,3 +32,124 @@ step the replica was flagged at -1 LSB and resolved at +1 LSB for every code,
 and with 10 ps the other way round at code 32. The race between RDY and the
 delayed clock is decided within a few picoseconds, so the search runs with a
 20 ps largest step.
+
+**The converter's window was wider than the replica's.** In the first
+integrated run the replica search chose code 39, and the converter then flagged
+residues of 1.8 LSB, so that every comparison raced its delayed clock. The
+comparator's decision time changes by only tau_reg ln 2, about 17 ps at tt,
+between residues of 1 and 2 LSB, so a few picoseconds of difference between
+the converter and the replica move the window by a large factor. The replica
+drove its comparator from a bench buffer and left OUTP, OUTN, READY and LATE
+almost unloaded, while in the core the clock comes from an and2_4 and the SAR
+logic loads those nets with 9 to 15 fF. The replica now copies the clock
+driver, the wire loads and the logic's pin capacitances, and the search then
+chose code 49.
+
+**OUTP carried four times the load of OUTN.** The SAR logic reads OUTP at six
+gate inputs (9.3 fF) and OUTN at one (2.3 fF), which slows one output of the
+comparator and widens the window on one side only. The core adds 7.4 fF of
+gate load on OUTN from two and2_1 cells and one and3_1.
+
+**The sign of a small residue depended on the time step.** At a residue of
+-0.22 LSB on the last comparison, a 200 ps largest step gave the wrong sign
+and a 50 ps step the right one. The full-circuit runs use a 50 ps largest
+step.
+
+Comparator, flag latch, delay line and bias DAC
+-----------------------------------------------
+
+**The bias enable switch starved the delay at ss.** A minimum NMOS with its
+source near 0.7 V dropped 0.2 V at ss and -20 C and tripled the starved delay.
+It was replaced by a 1 um low-threshold switch.
+
+**The binary current sinks did not track the output diode.** Their own
+resistor and diode, at another channel length, gave a share that varied from 2
+to 4.5 times across corners. An array of equal units removed the spread.
+
+**A plain Seitz mutex handed the grant over at reset.** When the winner's input
+fell first, the other input won the latch and LATE glitched high. A hold term
+keeps the winner until both inputs have fallen.
+
+**The flag latch's filter drove the logic directly.** The losing node sagged
+under 15 fF and READY came 300 ps late. A small filter with a two-inverter
+buffer fixed it.
+
+**RDY was slow to reset.** The precharge of the dynamic NOR fought the
+pull-downs until the outputs had reset, taking 350 ps. A foot device on the
+clock brought it to about 0.2 ns.
+
+**The delay ran the wrong way with temperature.** The first delay line was an
+inverter chain with a current-starved stage fed from VREF through a poly
+resistor. From -20 to 85 C the base current rose, the delay fell by about 15%
+while the comparator slowed by 2 to 3%, and the resistor moved the delay by
+about 17% between corners. The window search ended at code 0 at ss and at
+code 63 at ff and at tt, 85 C. The delay line is now a half-width replica of
+the comparator's first stage, latch and clock inverter, forced by a fixed
+width imbalance of its input pair, whose input gates sit on VBN. The bias
+DAC sets VBN from a res_high_po divider on VREF, and binary sinks pull it
+down by about 2.3 mV a code, so that a higher code gives a longer delay. The
+search then ended between codes 32 and 48 at every corner and at both ends of
+the temperature range (replica bench, see the review table). This departs
+from the plan's inverter chain, and it changes the meaning of the end-current
+rule. The current into the replica's input pair changes 3.6 to 5 times over
+the code, while the delay, which the rule was meant to bound, changes 1.25 to
+1.34 times.
+
+**The extra-high poly resistor found a false operating point.** With
+res_xhigh_po, VBN settled at -23.8 V with 0.28 A from VREF at tt and -20 C for
+some codes, and CLKD never rose. The divider uses res_high_po.
+
+**VBN rippled with each comparison.** A 7 um MIM on VBN let the replica's
+kick move VBN by 8 mV, about three codes. A 14 um MIM keeps it to 2 to 3 mV
+with settling still under 100 ns.
+
+Sampling switch, CDAC and reference decoupling
+----------------------------------------------
+
+**Tracking was too slow.** A full-scale step took 3.37 ns to settle and the 16
+LSB step had not settled within 1 ns, because the VREF-supplied PMOS drivers
+had only 1 V of gate drive. Larger drivers fixed both.
+
+**Smaller NMOS drivers made the 16 LSB step worse.** Shrunk to balance the
+edges, they turned on late behind the slow rising edge of the logic, and the
+step settled in 527 ps with a 114 mV common-mode dip. The NMOS of bit 16 went
+back to W = 3.
+
+**Dummy switches on the top plate were removed.** Half-size dummies cut the
+held-value error to 0.13%, but they added about 25 fF of voltage-dependent
+capacitance after sampling and pulled the 16 LSB step down to 15.34 LSB.
+
+**The reference decoupling was too small.** The first cut gave about 5 pF
+because the area was wrong. The MOS part was enlarged to reach 21.8 pF.
+
+**The sampling switch's charge injection gives a gain error (open).** The
+signal-dependent channel charge of the transmission gate makes the held value
+2.6% larger than the input at tt (1.65% at ss and 3.65% at ff), about 0.8 LSB
+at full scale at tt, in the ``cdac_steps`` bench. Larger or smaller devices
+trade it against tracking time and did not bring it near 0.1 LSB. A
+bootstrapped NMOS switch would, and it is left for the next release.
+
+SAR logic
+---------
+
+**The end of conversion raced CLKC.** Stopping CLKC with T5 and clocking the
+output register 0.5 ns after T5 left a margin of about 0.15 ns against NEXT. A
+latch LAST, set by T4, GRANT and the delayed grant, now blocks CLKC and starts
+the output clock, and T5 is gone. The GRANT term is needed because the delayed
+grant of comparison 4 fell only 32 ps before T4 rose, which could set LAST
+early and skip comparison 5.
+
+**The incrementer rippled past the output clock.** With the output clock moved
+earlier, the half-adder chain took 0.7 ns after SP and the register captured
+16 for 32 at an input of 0.4 LSB. The upper four bits now use a carry select,
+and the code settles 0.28 ns after SP.
+
+**TRACK and TRACK_B were skewed by 88 ps.** An inv_2 against a buf_2 gave the
+skew, and an inv_1 for TRACK brings it to 57 ps.
+
+**The conversion is slower than its budget.** With a stand-in comparator the
+SAR logic's own bench gives 11.2 to 11.8 ns from CLK falling to DONE against
+the plan's 7.5 ns at tt, and a comparison cycle of 2.0 ns against 1.4 ns. About
+1.46 ns of each cycle is logic, the largest part being the path from READY to
+the completion signal through the decision latch (0.62 ns). This is still
+inside the 25 ns row, and it is left for the next release.

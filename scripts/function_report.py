@@ -23,11 +23,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file of the function bench")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--no-controls", action="store_true",
+                        help="the data holds no DAC controls, so judge codes alone")
     arguments = parser.parse_args(argv)
 
     try:
         print(f"reading {arguments.data}")
-        conversions = decode(read_wrdata(arguments.data), arguments.vdd)
+        conversions = decode(read_wrdata(arguments.data), arguments.vdd,
+                             controls=not arguments.no_controls)
         bad = 0
         for conversion in conversions:
             reasons = judge(conversion)

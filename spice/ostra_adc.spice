@@ -14,9 +14,14 @@ xcore VDD VSS VREF INP INN CLK_CORE PD_CORE RST_N_CORE DITHER_CORE DITHER_EN_COR
 + DOUT5_CORE DOUT4_CORE DOUT3_CORE DOUT2_CORE DOUT1_CORE DOUT0_CORE DONE_CORE FLAG_CORE FLAG_EARLY_CORE
 + ostra_core
 
-* input buffers
-xin_clk CLK VSS VSS VDD VDD CLK_CORE sky130_fd_sc_hd__buf_4
+* Stop the clock at the pin in power-down. Its switching up to the SAR
+* logic's own clock gate drew about 2.5 uA at ff with CLK running. The pin gate
+* acts half a nanosecond after the logic has seen PD, so that the latch-based
+* gate in the SAR logic still decides which edges pass.
 xin_pd PD VSS VSS VDD VDD PD_CORE sky130_fd_sc_hd__buf_2
+xin_pd_late PD_CORE VSS VSS VDD VDD PD_LATE sky130_fd_sc_hd__dlygate4sd3_1
+xin_clk PD_LATE CLK VSS VSS VDD VDD CLK_GATED sky130_fd_sc_hd__and2b_1
+xin_clk_drive CLK_GATED VSS VSS VDD VDD CLK_CORE sky130_fd_sc_hd__buf_4
 xin_rst_n RST_N VSS VSS VDD VDD RST_N_CORE sky130_fd_sc_hd__buf_2
 xin_cal_en CAL_EN VSS VSS VDD VDD CAL_EN_CORE sky130_fd_sc_hd__buf_2
 xin_dither_en DITHER_EN VSS VSS VDD VDD DITHER_EN_CORE sky130_fd_sc_hd__buf_2

@@ -93,3 +93,15 @@ def test_garbled_data_fails(tmp_path, capsys):
     path = tmp_path / "function.dat"
     path.write_text(" time v(clk)\n 0 1.8\n 1e-9 oops\n")
     assert function_report.main(["--vdd", "1.8", str(path)]) == 1
+
+
+def test_codes_alone_without_controls(tmp_path, capsys):
+    waves = synthetic.converter(staircase(k4={"code": 63}))
+    for name in [name for name in waves if "xadc.xcore" in name]:
+        del waves[name]
+    path = synthetic.write(tmp_path / "power.dat", waves)
+    assert function_report.main(["--vdd", "1.8", str(path)]) == 1
+    capsys.readouterr()
+    assert function_report.main(["--vdd", "1.8", "--no-controls", str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert figures["bad_conversions"] == "1"

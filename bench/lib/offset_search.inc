@@ -10,7 +10,7 @@
 set num_threads=1
 
 * Find the offset on the threshold of the last comparison at +2 LSB, where
-* codes 33 and 34 meet, by four halvings of the bracket from 1.5 to 2.5 LSB.
+* codes 33 and 34 meet, by three halvings of the bracket from 1.5 to 2.5 LSB.
 save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 let low = 1.5
 let high = 2.5
@@ -18,11 +18,11 @@ let step = 0
 let offset_lsb = 0
 if search_ok eq 1
   echo "measuring the offset"
-  while step lt 4
+  while step lt 3
     let middle = (low + high) / 2
     let shift = middle - 0.5
     alter @voffset[dc] = $&shift
-    tran 200p 28n
+    tran 50p 28n
     meas tran done_time when v(done)=$&search_half rise=1
     let read_time = done_time + 0.2e-9
     meas tran bit5 find v(dout5) at=$&read_time

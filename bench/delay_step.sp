@@ -1,0 +1,147 @@
+Delay step against the comparator regeneration time constant
+
+.param code=0
+.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.param input=1u
+
+* Supplies
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+
+* Clock and code through kit buffers
+vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 1.6n 4n)
+xclockdelay clock_source 0 0 vdd vdd clk_delay sky130_fd_sc_hd__buf_2
+xclockcomparator clock_source 0 0 vdd vdd clk_comparator sky130_fd_sc_hd__buf_2
+vcode5 code5_source 0 {vdd*b5}
+vcode4 code4_source 0 {vdd*b4}
+vcode3 code3_source 0 {vdd*b3}
+vcode2 code2_source 0 {vdd*b2}
+vcode1 code1_source 0 {vdd*b1}
+vcode0 code0_source 0 {vdd*b0}
+xcode5 code5_source 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_2
+xcode4 code4_source 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
+xcode3 code3_source 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+xcode2 code2_source 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xcode1 code1_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xcode0 code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+
+* Delay line on the bias DAC, loaded by a flag latch
+xbias code5 code4 code3 code2 code1 code0 0 vbn vref vdd 0 bias_dac
+xdelay clk_delay vbn clkd vdd 0 delay_line
+xflagdelay 0 clkd ready_delay late_delay vdd 0 flag_latch
+cready_delay ready_delay 0 15f
+clate_delay late_delay 0 15f
+
+* Comparator on top-plate loads, loaded by a flag latch
+vinp inp_source 0 {vcm+input/2}
+vinn inn_source 0 {vcm-input/2}
+rinp inp_source inp 50
+rinn inn_source inn 50
+ctopp inp 0 0.65p
+ctopn inn 0 0.65p
+xcomparator inp inn clk_comparator outp outn rdy vdd 0 comparator
+coutp outp 0 10f
+coutn outn 0 10f
+xflagcomparator rdy 0 ready_comparator late_comparator vdd 0 flag_latch
+cready_comparator ready_comparator 0 15f
+clate_comparator late_comparator 0 15f
+
+.control
+set num_threads=1
+save clk_delay clkd clk_comparator rdy
+let broken = 0
+
+* sweep the comparator input
+compose inputs values 1e-6 1e-5 1e-4 1e-3 1e-2 31.25e-3
+let decision = vector(6)
+let i = 0
+while i < 6
+  let value = inputs[i]
+  alterparam input = $&value
+  reset
+  tran 2p 2n
+  let td = -1
+  meas tran td trig v(clk_comparator) val=0.9 rise=1 targ v(rdy) val=0.9 rise=1
+  set measured = "$&td"
+  setplot const
+  destroy all
+  if $measured <= 0
+    let broken = 1
+  end
+  let decision[i] = $measured
+  echo "input $&value V, decision time $measured s"
+  let i = i + 1
+end
+
+* fit tau_reg over the exponential region, 1 uV to 1 mV
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let i = 0
+while i < 4
+  let x = ln(inputs[i])
+  let sx = sx + x
+  let sy = sy + decision[i]
+  let sxx = sxx + x * x
+  let sxy = sxy + x * decision[i]
+  let i = i + 1
+end
+let tau_reg = -(4 * sxy - sx * sy) / (4 * sxx - sx * sx)
+
+* sweep the delay code
+alterparam input = 31.25e-3
+let delay = vector(64)
+let k = 0
+while k < 64
+  alterparam code = $&k
+  reset
+  tran 2p 1.2n
+  let td = -1
+  meas tran td trig v(clk_delay) val=0.9 rise=1 targ v(clkd) val=0.9 rise=1
+  set measured = "$&td"
+  setplot const
+  destroy all
+  if $measured <= 0
+    let broken = 1
+  end
+  let delay[k] = $measured
+  echo "code $&k, delay $measured s"
+  let k = k + 1
+end
+
+* find the largest and the falling steps
+let largest = 0
+let falling = 0
+let k = 0
+while k < 63
+  let step = delay[k + 1] - delay[k]
+  if step > largest
+    let largest = step
+  end
+  if step <= 0
+    let falling = falling + 1
+  end
+  let k = k + 1
+end
+
+if broken = 1 | tau_reg <= 0
+  echo "error: a delay or decision time could not be measured"
+else
+  let step_per_tau = largest / tau_reg
+  let tau_reg_ps = tau_reg * 1e12
+  let decision_1lsb_ps = decision[5] * 1e12
+  let delay_code0_ps = delay[0] * 1e12
+  let delay_code63_ps = delay[63] * 1e12
+  let largest_step_ps = largest * 1e12
+  echo "step_per_tau = $&step_per_tau"
+  echo "tau_reg_ps = $&tau_reg_ps"
+  echo "decision_1lsb_ps = $&decision_1lsb_ps"
+  echo "delay_code0_ps = $&delay_code0_ps"
+  echo "delay_code63_ps = $&delay_code63_ps"
+  echo "largest_step_ps = $&largest_step_ps"
+  echo "falling_steps = $&falling"
+end
+.endc
+.end
