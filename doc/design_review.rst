@@ -113,6 +113,17 @@ Findings of the first review
        count, and the model carries a window noise estimated from ``.noise``.
      - The model bench comes with the controller.
 
+Changes since the review
+------------------------
+
+The delay line of the plan, an inverter chain with a current-starved first
+stage, did not follow the comparator over temperature, so it was replaced by a
+half-width replica of the comparator's first stage and latch, biased at its
+input gates from the bias DAC (see the design notes). This changes the
+architecture of the delay and the meaning of the bias DAC's end-current rule.
+The change has not had a review of its own yet, and it stands in
+``signoff/pending`` until it has.
+
 Cases of the second reading
 ---------------------------
 
@@ -173,4 +184,7 @@ Cases of the second reading
      - RST_N also resets the conversion register, through which every
        sequencer register, DAC control and flag capture is reset, so a low
        RST_N forces the tracking state.
-     - The SAR logic bench starts from an illegal state and applies RST_N.
+     - The block bench ``sar_sequence`` sets the conversion register and the
+       second sequencer register high with ``.ic`` under a low RST_N and checks
+       the conversions that follow. It runs by hand, not in CI, and it does not
+       let the illegal state run before the reset.

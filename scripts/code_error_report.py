@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from conversions import decode, ideal_code
-from waves import WaveformError, figure, read_wrdata
+from waves import WaveformError, figure, read_wrdata, report
 
 TRANSITIONS = (32, 16, 34, 33, 17)
 
@@ -49,6 +49,28 @@ def largest(errors):
     return max(abs(error) for error in errors)
 
 
+def judge_code_error(arguments):
+    print(f"reading {arguments.records}")
+    bisections, transitions = read_records(arguments.records)
+    print(f"reading {arguments.data}")
+    ramps = decode(read_wrdata(arguments.data), arguments.vdd, controls=False)
+    missing = [c.sample_time for c in ramps if c.missing]
+    if missing:
+        raise WaveformError(f"{len(missing)} ramp conversions gave no DONE")
+
+    offset = transitions[32]
+    points = [(x, code) for x, code, _ in bisections] + [(c.input_lsb, c.code) for c in ramps]
+    errors = code_errors(points, offset)
+    for (x, code), error in zip(points, errors):
+        print(f"input {x:+10.5f} LSB, code {code:2d}, error {error:+d} LSB")
+
+    figure("offset_lsb", offset)
+    for code in TRANSITIONS:
+        figure(f"transition{code}_error_lsb", transitions[code] - (code - 32) - offset)
+    figure("conversions", len(points))
+    figure("max_error_lsb", largest(errors))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("records", help="bisection records of the code error bench")
@@ -56,30 +78,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     arguments = parser.parse_args(argv)
 
-    try:
-        print(f"reading {arguments.records}")
-        bisections, transitions = read_records(arguments.records)
-        print(f"reading {arguments.data}")
-        ramps = decode(read_wrdata(arguments.data), arguments.vdd, controls=False)
-        missing = [c.sample_time for c in ramps if c.missing]
-        if missing:
-            raise WaveformError(f"{len(missing)} ramp conversions gave no DONE")
-
-        offset = transitions[32]
-        points = [(x, code) for x, code, _ in bisections] + [(c.input_lsb, c.code) for c in ramps]
-        errors = code_errors(points, offset)
-        for (x, code), error in zip(points, errors):
-            print(f"input {x:+10.5f} LSB, code {code:2d}, error {error:+d} LSB")
-
-        figure("offset_lsb", offset)
-        for code in TRANSITIONS:
-            figure(f"transition{code}_error_lsb", transitions[code] - (code - 32) - offset)
-        figure("conversions", len(points))
-        figure("max_error_lsb", largest(errors))
-    except WaveformError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+    return report(judge_code_error, arguments)
 
 
 if __name__ == "__main__":

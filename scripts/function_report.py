@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from conversions import decode, describe, judge
-from waves import WaveformError, figure, read_wrdata
+from waves import WaveformError, figure, read_wrdata, report
 
 
 def transition(conversions, low_code, region):
@@ -19,31 +19,20 @@ def transition(conversions, low_code, region):
     return (max(below) + min(above)) / 2
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="wrdata file of the function bench")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--no-controls", action="store_true",
-                        help="the data holds no DAC controls, so judge codes alone")
-    arguments = parser.parse_args(argv)
+def judge_function(arguments):
+    print(f"reading {arguments.data}")
+    conversions = decode(read_wrdata(arguments.data), arguments.vdd,
+                         controls=not arguments.no_controls)
+    bad = 0
+    for conversion in conversions:
+        reasons = judge(conversion)
+        print(describe(conversion, reasons))
+        bad += bool(reasons)
 
-    try:
-        print(f"reading {arguments.data}")
-        conversions = decode(read_wrdata(arguments.data), arguments.vdd,
-                             controls=not arguments.no_controls)
-        bad = 0
-        for conversion in conversions:
-            reasons = judge(conversion)
-            print(describe(conversion, reasons))
-            bad += bool(reasons)
-
-        figure("conversions", len(conversions))
-        figure("missing_conversions", sum(c.missing for c in conversions))
-        figure("equal_controls", sum(c.equal_controls for c in conversions))
-        figure("bad_conversions", bad)
-    except WaveformError as error:
-        print(f"error: {error}")
-        return 1
+    figure("conversions", len(conversions))
+    figure("missing_conversions", sum(c.missing for c in conversions))
+    figure("equal_controls", sum(c.equal_controls for c in conversions))
+    figure("bad_conversions", bad)
 
     # Print the end transitions where the staircase brackets them. A
     # transition outside its pair of inputs is reported and left unprinted,
@@ -53,7 +42,16 @@ def main(argv=None):
             figure(f"{name}_transition_lsb", transition(conversions, low_code, region))
         except WaveformError as error:
             print(f"note: {error}")
-    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="wrdata file of the function bench")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--no-controls", action="store_true",
+                        help="the data holds no DAC controls, so judge codes alone")
+    arguments = parser.parse_args(argv)
+    return report(judge_function, arguments)
 
 
 if __name__ == "__main__":

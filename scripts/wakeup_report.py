@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from conversions import decode, describe, edges, judge
-from waves import WaveformError, figure, read_wrdata, vector
+from waves import WaveformError, figure, read_wrdata, report, vector
 
 
 def wakeup_time(conversions, release, assert_time):
@@ -23,50 +23,49 @@ def wakeup_time(conversions, release, assert_time):
     return first_good.done_time - release
 
 
+def judge_wakeup(arguments):
+    print(f"reading {arguments.data}")
+    waves = read_wrdata(arguments.data)
+    conversions = decode(waves, arguments.vdd, controls=False)
+    asserts = list(edges(waves, "v(pd)", arguments.vdd, +1))
+    releases = list(edges(waves, "v(pd)", arguments.vdd, -1))
+    if not releases or len(asserts) != len(releases):
+        raise WaveformError("PD must be asserted and released in turn")
+    end = float(vector(waves, "time")[-1])
+
+    unfinished = in_powerdown = bad_before = 0
+    for index, conversion in enumerate(conversions):
+        reasons = judge(conversion)
+        print(describe(conversion, reasons))
+        following = conversions[index + 1].sample_time if index + 1 < len(conversions) else end
+        asleep = any(a <= conversion.sample_time <= r for a, r in zip(asserts, releases))
+        under_way = any(conversion.sample_time < a < following for a in asserts)
+        if asleep and not conversion.missing:
+            in_powerdown += 1
+        if under_way and conversion.missing:
+            unfinished += 1
+        if conversion.sample_time < asserts[0] and reasons:
+            bad_before += 1
+
+    times = []
+    for index, release in enumerate(releases):
+        following = asserts[index + 1] if index + 1 < len(asserts) else end
+        times.append(wakeup_time(conversions, release, following))
+        print(f"release at {release * 1e9:8.2f} ns: first good code after {times[-1] * 1e9:.2f} ns")
+
+    figure("bad_before_powerdown", bad_before)
+    figure("unfinished_conversions", unfinished)
+    figure("conversions_in_powerdown", in_powerdown)
+    figure("wakeup_ns", max(times) * 1e9)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file of the wake-up bench")
     parser.add_argument("--vdd", type=float, required=True)
     arguments = parser.parse_args(argv)
 
-    try:
-        print(f"reading {arguments.data}")
-        waves = read_wrdata(arguments.data)
-        conversions = decode(waves, arguments.vdd, controls=False)
-        asserts = list(edges(waves, "v(pd)", arguments.vdd, +1))
-        releases = list(edges(waves, "v(pd)", arguments.vdd, -1))
-        if not releases or len(asserts) != len(releases):
-            raise WaveformError("PD must be asserted and released in turn")
-        end = float(vector(waves, "time")[-1])
-
-        unfinished = in_powerdown = bad_before = 0
-        for index, conversion in enumerate(conversions):
-            reasons = judge(conversion)
-            print(describe(conversion, reasons))
-            following = conversions[index + 1].sample_time if index + 1 < len(conversions) else end
-            asleep = any(a <= conversion.sample_time <= r for a, r in zip(asserts, releases))
-            under_way = any(conversion.sample_time < a < following for a in asserts)
-            if asleep and not conversion.missing:
-                in_powerdown += 1
-            if under_way and conversion.missing:
-                unfinished += 1
-            if conversion.sample_time < asserts[0] and reasons:
-                bad_before += 1
-
-        times = []
-        for index, release in enumerate(releases):
-            following = asserts[index + 1] if index + 1 < len(asserts) else end
-            times.append(wakeup_time(conversions, release, following))
-            print(f"release at {release * 1e9:8.2f} ns: first good code after {times[-1] * 1e9:.2f} ns")
-
-        figure("bad_before_powerdown", bad_before)
-        figure("unfinished_conversions", unfinished)
-        figure("conversions_in_powerdown", in_powerdown)
-        figure("wakeup_ns", max(times) * 1e9)
-    except WaveformError as error:
-        print(f"error: {error}")
-        return 1
-    return 0
+    return report(judge_wakeup, arguments)
 
 
 if __name__ == "__main__":

@@ -76,6 +76,16 @@ def average(time, values, start, stop):
     return float(np.trapezoid(span_values, span_time) / (stop - start))
 
 
+def report(body, *arguments):
+    """Run a report body and turn a waveform error into a message and exit status 1."""
+    try:
+        body(*arguments)
+    except WaveformError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
 def figure(name, value, digits=4):
     """Print one figure in the form the benches use."""
     if value is None or (isinstance(value, float) and not math.isfinite(value)):

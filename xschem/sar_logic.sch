@@ -469,19 +469,19 @@ C {lab_pin.sym} 7760 1632.5 0 0 {name=l296 lab=CARRY1}
 C {lab_pin.sym} 7840 1572.5 0 1 {name=l297 lab=CODE5}
 C {sky130_stdcells/dlygate4sd3_1.sym} 7800 1725 0 0 {name=xoutput_delay VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 7760 1725 0 0 {name=l298 lab=LAST}
-C {lab_pin.sym} 7840 1725 0 1 {name=l299 lab=LAST_D}
-T {0.5 ns at tt with the buffer, setup of the code} 7700 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7840 1725 0 1 {name=l299 lab=LAST_EARLY}
+T {0.8 ns at tt with the two cells below, setup of the code at ss} 7700 1750 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkbuf_2.sym} 7800 1835 0 0 {name=xorclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 7760 1835 0 0 {name=l300 lab=LAST_D}
 C {lab_pin.sym} 7840 1835 0 1 {name=l301 lab=ORCLK}
 T {_2 for eight flip-flop clocks} 7700 1860 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd2_1.sym} 7800 1945 0 0 {name=xend_delay VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 7760 1945 0 0 {name=l302 lab=ORCLK}
-C {lab_pin.sym} 7840 1945 0 1 {name=l303 lab=END_D}
+C {sky130_stdcells/dlygate4sd2_1.sym} 7800 1945 0 0 {name=xsetup_delay VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 7760 1945 0 0 {name=l302 lab=LAST_EARLY}
+C {lab_pin.sym} 7840 1945 0 1 {name=l303 lab=LAST_D}
 C {sky130_stdcells/clkdlybuf4s18_1.sym} 7800 2055 0 0 {name=xend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 7760 2055 0 0 {name=l304 lab=END_D}
+C {lab_pin.sym} 7760 2055 0 0 {name=l304 lab=ORCLK}
 C {lab_pin.sym} 7840 2055 0 1 {name=l305 lab=END}
-T {0.29 ns at tt with the gate above} 7700 2080 0 0 0.2 0.2 {}
+T {after the register has captured, before any latch resets} 7700 2080 0 0 0.2 0.2 {}
 T {Output register} 8580 -160 0 0 0.4 0.4 {}
 C {sky130_stdcells/dfrtp_1.sym} 8700 30 0 0 {name=xdout5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 8610 10 0 0 {name=l306 lab=ORCLK}

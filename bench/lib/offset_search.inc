@@ -9,16 +9,17 @@
 .control
 set num_threads=1
 
-* Find the offset on the threshold of the last comparison at +2 LSB, where
-* codes 33 and 34 meet, by three halvings of the bracket from 1.5 to 2.5 LSB.
+* Find the offset on the sign of comparison 1, where codes 31 and 32 meet,
+* by five halvings of the bracket from -2 to +2 LSB. The bracket is wide
+* because mismatch samples have offsets near 1 LSB.
 save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-let low = 1.5
-let high = 2.5
+let low = -2
+let high = 2
 let step = 0
 let offset_lsb = 0
 if search_ok eq 1
   echo "measuring the offset"
-  while step lt 3
+  while step lt 5
     let middle = (low + high) / 2
     let shift = middle - 0.5
     alter @voffset[dc] = $&shift
@@ -34,7 +35,7 @@ if search_ok eq 1
     let code = (bit5 gt search_half) * 32 + (bit4 gt search_half) * 16 + (bit3 gt search_half) * 8
     let code = code + (bit2 gt search_half) * 4 + (bit1 gt search_half) * 2 + (bit0 gt search_half)
     echo "input $&middle LSB gives code $&code"
-    if code ge 34
+    if code ge 32
       let high = middle
     else
       let low = middle
@@ -42,10 +43,10 @@ if search_ok eq 1
     let step = step + 1
   end
 end
-let offset_lsb = (low + high) / 2 - 2
+let offset_lsb = (low + high) / 2
 echo "offset_lsb = $&offset_lsb"
-if (low eq 1.5) | (high eq 2.5)
-  echo "error: the last-comparison threshold lies outside 1.5 to 2.5 LSB"
+if (low eq -2) | (high eq 2)
+  echo "error: the sign of comparison 1 lies outside -2 to +2 LSB"
   let search_ok = 0
 end
 .endc
