@@ -50,10 +50,38 @@ gate inputs (9.3 fF) and OUTN at one (2.3 fF), which slows one output of the
 comparator and widens the window on one side only. The core adds 7.4 fF of
 gate load on OUTN from two and2_1 cells and one and3_1.
 
+**Mismatch samples missed the offset search.** The function bench first
+found the offset on the last-comparison threshold within 0.5 LSB. In mismatch
+samples at tt the offset exceeded that, so the search failed before any
+staircase ran. The search now bisects the sign of comparison 1 from -2 to +2
+LSB in five halvings.
+
+**Power-down current was 4.0 uA at ff and 85 C.** The clock toggled the pin
+buffer, a 15 fF route and the input of the SAR logic's own clock gate at 40
+MHz, about 2.5 uA of switching current, and the logic leaked the rest. An
+and2b gate at the CLK pin now stops the clock half a nanosecond after PD, once
+the latch-based gate in the SAR logic has seen PD, and the current at tt fell
+to 0.011 uA (``powerdown`` bench at tt, schematic).
+
 **The sign of a small residue depended on the time step.** At a residue of
 -0.22 LSB on the last comparison, a 200 ps largest step gave the wrong sign
 and a 50 ps step the right one. The full-circuit runs use a 50 ps largest
 step.
+
+**The window of comparison 1 is wider in the converter than in the replica
+(open).** In the CI run of this release the ``function`` bench at tt gave code
+32 with FLAG low for an input of +1.5 LSB after offset removal, where 33 with
+FLAG high is right. Comparison 1 was flagged at a residue of 1.5 LSB, while
+the replica search had set the window to 1 LSB (code 49). A single conversion
+of the same input straight after reset, with the same code, let RDY lead the
+delayed clock by 29 ps, where the replica at 1.5 LSB leads by 15 ps, so the
+miss depends on the conversions before it. The likely cause is memory in the
+comparator or the delay line from the previous comparison, and it is not
+fixed in this release. The function bench keeps the case.
+
+**The full-scale codes at ff are 2 LSB high.** At ff the gain error of the
+sampling switch (3.65%, see below) turns an input of +29.875 LSB into code 63
+for 61 (``function`` at ff). It goes with the gain error.
 
 Comparator, flag latch, delay line and bias DAC
 -----------------------------------------------
@@ -143,6 +171,15 @@ early and skip comparison 5.
 earlier, the half-adder chain took 0.7 ns after SP and the register captured
 16 for 32 at an input of 0.4 LSB. The upper four bits now use a carry select,
 and the code settles 0.28 ns after SP.
+
+**The output register missed its setup time at ss.** At ss and -20 C the
+sign latch of comparison 5 set 0.75 ns after READY, the carry select settled
+0.6 ns later, and the output clock came only 0.4 ns after LAST, so the register
+caught a half-switched code (28 for 16, ``code_error`` at ss). The delay cell
+that followed the output clock to the end of conversion now sits before it,
+which gives the code its setup time without lengthening the conversion. The
+register's hold is kept by the path from END through the conversion register
+and the latch resets, about 1 ns.
 
 **TRACK and TRACK_B were skewed by 88 ps.** An inv_2 against a buf_2 gave the
 skew, and an inv_1 for TRACK brings it to 57 ps.

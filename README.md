@@ -22,19 +22,14 @@ later releases.
 ## Block diagram
 
 ```
-            +---------------+ TOPP  +-------------+ OUTP, OUTN, RDY  +------------+
- INP ------>| sample_switch |--+--->|  comparator |----------------->| flag_latch |--- READY, LATE ---+
-            +---------------+  |    +-------------+                  +------------+                   |
-                               |          ^ CLKC                          ^ CLKD                      v
-                          +---------+     |          +------------+       |                    +-----------+
-                          | cdac, P |     +--------->| delay_line |-------+                    | sar_logic |--> DOUT[5:0]
-                          +---------+     |          +------------+                            |           |--> DONE, FLAG
-            +---------------+ TOPN        |                ^ VBN                               |           |--> FLAG_EARLY
- INN ------>| sample_switch |--+--->      |          +------------+                            +-----------+
-            +---------------+  |          |          |  bias_dac  |<-- DELAY_CODE[5:0]           |  |  |
-                          +---------+     |          +------------+                             |  |  +--> CLKC
-                          | cdac, N |<----|---------------------------------- DAC controls -----+  +-----> TRACK
-                          +---------+                                                             <------- CLK, PD, RST_N
+ INP --> sample_switch --> TOPP --+--> comparator --OUTP,OUTN,RDY--> flag_latch --READY,LATE--+
+                                  |        ^                             ^                     |
+                              cdac (P)     | CLKC                        | CLKD                v
+                                  |        +-------> delay_line ---------+                 sar_logic --> DOUT[5:0], DONE,
+ INN --> sample_switch --> TOPN --+                        ^ VBN                               |        FLAG, FLAG_EARLY
+                              cdac (N)               bias_dac <-- DELAY_CODE[5:0]             |
+                                  ^                                                            |
+                                  +-------------------- DAC controls, TRACK ------------------+<-- CLK, PD, RST_N
  VREF --> vref_decap, CDAC drivers, bias_dac
 ```
 
@@ -62,7 +57,35 @@ hand-written SPICE with estimated wire loads.
 | FLAG_EARLY | out | A flag on comparisons 1 to 4 in the last conversion |
 | CODE[5:0] | out | Delay code read back |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic netlists (nothing is drawn or
+extracted yet) in the CI run of this release, `signoff run
+signoff/ostra.toml`, unless the row says otherwise. The limits are the
+specification's. Rows that are not met stand in `signoff/pending` with their
+figures.
+
+| Row | Limit | Result | Bench and corners | Status |
+|---|---|---|---|---|
+| function_typical | 0 bad conversions | 1 of 12 bad | `function`, tt | missed |
+| function | 0 bad conversions | 1 at tt, 0 at ss, 3 at ff | `function`, tt, ss, ff | missed |
+| function_mismatch | 0 bad conversions | 5 of 12 bad in sample 1 | `function`, 5 mismatch samples at tt | missed |
+| code_error | 1 LSB | CODE_ERROR_RESULT | `code_error`, tt, ss, ff | CODE_ERROR_STATUS |
+| conversion_time | 25 ns | 16.9 and 17.4 at tt, 24.2 and 23.5 at ss, 13.2 and 14.1 at ff (ns, -20 and 85 C) | `conversion`, every corner at -20 and 85 C | met |
+| conversion_time_50msps (stretch) | 20 ns | 24.2 ns at ss | `conversion` | missed, gates nothing |
+| delay_step | 0.4 | 0.157 at -20 C, 0.138 at 85 C | `delay_step`, ff | met |
+| wakeup | 200 ns | WAKEUP_RESULT | `wakeup`, tt, ss, ff | WAKEUP_STATUS |
+| powerdown_current | 2 uA | POWERDOWN_RESULT | `powerdown`, ff at 85 C | POWERDOWN_STATUS |
+| active_power | 0.8 mW | POWER_RESULT | `power`, tt | POWER_STATUS |
+| flag_rate, sndr, sndr_mismatch, model_agreement | | not built | model, later release | pending |
+| logic_bench, logic_reset, flow rows | | not built | controller, later release | pending |
+
+Outside the rows, the same CI run gives a CLK-to-DONE time of 14.8 to 15.1 ns
+at tt, 19.6 to 19.7 ns at ss and 11.4 to 12.3 ns at ff (`conversion`), and an
+untrimmed offset of -0.06 LSB at tt (`function`). A run of `powerdown` at tt,
+outside CI, gave 0.011 uA, and `delay_step` at tt, 27 C, gave 0.132. The
+planted fault, crossed controls of the 16 LSB and 8 LSB bits, must fail
+`function_typical`.
 
 ## Getting started
 
@@ -86,7 +109,13 @@ configuration in `signoff/`, run
 
 ## Simulation cost
 
-COST_TEXT
+One conversion of the whole circuit at tt costs about 117 s of CPU, against
+the 15 s that the plan allowed. That was measured with `/usr/bin/time` on one
+29 ns transient of the conversion bench's netlist with a 50 ps largest step,
+netlist parsing included, on this 8-core machine while CI ran. The deck holds
+about 1,800 transistors, 1,260 of them in the SAR logic, and the kit's
+transistor model gives each about five internal nodes (9,526 circuit
+equations). CI_TIME_TEXT
 
 ## Layout of the repository
 
