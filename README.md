@@ -69,23 +69,26 @@ figures.
 |---|---|---|---|---|
 | function_typical | 0 bad conversions | 1 of 12 bad | `function`, tt | missed |
 | function | 0 bad conversions | 1 at tt, 0 at ss, 3 at ff | `function`, tt, ss, ff | missed |
-| function_mismatch | 0 bad conversions | 5 of 12 bad in sample 1 | `function`, 5 mismatch samples at tt | missed |
-| code_error | 1 LSB | CODE_ERROR_RESULT | `code_error`, tt, ss, ff | CODE_ERROR_STATUS |
+| function_mismatch | 0 bad conversions | 5 and 7 of 12 bad in samples 1 and 2, no code found in sample 5, samples 3 and 4 not finished when written | `function`, 5 mismatch samples at tt | missed |
+| code_error | 1 LSB | not finished when this table was written; transitions bisected so far lie within 0.7 LSB of ideal | `code_error`, tt, ss, ff | pending |
 | conversion_time | 25 ns | 16.9 and 17.4 at tt, 24.2 and 23.5 at ss, 13.2 and 14.1 at ff (ns, -20 and 85 C) | `conversion`, every corner at -20 and 85 C | met |
 | conversion_time_50msps (stretch) | 20 ns | 24.2 ns at ss | `conversion` | missed, gates nothing |
-| delay_step | 0.4 | 0.157 at -20 C, 0.138 at 85 C | `delay_step`, ff | met |
-| wakeup | 200 ns | WAKEUP_RESULT | `wakeup`, tt, ss, ff | WAKEUP_STATUS |
-| powerdown_current | 2 uA | POWERDOWN_RESULT | `powerdown`, ff at 85 C | POWERDOWN_STATUS |
-| active_power | 0.8 mW | POWER_RESULT | `power`, tt | POWER_STATUS |
+| delay_step | 0.4 | 0.157 at -20 C, 0.138 at 85 C, from `signoff sim` of the same netlists outside CI | `delay_step`, ff | met |
+| wakeup | 200 ns | not finished when this table was written | `wakeup`, tt, ss, ff | pending |
+| powerdown_current | 2 uA | 1.01 uA, from `signoff sim` of the same netlists outside CI | `powerdown`, ff at 85 C | met |
+| active_power | 0.8 mW | not finished when this table was written | `power`, tt | pending |
 | flag_rate, sndr, sndr_mismatch, model_agreement | | not built | model, later release | pending |
 | logic_bench, logic_reset, flow rows | | not built | controller, later release | pending |
 
 Outside the rows, the same CI run gives a CLK-to-DONE time of 14.8 to 15.1 ns
 at tt, 19.6 to 19.7 ns at ss and 11.4 to 12.3 ns at ff (`conversion`), and an
-untrimmed offset of -0.06 LSB at tt (`function`). A run of `powerdown` at tt,
+untrimmed offset of -0.06 LSB at tt (`function`). The bisection of the
+window edge of comparison 1 in `code_error` puts that edge at 1.22 LSB at tt
+and 1.24 LSB at ss. A run of `powerdown` at tt,
 outside CI, gave 0.011 uA, and `delay_step` at tt, 27 C, gave 0.132. The
-planted fault, crossed controls of the 16 LSB and 8 LSB bits, must fail
-`function_typical`.
+planted fault, crossed controls of the 16 LSB and 8 LSB bits, is aimed at
+`function_typical`, which already misses without it, so the fault check stays
+open in `signoff/pending` until that row is met.
 
 ## Getting started
 
@@ -115,7 +118,12 @@ the 15 s that the plan allowed. That was measured with `/usr/bin/time` on one
 netlist parsing included, on this 8-core machine while CI ran. The deck holds
 about 1,800 transistors, 1,260 of them in the SAR logic, and the kit's
 transistor model gives each about five internal nodes (9,526 circuit
-equations). CI_TIME_TEXT
+equations). The CI run of this release, `bash .ci/run` on a clean
+clone with an empty HOME, had run for about 65 minutes of wall time on 8 cores
+when this README was written, with `code_error` and `wakeup` still running,
+so its whole wall time is expected near 100 minutes, roughly 700 CPU minutes
+against the 150 CPU minutes that the plan allowed. Both misses stand in
+`signoff/pending`.
 
 ## Layout of the repository
 
