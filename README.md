@@ -83,7 +83,7 @@ figures.
 Outside the rows, the same CI run gives a CLK-to-DONE time of 14.8 to 15.1 ns
 at tt, 19.6 to 19.7 ns at ss and 11.4 to 12.3 ns at ff (`conversion`), and an
 untrimmed offset of -0.06 LSB at tt (`function`). The bisection of the
-window edge of comparison 1 in `code_error` puts that edge at 1.22 LSB at tt
+window edge of comparison 1 in `code_error` puts that edge between 1.19 and 1.22 LSB at tt
 and 1.24 LSB at ss. A run of `powerdown` at tt,
 outside CI, gave 0.011 uA, and `delay_step` at tt, 27 C, gave 0.132. The
 planted fault, crossed controls of the 16 LSB and 8 LSB bits, is aimed at
