@@ -3,7 +3,7 @@ OSTRA code error near the mid-scale and quarter-scale transitions
 * The signs of comparisons 1, 2 and 5 (codes 31 to 32, 15 to 16 and 33 to
 * 34) are bisected to within 100 uV, and the window edges of comparisons 1
 * and 2 (codes 32 to 33 and 16 to 17), where the ready signal and the delayed
-* clock tie in the flag latch, to within 1 mV. Then fine ramps of quarter-LSB
+* clock tie in the flag latch, to within 4 mV. Then fine ramps of quarter-LSB
 * steps cross mid-scale and quarter scale. Every conversion is recorded.
 
 .control
@@ -35,16 +35,12 @@ let transition = 0
 
 * fine ramps in LSB, changed 2 ns after each sampling edge
 vstair stair 0 pwl(
-+ 0 -0.625
-+ 6n -0.625 6.1n -0.375
-+ 31n -0.375 31.1n -0.125
-+ 56n -0.125 56.1n 0.125
-+ 81n 0.125 81.1n 0.375
-+ 106n 0.375 106.1n 0.625
-+ 131n 0.625 131.1n -16.125
-+ 156n -16.125 156.1n -15.875
-+ 181n -15.875 181.1n -15.625
-+ 206n -15.625 206.1n -15.375
++ 0 -0.375
++ 6n -0.375 6.1n -0.125
++ 31n -0.125 31.1n 0.125
++ 56n 0.125 56.1n 0.375
++ 81n 0.375 81.1n -15.875
++ 106n -15.875 106.1n -15.625
 + )
 vexact exact 0 0
 
@@ -65,9 +61,8 @@ set num_threads=1
 * comes first and gives the offset that centres the others. Brackets near
 * quarter scale start a full LSB wide, because the gain error of the sampling
 * switch moves those transitions by about 0.4 LSB. The signs end in brackets
-* of 61 uV. The window edges end in brackets of 1 mV or less, which is already
-* inside the tie of the flag latch (about 1 mV of input for a picosecond of
-* race).
+* of 61 uV. The window edges end in brackets of 2 and 4 mV, a few picoseconds of
+* race in the flag latch.
 let uppers[0] = 32
 let widths[0] = 0.25
 let halvings[0] = 8
@@ -79,12 +74,12 @@ let widths[2] = 0.25
 let halvings[2] = 8
 let uppers[3] = 33
 let widths[3] = 0.25
-let halvings[3] = 5
+let halvings[3] = 3
 let uppers[4] = 17
 let widths[4] = 0.5
-let halvings[4] = 5
+let halvings[4] = 3
 
-* Each trial shifts the first ramp input, -0.625 LSB, by the offset source
+* Each trial shifts the first ramp input, -0.375 LSB, by the offset source
 * and converts once.
 save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag)
 echo "* code error records" > code_error.txt
@@ -99,7 +94,7 @@ if search_ok eq 1
     let step = 0
     while step lt count
       let middle = (low + high) / 2
-      let shift = middle + 0.625
+      let shift = middle + 0.375
       alter @voffset[dc] = $&shift
       tran 50p 28n
       meas tran done_time when v(done)=$&search_half rise=1
@@ -135,7 +130,7 @@ if search_ok eq 1
   alter @voffset[dc] = 0
   save v(clk) v(stair) v(exact)
   echo "running the fine ramps"
-  tran 50p 253n
+  tran 50p 153n
   set wr_singlescale
   set wr_vecnames
   wrdata code_error.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

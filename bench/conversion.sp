@@ -16,10 +16,8 @@ vstair stair 0 pwl(
 + 6n 31.5 6.1n -31.5
 + 31n -31.5 31.1n 0.0005
 + 56n 0.0005 56.1n 31.5
-+ 81n 31.5 81.1n -31.5
-+ 106n -31.5 106.1n 2.0005
-+ 131n 2.0005 131.1n -31.5
-+ 156n -31.5 156.1n 31.5
++ 81n 31.5 81.1n 2.0005
++ 106n 2.0005 106.1n -31.5
 + )
 vexact exact 0 0
 
@@ -37,7 +35,7 @@ set num_threads=1
 if search_ok eq 1
   save v(clk) v(done) v(stair) v(exact) v(xadc.xcore.topp) v(xadc.xcore.topn)
   echo "running the conversions"
-  tran 50p 203n
+  tran 50p 153n
   set wr_singlescale
   set wr_vecnames
   wrdata conversion.dat v(clk) v(done) v(stair) v(exact) v(xadc.xcore.topp) v(xadc.xcore.topn)

@@ -60,8 +60,12 @@ hand-written SPICE with estimated wire loads.
 ## Results
 
 Every figure below comes from the schematic netlists (nothing is drawn or
-extracted yet) in the CI run of this release, `signoff run
-signoff/ostra.toml`, unless the row says otherwise. The limits are the
+extracted yet) in the CI run of commit 88f5286, `signoff run
+signoff/ostra.toml`, unless the row says otherwise. To fit CI's time, the
+`conversion`, `code_error` and `wakeup` benches were shortened after that run
+(six conversions instead of eight, fewer ramp points and window-edge halvings,
+five conversions after each wake-up instead of six), so the next CI run can
+move their figures slightly. The limits are the
 specification's. Rows that are not met stand in `signoff/pending` with their
 figures.
 
