@@ -17,6 +17,14 @@ costs about a third more than 200 ps. The remaining cost comes from
 the kit's transistor model, whose body resistance network (rbodymod = 1) and
 source and drain resistances give each device about five internal nodes.
 
+**CI outgrew its time.** With every bench at three corners, two
+temperatures for the conversion row and five mismatch samples, the clean-clone
+CI run of commit 88f5286 was heading for about 110 minutes on 8 cores, close
+to the 120-minute cap, against the 30 minutes the specification aims at. The
+conversion, code error and wake-up benches were shortened, and the SAR logic,
+which holds 1,260 of the deck's 1,800 transistors, is the first place to save
+simulation time.
+
 **Results of the control block vanished.** A vector that ngspice's control
 language creates after an analysis belongs to that analysis and is out of
 scope after the next one, so the bisections lost their brackets. Every vector

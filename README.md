@@ -122,12 +122,13 @@ the 15 s that the plan allowed. That was measured with `/usr/bin/time` on one
 netlist parsing included, on this 8-core machine while CI ran. The deck holds
 about 1,800 transistors, 1,260 of them in the SAR logic, and the kit's
 transistor model gives each about five internal nodes (9,526 circuit
-equations). The CI run of this release, `bash .ci/run` on a clean
-clone with an empty HOME, had run for about 65 minutes of wall time on 8 cores
-when this README was written, with `code_error` and `wakeup` still running,
-so its whole wall time is expected near 100 minutes, roughly 700 CPU minutes
-against the 150 CPU minutes that the plan allowed. Both misses stand in
-`signoff/pending`.
+equations). The CI run of commit 88f5286, `bash .ci/run` on a
+clean clone with an empty HOME, had run for 75 minutes of wall time on 8 cores
+when this README was written, and its longest bench (`code_error` at ff) was
+heading for about 110 minutes, roughly 800 CPU minutes against the 150 CPU
+minutes that the plan allowed. The `conversion`, `code_error` and `wakeup`
+benches were then shortened to bring a run near 90 minutes, and that shorter
+set has not yet run whole. Both misses stand in `signoff/pending`.
 
 ## Layout of the repository
 
