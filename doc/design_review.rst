@@ -84,7 +84,10 @@ Findings of the first review
        parasitic, against 14 to 20 fF expected.
      - Costs margin, blocks function at ff
      - A 3 um unit of about 19.8 fF and a dither capacitor of about Cs/4.
-     - ``function`` prints the first and last transitions at every corner.
+     - ``function`` prints the first and last transitions at every corner
+       where its inputs an eighth of an LSB either side bracket them. In the CI
+       run the gain error of the sampling switch moved them outside at tt and
+       ss, and the bench printed a note instead.
    * - DR9
      - A whole-circuit search in every deck and the fault reruns needed about
        245 CPU minutes.
