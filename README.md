@@ -74,7 +74,7 @@ figures.
 | function_typical | 0 bad conversions | 1 of 12 bad | `function`, tt | missed |
 | function | 0 bad conversions | 1 at tt, 0 at ss, 3 at ff | `function`, tt, ss, ff | missed |
 | function_mismatch | 0 bad conversions | 5, 7, 3 and 3 of 12 bad in samples 1 to 4, no delay code found in sample 5 | `function`, 5 mismatch samples at tt | missed |
-| code_error | 1 LSB | 1 LSB over every bisection conversion at tt and ss and the 29 done at ff; the ramps had not run when this table was written | `code_error`, tt, ss, ff | pending |
+| code_error | 1 LSB | 1 LSB at ss over 45 conversions, 1 LSB over the bisection conversions at tt and the 29 done at ff; the rest had not run when this table was written | `code_error`, tt, ss, ff | pending |
 | conversion_time | 25 ns | 16.9 and 17.4 at tt, 24.2 and 23.5 at ss, 13.2 and 14.1 at ff (ns, -20 and 85 C) | `conversion`, every corner at -20 and 85 C | met |
 | conversion_time_50msps (stretch) | 20 ns | 24.2 ns at ss | `conversion` | missed, gates nothing |
 | delay_step | 0.4 | 0.157 at -20 C, 0.138 at 85 C, from `signoff sim` of the same netlists outside CI | `delay_step`, ff | met |
