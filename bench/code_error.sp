@@ -97,7 +97,12 @@ if search_ok eq 1
       let shift = middle + 0.375
       alter @voffset[dc] = $&shift
       tran 50p 28n
+      let done_time = -1
       meas tran done_time when v(done)=$&search_half rise=1
+      if done_time lt 0
+        echo "error: the conversion at $&middle LSB gave no DONE"
+        let search_ok = 0
+      end
       let read_time = done_time + 0.2e-9
       meas tran bit5 find v(dout5) at=$&read_time
       meas tran bit4 find v(dout4) at=$&read_time
@@ -126,15 +131,17 @@ if search_ok eq 1
     let index = index + 1
   end
 
-  * run the fine ramps
-  alter @voffset[dc] = 0
-  save v(clk) v(stair) v(exact)
-  echo "running the fine ramps"
-  tran 50p 153n
-  set wr_singlescale
-  set wr_vecnames
-  wrdata code_error.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-  + v(flag) v(stair) v(exact)
+  * run the fine ramps unless a bisection failed
+  if search_ok eq 1
+    alter @voffset[dc] = 0
+    save v(clk) v(stair) v(exact)
+    echo "running the fine ramps"
+    tran 50p 153n
+    set wr_singlescale
+    set wr_vecnames
+    wrdata code_error.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+    + v(flag) v(stair) v(exact)
+  end
 end
 .endc
 

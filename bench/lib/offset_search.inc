@@ -24,7 +24,12 @@ if search_ok eq 1
     let shift = middle - 0.5
     alter @voffset[dc] = $&shift
     tran 50p 28n
+    let done_time = -1
     meas tran done_time when v(done)=$&search_half rise=1
+    if done_time lt 0
+      echo "error: the conversion at $&middle LSB gave no DONE"
+      let search_ok = 0
+    end
     let read_time = done_time + 0.2e-9
     meas tran bit5 find v(dout5) at=$&read_time
     meas tran bit4 find v(dout4) at=$&read_time
