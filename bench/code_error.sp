@@ -81,9 +81,11 @@ let halvings[4] = 3
 
 * Each trial shifts the first ramp input, -0.375 LSB, by the offset source
 * and converts once.
-save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag)
+save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(trial_end)
 echo "* code error records" > code_error.txt
 if search_ok eq 1
+  alter @vtrial[dc] = 1
+  stop when v(trial_end) > 0.8
   while index lt 5
     let upper = uppers[index]
     let centre = upper - 32 + offset_estimate
@@ -96,7 +98,7 @@ if search_ok eq 1
       let middle = (low + high) / 2
       let shift = middle + 0.375
       alter @voffset[dc] = $&shift
-      tran 50p 28n
+      tran 50p 28n 0 200p
       let done_time = -1
       meas tran done_time when v(done)=$&search_half rise=1
       if done_time lt 0
@@ -132,11 +134,12 @@ if search_ok eq 1
   end
 
   * run the fine ramps unless a bisection failed
+  alter @vtrial[dc] = 0
   if search_ok eq 1
     alter @voffset[dc] = 0
     save v(clk) v(stair) v(exact)
     echo "running the fine ramps"
-    tran 50p 153n
+    tran 50p 153n 0 200p
     set wr_singlescale
     set wr_vecnames
     wrdata code_error.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

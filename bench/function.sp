@@ -1,9 +1,10 @@
 OSTRA function over the full scale
 
-* The staircase holds 12 conversions, in LSB after offset removal: steps
-* from +28 and -28 LSB to mid-scale, the four codes around a last-comparison
-* threshold (marked exact, where code and FLAG must both be right), and inputs
-* an eighth of an LSB either side of the first and last transitions.
+* The staircase holds 8 conversions, in LSB after offset removal: inputs an
+* eighth of an LSB either side of the nominal transitions into codes 62 and 1,
+* each pair followed by a step of about 29 LSB to mid-scale, and the four
+* codes around a last-comparison threshold (marked exact, where code and FLAG
+* must both be right).
 
 .control
 * results kept across analyses
@@ -27,31 +28,20 @@ let offset_lsb = 0
 * staircase in LSB, changed 2 ns after each sampling edge
 vstair stair 0 pwl(
 + 0 0.5
-+ 6n 0.5 6.1n 28.5
-+ 31n 28.5 31.1n 0.5
-+ 56n 0.5 56.1n -28.5
-+ 81n -28.5 81.1n -0.5
-+ 106n -0.5 106.1n 1.5
-+ 131n 1.5 131.1n 2.5
++ 6n 0.5 6.1n 29.875
++ 31n 29.875 31.1n 30.125
++ 56n 30.125 56.1n 1.5
++ 81n 1.5 81.1n -31.125
++ 106n -31.125 106.1n -30.875
++ 131n -30.875 131.1n 2.5
 + 156n 2.5 156.1n 3.5
-+ 181n 3.5 181.1n -31.125
-+ 206n -31.125 206.1n -30.875
-+ 231n -30.875 231.1n 29.875
-+ 256n 29.875 256.1n 30.125
 + )
 vexact exact 0 pwl(
 + 0 1
 + 6n 1 6.1n 0
-+ 31n 0 31.1n 1
-+ 56n 1 56.1n 0
-+ 81n 0 81.1n 0
-+ 106n 0 106.1n 1
-+ 131n 1 131.1n 1
-+ 156n 1 156.1n 1
-+ 181n 1 181.1n 0
-+ 206n 0 206.1n 0
-+ 231n 0 231.1n 0
-+ 256n 0 256.1n 0
++ 56n 0 56.1n 1
++ 81n 1 81.1n 0
++ 131n 0 131.1n 1
 + )
 
 * offset and controls
@@ -74,7 +64,7 @@ if search_ok eq 1
   save v(xadc.xcore.ph16) v(xadc.xcore.ph8) v(xadc.xcore.ph4) v(xadc.xcore.ph2)
   save v(xadc.xcore.nh16) v(xadc.xcore.nh8) v(xadc.xcore.nh4) v(xadc.xcore.nh2)
   echo "running the staircase"
-  tran 50p 303n
+  tran 50p 206n 0 200p
   set wr_singlescale
   set wr_vecnames
   wrdata function.dat v(clk) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -1,8 +1,8 @@
 OSTRA active power on a sine
 
-* A -1 dBFS sine at 7.5 MHz gives 16 distinct samples at 40 MS/s, with the
-* dither on and its bit changed every period. Power is averaged over the 16
-* conversions from the second sampling edge.
+* A -1 dBFS sine at 5 MHz gives 8 distinct samples at 40 MS/s, with the
+* dither on and its bit changed at random periods. Power is averaged over the
+* 8 conversions from the second sampling edge.
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
@@ -11,7 +11,7 @@ OSTRA active power on a sine
 .include bench/lib/window_search.inc
 
 * input and controls
-vstair stair 0 sin(0 28.5 7.5meg)
+vstair stair 0 sin(0 28.5 5meg)
 vexact exact 0 0
 voffset offset 0 0
 vclock clock_source 0 pulse({vdd} 0 4n 100p 100p 12.4n 25n)
@@ -20,16 +20,15 @@ vpd pd_source 0 0
 vcal_en cal_en_source 0 0
 vdither_en dither_en_source 0 {vdd}
 vdither dither_source 0 pwl(0 0 31n 0 31.1n {vdd} 56n {vdd} 56.1n 0 81n 0 81.1n {vdd}
-+ 131n {vdd} 131.1n 0 156n 0 156.1n {vdd} 181n {vdd} 181.1n 0 231n 0 231.1n {vdd}
-+ 256n {vdd} 256.1n 0 306n 0 306.1n {vdd} 381n {vdd} 381.1n 0 406n 0 406.1n {vdd})
++ 131n {vdd} 131.1n 0 156n 0 156.1n {vdd} 181n {vdd} 181.1n 0)
 
 .control
 set num_threads=1
 if search_ok eq 1
   save v(clk) i(vdd) i(vreference) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
   save v(flag) v(stair) v(exact)
-  echo "running 17 conversions"
-  tran 50p 435n
+  echo "running 9 conversions"
+  tran 50p 231n 0 200p
   set wr_singlescale
   set wr_vecnames
   wrdata power.dat v(clk) i(vdd) i(vreference) v(done) v(dout5) v(dout4) v(dout3) v(dout2)

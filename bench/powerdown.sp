@@ -26,7 +26,7 @@ set num_threads=1
 alter @vcode5[dc] = $&supply
 save v(clk) i(vdd) i(vreference)
 echo "running into power-down"
-tran 50p 310n
+tran 50p 310n 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.dat v(clk) i(vdd) i(vreference)

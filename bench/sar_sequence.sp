@@ -143,7 +143,7 @@ save v(clk) v(rst_n) v(pd) v(xin) v(clkc) v(track) v(track_b) v(done) v(pd_bias)
 + v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(flag_early)
 + v(xdut.orclk) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.last) v(xdut.conv)
 echo "sar_sequence: running 29 clock periods"
-tran 50p 739.5n
+tran 50p 739.5n 0 200p
 echo "sar_sequence: transient done, checking"
 
 compose kind values 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 2 2 1 1 1 1 1 1 1 1 1 1

@@ -38,8 +38,24 @@ redirects output to a file named ``b)`` in ngspice. The benches use ``gt``,
 **The delay code search depended on the time step.** With a 100 ps largest
 step the replica was flagged at -1 LSB and resolved at +1 LSB for every code,
 and with 10 ps the other way round at code 32. The race between RDY and the
-delayed clock is decided within a few picoseconds, so the search runs with a
-20 ps largest step.
+delayed clock is decided within a few picoseconds, so the search first ran
+with a 20 ps largest step. The next note gives the cause and the fix that
+replaced it.
+
+**The truncation error moved the race.** ngspice's default trtol of 7 let
+the time step near the race between RDY and CLKD grow until the outcome
+depended on the largest step. On the replica at code 49 with +1 LSB, RDY led
+CLKD by 16.7 ps with a 50 ps largest step, by -14.0 ps with 60 ps, by 8.6 ps
+with 100 ps or more, and by 7.0 ps with any fixed step of 10 ps or less. In a
+one-conversion run at tt the race of comparison 1 moved by 34 ps between a
+20 ps and a 50 ps largest step, and the search had run with the one and the
+converter with the other. A smaller largest step costs as much as a tighter
+truncation error for the same accuracy. With trtol = 2 the lead stays within
+2.5 ps of the fixed-step result for any largest step from 50 to 200 ps, and
+with trtol = 1 within 0.3 ps. Every run now uses trtol = 2 and a 200 ps
+largest step. One 29 ns conversion at tt then takes 4,176 Newton iterations
+and 113 s of analysis time, where trtol = 1 takes 5,709 and 184 s and the
+default with a 50 ps step took 3,064 and 112 s.
 
 **The converter's window was wider than the replica's.** In the first
 integrated run the replica search chose code 39, and the converter then flagged
@@ -62,7 +78,7 @@ gate load on OUTN from two and2_1 cells and one and3_1.
 found the offset on the last-comparison threshold within 0.5 LSB. In mismatch
 samples at tt the offset exceeded that, so the search failed before any
 staircase ran. The search now bisects the sign of comparison 1 from -2 to +2
-LSB in five halvings.
+LSB in four halvings.
 
 **Power-down current was 4.0 uA at ff and 85 C.** The clock toggled the pin
 buffer, a 15 fF route and the input of the SAR logic's own clock gate at 40
@@ -73,8 +89,8 @@ to 0.011 uA (``powerdown`` bench at tt, schematic).
 
 **The sign of a small residue depended on the time step.** At a residue of
 -0.22 LSB on the last comparison, a 200 ps largest step gave the wrong sign
-and a 50 ps step the right one. The full-circuit runs use a 50 ps largest
-step.
+and a 50 ps step the right one. The full-circuit runs then used a 50 ps
+largest step, until the truncation error was tightened as described above.
 
 **The window of comparison 1 is wider in the converter than in the replica
 (open).** In the CI run of this release the ``function`` bench at tt gave code

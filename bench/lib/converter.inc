@@ -50,6 +50,15 @@ xadc vdd vss vref inp inn clk pd rst_n cal_en dither_en dither
 + dout5 dout4 dout3 dout2 dout1 dout0 done flag flag_early code5 code4 code3 code2 code1 code0
 + ostra_adc
 
+* trial end
+* A bisection trial stops its transient once TRIAL_END passes 0.8 V, about
+* 0.35 ns after DONE rises, so that the code has been registered. The trial
+* source stays low outside the bisections.
+vtrial trial 0 0
+btrial_done trial_done 0 v = v(trial) * (time > 7e-9 ? v(done) : 0)
+rtrial_done trial_done trial_end 1k
+ctrial_end trial_end 0 1p
+
 * output loads, a 20 fF input each
 cload_dout5 dout5 vss 20f
 cload_dout4 dout4 vss 20f

@@ -10,20 +10,23 @@
 set num_threads=1
 
 * Find the offset on the sign of comparison 1, where codes 31 and 32 meet,
-* by five halvings of the bracket from -2 to +2 LSB. The bracket is wide
-* because mismatch samples have offsets near 1 LSB.
-save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+* by four halvings of the bracket from -2 to +2 LSB, which leave it within
+* 0.125 LSB. The bracket is wide because mismatch samples have offsets near
+* 1 LSB.
+save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(trial_end)
 let low = -2
 let high = 2
 let step = 0
 let offset_lsb = 0
 if search_ok eq 1
   echo "measuring the offset"
-  while step lt 5
+  alter @vtrial[dc] = 1
+  stop when v(trial_end) > 0.8
+  while step lt 4
     let middle = (low + high) / 2
     let shift = middle - 0.5
     alter @voffset[dc] = $&shift
-    tran 50p 28n
+    tran 50p 28n 0 200p
     let done_time = -1
     meas tran done_time when v(done)=$&search_half rise=1
     if done_time lt 0
@@ -47,6 +50,7 @@ if search_ok eq 1
     end
     let step = step + 1
   end
+  alter @vtrial[dc] = 0
 end
 let offset_lsb = (low + high) / 2
 echo "offset_lsb = $&offset_lsb"

@@ -5,10 +5,11 @@
 * its own declares them in a control block above this include.
 
 * The replica of comparator, flag latch, delay line and bias DAC sees +1 LSB
-* on its first comparison and -1 LSB on its second. The race between ready
-* and delayed clock is decided within a few picoseconds, so the search runs
-* with a maximum step of 20 ps. A flag on either means
-* the window is still wider than 1 LSB, so the trial bit stays set.
+* on its first comparison and -1 LSB on its second. A flag on either means
+* the window is still wider than 1 LSB, so the trial bit stays set. The race
+* between ready and delayed clock is decided within a few picoseconds, and
+* the configuration's trtol of 1 keeps it as accurate here as in the
+* converter.
 
 .csparam search_supply = {vdd}
 
@@ -66,7 +67,7 @@ while bit ge 0
   let level = search_supply * (floor(trial / 1) - 2 * floor(trial / 2))
   alter @vsearch0[dc] = $&level
 
-  tran 20p 4.3n
+  tran 50p 4.3n 0 200p
   let late_above = -1
   let late_below = -1
   meas tran late_above max v(replica_late) from=1n to=2.4n
