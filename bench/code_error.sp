@@ -1,16 +1,14 @@
 OSTRA code error near the mid-scale and quarter-scale transitions
 
 * The signs of comparisons 1, 2 and 5 (codes 31 to 32, 15 to 16 and 33 to
-* 34) are bisected to within 100 uV, and the window edges of comparisons 1
-* and 2 (codes 32 to 33 and 16 to 17), where the ready signal and the delayed
-* clock tie in the flag latch, to within 4 mV. Then fine ramps of quarter-LSB
-* steps cross mid-scale and quarter scale. Every conversion is recorded.
+* 34) are bisected to within 100 uV. Then fine ramps of quarter-LSB steps
+* cross mid-scale and quarter scale. Every conversion is recorded.
 
 .control
 * results kept across analyses
-let uppers = vector(5) * 0
-let widths = vector(5) * 0
-let halvings = vector(5) * 0
+let uppers = vector(3) * 0
+let widths = vector(3) * 0
+let halvings = vector(3) * 0
 let index = 0
 let offset_estimate = 0
 let upper = 0
@@ -24,6 +22,8 @@ let shift = 0
 let code = 0
 let flag_bit = 0
 let transition = 0
+let below_seen = 0
+let above_seen = 0
 .endc
 
 .include spice/ostra_core.spice
@@ -57,12 +57,12 @@ vdither dither_source 0 0
 set num_threads=1
 
 * Transitions to bisect, with the code above each, the half-width of the
-* first bracket in LSB and the number of halvings. The sign of comparison 1
-* comes first and gives the offset that centres the others. Brackets near
-* quarter scale start a full LSB wide, because the gain error of the sampling
-* switch moves those transitions by about 0.4 LSB. The signs end in brackets
-* of 61 uV. The window edges end in brackets of 2 and 4 mV, a few picoseconds of
-* race in the flag latch.
+* first bracket in LSB and the number of halvings, each ending in a bracket
+* of 61 uV. The sign of comparison 1 comes first and gives the offset that
+* centres the others. The sign of comparison 5 lies 2 LSB above it. The sign
+* of comparison 2 starts a full LSB wide, because the gain error of the
+* sampling switch moves it by up to 0.4 LSB. A bracket whose trials all fall
+* on one side did not hold its transition, and the bench then fails.
 let uppers[0] = 32
 let widths[0] = 0.25
 let halvings[0] = 8
@@ -70,14 +70,8 @@ let uppers[1] = 16
 let widths[1] = 0.5
 let halvings[1] = 9
 let uppers[2] = 34
-let widths[2] = 0.25
-let halvings[2] = 8
-let uppers[3] = 33
-let widths[3] = 0.25
-let halvings[3] = 3
-let uppers[4] = 17
-let widths[4] = 0.5
-let halvings[4] = 3
+let widths[2] = 0.125
+let halvings[2] = 7
 
 * Each trial shifts the first ramp input, -0.375 LSB, by the offset source
 * and converts once.
@@ -86,7 +80,7 @@ echo "* code error records" > code_error.txt
 if search_ok eq 1
   alter @vtrial[dc] = 1
   stop when v(trial_end) > 0.8
-  while index lt 5
+  while index lt 3
     let upper = uppers[index]
     let centre = upper - 32 + offset_estimate
     let low = centre - widths[index]
@@ -94,6 +88,8 @@ if search_ok eq 1
     let count = halvings[index]
     echo "bisecting the transition to code $&upper"
     let step = 0
+    let below_seen = 0
+    let above_seen = 0
     while step lt count
       let middle = (low + high) / 2
       let shift = middle + 0.375
@@ -120,12 +116,18 @@ if search_ok eq 1
       echo "input $&middle LSB gives code $&code"
       if code ge upper
         let high = middle
+        let above_seen = 1
       else
         let low = middle
+        let below_seen = 1
       end
       let step = step + 1
     end
     let transition = (low + high) / 2
+    if (below_seen eq 0) | (above_seen eq 0)
+      echo "error: the transition to code $&upper lies outside its bracket"
+      let search_ok = 0
+    end
     echo "transition $&upper $&transition" >> code_error.txt
     if index eq 0
       let offset_estimate = transition

@@ -1,9 +1,9 @@
 OSTRA conversion time with a 50% clock
 
-* A full-scale step is followed by inputs near a threshold of comparison 1
-* and of comparison 5, where a late decision ends the cycle, and a step back
-* to full scale. The tracking that each next input needs is measured on the
-* top plates after DONE.
+* A full-scale step is followed by an input near a threshold of comparison
+* 5, where a late decision ends the slowest cycle, and a step back to full
+* scale. The tracking that each next input needs is measured on the top
+* plates after DONE.
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
@@ -15,9 +15,8 @@ OSTRA conversion time with a 50% clock
 vstair stair 0 pwl(
 + 0 31.5
 + 6n 31.5 6.1n -31.5
-+ 31n -31.5 31.1n 0.0005
-+ 56n 0.0005 56.1n 2.0005
-+ 81n 2.0005 81.1n 31.5
++ 31n -31.5 31.1n 2.0005
++ 56n 2.0005 56.1n 31.5
 + )
 vexact exact 0 0
 
@@ -35,7 +34,7 @@ set num_threads=1
 if search_ok eq 1
   save v(clk) v(done) v(stair) v(exact) v(xadc.xcore.topp) v(xadc.xcore.topn)
   echo "running the conversions"
-  tran 50p 130n 0 200p
+  tran 50p 105n 0 200p
   set wr_singlescale
   set wr_vecnames
   wrdata conversion.dat v(clk) v(done) v(stair) v(exact) v(xadc.xcore.topp) v(xadc.xcore.topn)

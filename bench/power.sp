@@ -2,7 +2,7 @@ OSTRA active power on a sine
 
 * A -1 dBFS sine at 5 MHz gives 8 distinct samples at 40 MS/s, with the
 * dither on and its bit changed at random periods. Power is averaged over the
-* 8 conversions from the second sampling edge.
+* 4 conversions from the second sampling edge, half a period of the sine.
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
@@ -19,16 +19,15 @@ vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
 vpd pd_source 0 0
 vcal_en cal_en_source 0 0
 vdither_en dither_en_source 0 {vdd}
-vdither dither_source 0 pwl(0 0 31n 0 31.1n {vdd} 56n {vdd} 56.1n 0 81n 0 81.1n {vdd}
-+ 131n {vdd} 131.1n 0 156n 0 156.1n {vdd} 181n {vdd} 181.1n 0)
+vdither dither_source 0 pwl(0 0 31n 0 31.1n {vdd} 56n {vdd} 56.1n 0 81n 0 81.1n {vdd})
 
 .control
 set num_threads=1
 if search_ok eq 1
   save v(clk) i(vdd) i(vreference) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
   save v(flag) v(stair) v(exact)
-  echo "running 9 conversions"
-  tran 50p 231n 0 200p
+  echo "running 5 conversions"
+  tran 50p 131n 0 200p
   set wr_singlescale
   set wr_vecnames
   wrdata power.dat v(clk) i(vdd) i(vreference) v(done) v(dout5) v(dout4) v(dout3) v(dout2)

@@ -11,19 +11,35 @@ Converter level and benches
 202 s on this machine, with 1,561 time points for 6,626 Newton iterations over
 9,526 circuit equations. The bench asked for a 20 ps print step, and ngspice
 caps its largest internal step at the print step, so quiet tracking phases
-were crossed in 20 ps steps. A 200 ps print step gave 462 time points and
-83 s for the same run. The benches now use 50 ps (see the next notes), which
-costs about a third more than 200 ps. The remaining cost comes from
-the kit's transistor model, whose body resistance network (rbodymod = 1) and
-source and drain resistances give each device about five internal nodes.
+were crossed in 20 ps steps. A 200 ps print step gave 462 time points and 83 s
+for the same run. The benches then used a 50 ps largest step, and the note on
+the truncation error below gives the step control used now. The remaining cost
+comes from the kit's transistor model, whose body resistance network (rbodymod
+= 1) and source and drain resistances give each device about five internal
+nodes.
 
-**CI outgrew its time.** With every bench at three corners, two
-temperatures for the conversion row and five mismatch samples, the clean-clone
-CI run of commit 88f5286 was heading for about 110 minutes on 8 cores, close
-to the 120-minute cap, against the 30 minutes the specification aims at. The
-conversion, code error and wake-up benches were shortened, and the SAR logic,
-which holds 1,260 of the deck's 1,800 transistors, is the first place to save
-simulation time.
+**CI outgrew its time.** With every bench at three corners, two temperatures
+for the conversion row and five mismatch samples, the clean-clone CI run of
+commit 88f5286 was heading for about 110 minutes on 8 cores, close to the
+120-minute cap, against the 30 minutes the specification aims at. The
+conversion, code error and wake-up benches were shortened, but the CI run of
+commit 1b1aeb9 still did not finish within 120 minutes. The benches now run
+fewer conversions. Each bisection trial stops 0.35 ns after DONE instead of
+running to 28 ns. The offset search takes four halvings instead of five, which
+leave the offset within 0.125 LSB. The function staircase holds 8 conversions
+instead of 12. The repeated mid-scale input, the input at -0.5 LSB and the
+steps from +28.5 and -28.5 LSB were dropped, and the inputs beside the end
+transitions now step to the exact codes near mid-scale instead. The wake-up
+bench runs one conversion before power-down and two after each release
+instead of two and five, the conversion bench four instead of six and the
+power bench five instead of 17.
+In code_error the sign of comparison 5 starts from a bracket of 0.25 LSB
+around the sign of comparison 1 moved by 2 LSB, and the window edges of
+comparisons 1 and 2 are no longer bisected. The window search runs its two
+comparisons in 3.5 ns instead of 4.3 ns, and every operating point starts
+with gmin stepping, which needs a quarter of the Newton iterations of the
+plain attempt that failed first. The SAR logic, which holds 1,260 of the deck's
+1,800 transistors, is the first place to save simulation time.
 
 **Results of the control block vanished.** A vector that ngspice's control
 language creates after an analysis belongs to that analysis and is out of

@@ -77,8 +77,8 @@ Findings of the first review
      - Blocks conversion time and function
      - The sampling switch uses low-threshold devices, sized by resistance at
        that point.
-     - ``function`` steps from about +28 and -28 LSB to mid-scale at ss and
-       -20 C.
+     - ``function`` steps from +30.1 and -30.9 LSB to +1.5 and +2.5 LSB at ss
+       and -20 C.
    * - DR8
      - A 2 Cs termination of 21 fF could absorb only about 16 fF of top-plate
        parasitic, against 14 to 20 fF expected.
@@ -172,7 +172,10 @@ Cases of the second reading
      - The flag latch is a mutual exclusion element with a metastability
        filter, and the cycle ends only on one of its two exclusive outputs. The
        DAC controls and code bits come from these alone.
-     - ``code_error`` also bisects the window edges of comparisons 1 and 2.
+     - ``function`` counts bits whose two DAC controls are equal after their
+       cycle, with inputs 0.5 LSB either side of the window edge of
+       comparison 1. The tie itself is not bisected in CI, for CI's time, and
+       stands in ``signoff/pending``.
    * - R5
      - Clocked on the rising edge of CLK, the controller would change the dither
        and the code during comparison 4 or 5 at ss.

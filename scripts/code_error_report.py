@@ -6,7 +6,7 @@ import sys
 from conversions import decode, ideal_code
 from waves import WaveformError, figure, read_wrdata, report
 
-TRANSITIONS = (32, 16, 34, 33, 17)
+TRANSITIONS = (32, 16, 34)
 
 
 def read_records(path):

@@ -8,7 +8,7 @@ import synthetic
 
 def records_text(offset=0.0, extra=""):
     lines = ["* code error records"]
-    for upper in (32, 16, 34, 33, 17):
+    for upper in (32, 16, 34):
         lines.append(f"transition {upper} {upper - 32 + offset}")
     lines.append(f"conversion {offset + 0.01} 32 0")
     lines.append(f"conversion {offset - 0.01} 31 1")
@@ -65,4 +65,4 @@ def test_report_with_ramp(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["offset_lsb"]) == pytest.approx(0.5)
     assert figures["max_error_lsb"] == "2"
-    assert float(figures["transition33_error_lsb"]) == pytest.approx(0.0)
+    assert float(figures["transition34_error_lsb"]) == pytest.approx(0.0)

@@ -14,13 +14,13 @@
 .csparam search_supply = {vdd}
 
 * replica inputs through the source impedance
-vreplica_p replica_source_p 0 pwl(0 {vcm+vref/64} 2.4n {vcm+vref/64} 2.45n {vcm-vref/64})
-vreplica_n replica_source_n 0 pwl(0 {vcm-vref/64} 2.4n {vcm-vref/64} 2.45n {vcm+vref/64})
+vreplica_p replica_source_p 0 pwl(0 {vcm+vref/64} 1.8n {vcm+vref/64} 1.85n {vcm-vref/64})
+vreplica_n replica_source_n 0 pwl(0 {vcm-vref/64} 1.8n {vcm-vref/64} 1.85n {vcm+vref/64})
 rreplica_p replica_source_p replica_inp 50
 rreplica_n replica_source_n replica_inn 50
 
 * replica clock and controls through kit buffers
-vreplica_clock replica_clock_source 0 pwl(0 0 1n 0 1.05n {vdd} 2.2n {vdd} 2.25n 0 2.8n 0 2.85n {vdd} 4n {vdd} 4.05n 0)
+vreplica_clock replica_clock_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.7n {vdd} 1.75n 0 2.2n 0 2.25n {vdd} 3.4n {vdd} 3.45n 0)
 xreplica_clock replica_clock_source vss vss vdd_bench vdd_bench replica_clock sky130_fd_sc_hd__buf_2
 vsearch5 search_code5 0 0
 vsearch4 search_code4 0 0
@@ -67,11 +67,11 @@ while bit ge 0
   let level = search_supply * (floor(trial / 1) - 2 * floor(trial / 2))
   alter @vsearch0[dc] = $&level
 
-  tran 50p 4.3n 0 200p
+  tran 50p 3.5n 0 200p
   let late_above = -1
   let late_below = -1
-  meas tran late_above max v(replica_late) from=1n to=2.4n
-  meas tran late_below max v(replica_late) from=2.8n to=4.3n
+  meas tran late_above max v(replica_late) from=0.5n to=1.8n
+  meas tran late_below max v(replica_late) from=2.2n to=3.5n
   if (late_above lt 0) | (late_below lt 0)
     echo "error: the flag of trial code $&trial was not measured"
     let search_ok = 0
