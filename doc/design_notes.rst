@@ -30,7 +30,7 @@ leave the offset within 0.125 LSB. The function staircase holds 8 conversions
 instead of 12. The repeated mid-scale input, the input at -0.5 LSB and the
 steps from +28.5 and -28.5 LSB were dropped, and the inputs beside the end
 transitions now step to the exact codes near mid-scale instead. The wake-up
-bench runs one conversion before power-down and two after each release
+bench runs one conversion before power-down and three after each release
 instead of two and five, the conversion bench four instead of six and the
 power bench five instead of 17.
 In code_error the sign of comparison 5 starts from a bracket of 0.25 LSB
