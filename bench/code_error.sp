@@ -60,15 +60,15 @@ set num_threads=1
 * first bracket in LSB and the number of halvings, each ending in a bracket
 * of 61 uV. The sign of comparison 1 comes first and gives the offset that
 * centres the others. The sign of comparison 5 lies 2 LSB above it. The sign
-* of comparison 2 starts a full LSB wide, because the gain error of the
-* sampling switch moves it by up to 0.4 LSB. A bracket whose trials all fall
-* on one side did not hold its transition, and the bench then fails.
+* of comparison 2 starts 2 LSB wide, because the gain error of the sampling
+* switch moves it by up to 0.6 LSB. A bracket whose trials all fall on one
+* side did not hold its transition, and the bench then fails.
 let uppers[0] = 32
 let widths[0] = 0.25
 let halvings[0] = 8
 let uppers[1] = 16
-let widths[1] = 0.5
-let halvings[1] = 9
+let widths[1] = 1
+let halvings[1] = 10
 let uppers[2] = 34
 let widths[2] = 0.125
 let halvings[2] = 7
