@@ -1,8 +1,9 @@
 OSTRA active power on a sine
 
 * A -1 dBFS sine at 5 MHz gives 8 distinct samples at 40 MS/s, with the
-* dither on and its bit changed at random periods. Power is averaged over the
-* 4 conversions from the second sampling edge, half a period of the sine.
+* dither on and its bit changed in some periods and held in others. Power is
+* averaged over the 4 conversions from the second sampling edge, half a
+* period of the sine.
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice

@@ -62,16 +62,16 @@ replaced it.
 the time step near the race between RDY and CLKD grow until the outcome
 depended on the largest step. On the replica at code 49 with +1 LSB, RDY led
 CLKD by 16.7 ps with a 50 ps largest step, by -14.0 ps with 60 ps, by 8.6 ps
-with 100 ps or more, and by 7.0 ps with any fixed step of 10 ps or less. In a
+with 100 ps or more, and by 7.0 ps with any largest step of 10 ps or less. In a
 one-conversion run at tt the race of comparison 1 moved by 34 ps between a
 20 ps and a 50 ps largest step, and the search had run with the one and the
 converter with the other. A smaller largest step costs as much as a tighter
 truncation error for the same accuracy. With trtol = 2 the lead stays within
 2.5 ps of the fixed-step result for any largest step from 50 to 200 ps, and
 with trtol = 1 within 0.3 ps. Every run now uses trtol = 2 and a 200 ps
-largest step. One 29 ns conversion at tt then takes 4,176 Newton iterations
-and 113 s of analysis time, where trtol = 1 takes 5,709 and 184 s and the
-default with a 50 ps step took 3,064 and 112 s.
+largest step. One 29 ns conversion at tt then takes 4,176 Newton iterations,
+where trtol = 1 takes 5,709 and the default with a 50 ps step took 3,064.
+With three other runs sharing the machine, the 4,176 iterations took 113 s.
 
 **The converter's window was wider than the replica's.** In the first
 integrated run the replica search chose code 39, and the converter then flagged
@@ -108,16 +108,17 @@ to 0.011 uA (``powerdown`` bench at tt, schematic).
 and a 50 ps step the right one. The full-circuit runs then used a 50 ps
 largest step, until the truncation error was tightened as described above.
 
-**The window of comparison 1 is wider in the converter than in the replica
-(open).** In the CI run of this release the ``function`` bench at tt gave code
-32 with FLAG low for an input of +1.5 LSB after offset removal, where 33 with
-FLAG high is right. Comparison 1 was flagged at a residue of 1.5 LSB, while
-the replica search had set the window to 1 LSB (code 49). A single conversion
-of the same input straight after reset, with the same code, let RDY lead the
-delayed clock by 29 ps, where the replica at 1.5 LSB leads by 15 ps, so the
-miss depends on the conversions before it. The likely cause is memory in the
-comparator or the delay line from the previous comparison, and it is not
-fixed in this release. The function bench keeps the case.
+**The window of comparison 1 looked wider in the converter than in the
+replica.** In the CI run of commit 88f5286 the ``function`` bench at tt gave
+code 32 with FLAG low for an input of +1.5 LSB after offset removal, where 33
+with FLAG high is right. Comparison 1 was flagged at a residue of 1.5 LSB,
+while the replica search had set the window to 1 LSB. A single conversion of
+the same input straight after reset resolved it, so memory in the comparator
+or the delay line was suspected. The cause was the truncation error described
+above: the converter ran with a 50 ps largest step and the search with 20 ps,
+and the race moved by tens of picoseconds with the step. With trtol = 2 in
+every run the same input gives code 33 with FLAG high at tt (``function`` in
+the CI run of commit d0dde54, schematic).
 
 **The full-scale codes at ff are 2 LSB high.** At ff the gain error of the
 sampling switch (3.65%, see below) turns an input of +29.875 LSB into code 63

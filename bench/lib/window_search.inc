@@ -8,8 +8,8 @@
 * on its first comparison and -1 LSB on its second. A flag on either means
 * the window is still wider than 1 LSB, so the trial bit stays set. The race
 * between ready and delayed clock is decided within a few picoseconds, and
-* the configuration's trtol of 1 keeps it as accurate here as in the
-* converter.
+* the configuration's truncation error setting keeps it as accurate here as
+* in the converter.
 
 .csparam search_supply = {vdd}
 

@@ -15,7 +15,7 @@ metastable comparator can neither stall the loop nor leave the DAC half
 switched, and no sparkle code appears.
 
 This is the first release. Every block is a first-cut transistor design
-simulated from its schematic at the typical corner. Nothing is drawn yet, and
+simulated from its schematic at every corner. Nothing is drawn yet, and
 the calibration controller, the real-number model and the datasheet come in
 later releases.
 
@@ -60,39 +60,42 @@ hand-written SPICE with estimated wire loads.
 ## Results
 
 Every figure below comes from the schematic netlists (nothing is drawn or
-extracted yet) in the CI run of commit 88f5286, `signoff run
-signoff/ostra.toml`, unless the row says otherwise. To fit CI's time, the
-`conversion`, `code_error` and `wakeup` benches were shortened after that run
-(six conversions instead of eight, fewer ramp points and window-edge halvings,
-five conversions after each wake-up instead of six), so the next CI run can
-move their figures slightly. The limits are the
-specification's. Rows that are not met stand in `signoff/pending` with their
-figures.
+extracted yet) in the clean-clone CI run of commit d0dde54, `bash .ci/run`
+with `signoff run signoff/ostra.toml`, unless the row says otherwise. The
+limits are the specification's. Rows that are not met stand in
+`signoff/pending` with their figures.
 
 | Row | Limit | Result | Bench and corners | Status |
 |---|---|---|---|---|
-| function_typical | 0 bad conversions | 1 of 12 bad | `function`, tt | missed |
-| function | 0 bad conversions | 1 at tt, 0 at ss, 3 at ff | `function`, tt, ss, ff | missed |
-| function_mismatch | 0 bad conversions | 5, 7, 3 and 3 of 12 bad in samples 1 to 4, no delay code found in sample 5 | `function`, 5 mismatch samples at tt | missed |
-| code_error | 1 LSB | 1 LSB at ss over 45 conversions, 1 LSB over the bisection conversions at tt and the 29 done at ff; the rest had not run when this table was written | `code_error`, tt, ss, ff | pending |
-| conversion_time | 25 ns | 16.9 and 17.4 at tt, 24.2 and 23.5 at ss, 13.2 and 14.1 at ff (ns, -20 and 85 C) | `conversion`, every corner at -20 and 85 C | met |
-| conversion_time_50msps (stretch) | 20 ns | 24.2 ns at ss | `conversion` | missed, gates nothing |
-| delay_step | 0.4 | 0.157 at -20 C, 0.138 at 85 C, from `signoff sim` of the same netlists outside CI | `delay_step`, ff | met |
-| wakeup | 200 ns | not finished when this table was written | `wakeup`, tt, ss, ff | pending |
-| powerdown_current | 2 uA | 1.01 uA, from `signoff sim` of the same netlists outside CI | `powerdown`, ff at 85 C | met |
-| active_power | 0.8 mW | not finished when this table was written | `power`, tt | pending |
+| function_typical | 0 bad conversions | 0 of 8 bad | `function`, tt | met |
+| function | 0 bad conversions | 0 at tt, 0 at ss, 1 of 8 at ff, where +29.875 LSB gives code 63 for 61 through the sampling switch's gain error | `function`, tt, ss, ff | missed |
+| function_mismatch | 0 bad conversions | 2, 3 and 3 of 8 bad in samples 1, 3 and 4; no staircase in sample 2, whose offset search put the sign of comparison 1 beyond +2 LSB, nor in sample 5, whose delay code search ended at code 63 | `function`, 5 mismatch samples at tt | missed |
+| code_error | 1 LSB | 1 LSB at tt, ss and ff, over 31 conversions each | `code_error`, tt, ss, ff | met |
+| conversion_time | 25 ns | 16.24 and 16.87 at tt, 24.10 and 23.37 at ss, 12.66 and 13.45 at ff (ns, -20 and 85 C) | `conversion`, every corner at -20 and 85 C | met |
+| conversion_time_50msps (stretch) | 20 ns | 24.10 ns at ss, -20 C | `conversion` | missed, gates nothing |
+| delay_step | 0.4 | 0.157 at -20 C, 0.138 at 85 C | `delay_step`, ff | met |
+| wakeup | 200 ns | 65.6 ns at tt, 70.6 ns at ss, 62.9 ns at ff, the worst of three releases at different CLK phases | `wakeup`, tt, ss, ff | met |
+| powerdown_current | 2 uA | 1.02 uA | `powerdown`, ff at 85 C | met |
+| active_power | 0.8 mW | 0.391 mW (198 uA from VDD, 34.8 uA from VREF) over four conversions of a -1 dBFS sine | `power`, tt | met |
 | flag_rate, sndr, sndr_mismatch, model_agreement | | not built | model, later release | pending |
 | logic_bench, logic_reset, flow rows | | not built | controller, later release | pending |
 
-Outside the rows, the same CI run gives a CLK-to-DONE time of 14.8 to 15.1 ns
-at tt, 19.6 to 19.7 ns at ss and 11.4 to 12.3 ns at ff (`conversion`), and an
-untrimmed offset of -0.06 LSB at tt (`function`). The bisection of the
-window edge of comparison 1 in `code_error` puts that edge between 1.19 and 1.22 LSB at tt
-and 1.24 LSB at ss. A run of `powerdown` at tt,
-outside CI, gave 0.011 uA, and `delay_step` at tt, 27 C, gave 0.132. The
-planted fault, crossed controls of the 16 LSB and 8 LSB bits, is aimed at
-`function_typical`, which already misses without it, so the fault check stays
-open in `signoff/pending` until that row is met.
+Outside the rows, the same run gives a CLK-to-DONE time of 14.4 to 14.8 ns
+at tt, 19.5 to 19.6 ns at ss and 11.2 to 11.8 ns at ff (`conversion`), and an
+untrimmed offset of -0.001 LSB at every corner (`code_error`). The sign of
+comparison 2 lies 0.37 LSB above its nominal place at tt, 0.17 LSB at ss and
+0.54 LSB at ff, from the gain error of the sampling switch. The replica
+search chose delay code 47 at tt, 40 at ss and 48 at ff for the `function`
+bench.
+Its inputs an eighth of an LSB either side of the nominal transitions into
+codes 1 and 62 do not bracket the first and last transitions at any corner,
+because the sampling switch's gain error moves them, so the bench prints a
+note instead of those two figures. After PD is released, the first one or
+two conversions give wrong codes while the delay bias settles, one of them
+29 LSB off at ff, and every conversion from 71 ns after the release on is
+right (`wakeup`).
+
+The planted fault, crossed controls of the 16 LSB and 8 LSB bits on the P side, makes `function_typical` fail with 5 of 8 conversions bad.
 
 ## Getting started
 
@@ -102,8 +105,8 @@ tool and must be installed on the machine. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`.
 
-To set up and convert a sine at the typical corner (the 16 conversions of the
-power bench, with the delay code found by the replica search), run
+To set up and convert a sine at the typical corner (the five conversions of
+the power bench, with the delay code found by the replica search), run
 
     python3 -m pip install numpy pytest && make sine
 
@@ -116,19 +119,21 @@ configuration in `signoff/`, run
 
 ## Simulation cost
 
-One conversion of the whole circuit at tt costs about 117 s of CPU, against
-the 15 s that the plan allowed. That was measured with `/usr/bin/time` on one
-29 ns transient of the conversion bench's netlist with a 50 ps largest step,
-netlist parsing included, on this 8-core machine while CI ran. The deck holds
-about 1,800 transistors, 1,260 of them in the SAR logic, and the kit's
-transistor model gives each about five internal nodes (9,526 circuit
-equations). The CI run of commit 88f5286, `bash .ci/run` on a
-clean clone with an empty HOME, had run for 75 minutes of wall time on 8 cores
-when this README was written, and its longest bench (`code_error` at ff) was
-heading for about 110 minutes, roughly 800 CPU minutes against the 150 CPU
-minutes that the plan allowed. The `conversion`, `code_error` and `wakeup`
-benches were then shortened to bring a run near 90 minutes, and that shorter
-set has not yet run whole. Both misses stand in `signoff/pending`.
+One conversion of the whole circuit at tt costs 113 s of CPU, against the
+15 s that the plan allowed. That is ngspice's analysis time for one 29 ns
+transient of the converter and its bench fixture, without the window replica,
+with trtol = 2 and a 200 ps largest step: 4,176 Newton iterations over 9,053
+circuit equations, measured with ngspice's `rusage` on this 8-core machine
+while three other runs shared it. Netlist parsing adds about 10 s. With eight
+runs sharing the machine, as in CI, a conversion takes about 2.5 minutes. The
+deck holds about 1,800 transistors, 1,260 of them in the SAR logic, and the
+kit's transistor model gives each about five internal nodes. The clean-clone
+CI run of commit d0dde54, `bash .ci/run` with an empty HOME, took 106
+minutes of wall time on 8 cores, about 610 CPU minutes against the 150 that
+the plan allowed. That run ended SIGNOFF FAIL only because the pending row
+of the planted fault had gone stale once `function_typical` was met, and
+that row has been removed since. Both misses stand in `signoff/pending`, and the SAR logic is
+the first place to shrink.
 
 ## Layout of the repository
 
