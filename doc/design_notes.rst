@@ -24,7 +24,7 @@ commit 88f5286 was heading for about 110 minutes on 8 cores, close to the
 120-minute cap, against the 30 minutes the specification aims at. The
 conversion, code error and wake-up benches were shortened, but the CI run of
 commit 1b1aeb9 still did not finish within 120 minutes. The benches now run
-fewer conversions. Each bisection trial stops 0.35 ns after DONE instead of
+fewer conversions. Each bisection trial stops about 0.6 ns after DONE instead of
 running to 28 ns. The offset search takes four halvings instead of five, which
 leave the offset within 0.125 LSB. The function staircase holds 8 conversions
 instead of 12. The repeated mid-scale input, the input at -0.5 LSB and the

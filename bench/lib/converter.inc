@@ -52,7 +52,7 @@ xadc vdd vss vref inp inn clk pd rst_n cal_en dither_en dither
 
 * trial end
 * A bisection trial stops its transient once TRIAL_END passes 0.8 V, about
-* 0.35 ns after DONE rises, so that the code has been registered. The trial
+* 0.6 ns after DONE rises, so that the code has been registered. The trial
 * source stays low outside the bisections.
 vtrial trial 0 0
 btrial_done trial_done 0 v = v(trial) * (time > 7e-9 ? v(done) : 0)
