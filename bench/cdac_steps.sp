@@ -159,10 +159,12 @@ end
 if figures_missing > 0
   echo "error: $&figures_missing measurements failed, no figures printed"
 else
+  let step_sum = 0
   foreach bit 16 8 4 2
     let step_above = (rest_a_$bit - above_$bit) / lsb
     let step_below = (below_$bit - rest_b_$bit) / lsb
     let step = (step_above + step_below) / 2
+    let step_sum = step_sum + step
     echo "progress: bit $bit above $&step_above LSB, below $&step_below LSB"
     echo "step{$bit}_lsb = $&step"
   end
@@ -198,6 +200,18 @@ else
   let inject_bow = inject_p12 - (inject_0 + inject_p24) / 2
   echo "inject_gain_pct = $&inject_slope"
   echo "inject_bow_lsb = $&inject_bow"
+
+  * place the last transition from the held gain and the bit steps
+  * After comparisons 1 to 4 have all switched, the held value meets the four
+  * steps together. The window search sets the flag edge 1 LSB of input above
+  * that point, so the code reaches 63 there, whose ideal place is +31 LSB.
+  let held_gain = (held_p24 - held_m24) / (input_p24 - input_m24)
+  let last_transition = step_sum / held_gain + 1
+  let gain_code_error = last_transition - 31
+  echo "progress: steps add up to $&step_sum LSB, held gain $&held_gain"
+  echo "step_sum_lsb = $&step_sum"
+  echo "last_transition_lsb = $&last_transition"
+  echo "gain_code_error_lsb = $&gain_code_error"
 
   let charge = vref_charge / 1f
   echo "vref_charge_fc = $&charge"

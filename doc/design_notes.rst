@@ -191,12 +191,37 @@ capacitance after sampling and pulled the 16 LSB step down to 15.34 LSB.
 **The reference decoupling was too small.** The first cut gave about 5 pF
 because the area was wrong. The MOS part was enlarged to reach 21.8 pF.
 
-**The sampling switch's charge injection gives a gain error (open).** The
-signal-dependent channel charge of the transmission gate makes the held value
+**The sampling switch's charge injection gave a gain error.** The
+signal-dependent channel charge of the transmission gate made the held value
 2.6% larger than the input at tt (1.65% at ss and 3.65% at ff), about 0.8 LSB
-at full scale at tt, in the ``cdac_steps`` bench. Larger or smaller devices
-trade it against tracking time and did not bring it near 0.1 LSB. A
-bootstrapped NMOS switch would, and it is left for the next release.
+at full scale at tt, in the ``cdac_steps`` bench. The channel charge of the
+PMOS and the NMOS both raise the gain, and the PMOS, at L = 0.35, holds about
+four fifths of it. The bit capacitors now carry a gain trim of 2.1% of
+their units, taken from the termination, and the PMOS is 10 um wide instead
+of 12 um. The last transition then lies 0.03 LSB below its place at tt
+(``gain_code_error_lsb`` of ``cdac_steps``, schematic).
+
+**The smallest bits could not take a trim capacitor of their own.** 2.1% of
+one unit is 0.4 fF, and the smallest MIM the kit draws, 1 um square, gives
+2.6 fF. Bit 16 carries a 1.145 um MIM on each half, bit 8 one on its high
+half, and a 1 um MIM on the high half of bit 4 trims bits 4 and 2 together.
+Only the sum of the two halves of a bit sets its step, because the P side
+switches one half and the N side the other, so the uneven halves move the
+common mode by about 2 mV and leave the steps alone.
+
+**The gain spread between corners stays at 0.74 LSB (open).** After the trim
+the last transition lies 0.33 LSB above its place at ss and 0.40 LSB below it
+at ff (``cdac_steps``, schematic), against plus and minus 0.22 LSB. Two
+causes add. At ss the PMOS is off over the lower part of the range and the
+NMOS over the upper part, so less channel charge follows the input than at
+ff. The MIM also follows the cap corner while the switch and the comparator
+load do not, so at ss the steps are 0.7% larger and the injected charge is
+spread over 18% more capacitance. Narrowing the switch did not close it. The
+spread was 0.79 LSB with the PMOS at 12 um, 0.72 LSB at 10 um and 0.65 LSB at
+8 um, where full-scale tracking at ss grew from 2.7 to 3.7 ns. A standard
+threshold PMOS at L = 0.15 left 2 to 4 LSB of the previous sample on the top
+plates at ss. A switch whose charge does not follow the input, such as a
+bootstrapped NMOS, is the remaining fix.
 
 SAR logic
 ---------

@@ -272,8 +272,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 350 0 0 {name=CD model=cap_mim_m3_1 W=1.4
 C {lab_pin.sym} 3200 320 0 1 {name=l145 lab=TOP}
 C {lab_pin.sym} 3200 380 0 1 {name=l146 lab=BOTTOM_DITHER}
 T {W=L=1.42 for Cs/4} 3220 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 350 0 0 {name=CT model=cap_mim_m3_1 W=2.67 L=2.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 350 0 0 {name=CT model=cap_mim_m3_1 W=1.265 L=1.265 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3500 320 0 1 {name=l147 lab=TOP}
 C {lab_pin.sym} 3500 380 0 1 {name=l148 lab=VSS}
-T {W=L=2.67 for 2 Cs less 19 fF} 3520 390 0 0 0.2 0.2 {}
-T {of dither, switch, comparator and wiring} 3520 410 0 0 0.2 0.2 {}
+T {W=L=1.265 for 2 Cs less 18 fF of dither, switch, comparator and wiring} 3520 390 0 0 0.2 0.2 {}
+T {and less the 12.7 fF of gain trim on the bits} 3520 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 350 0 0 {name=CGH16 model=cap_mim_m3_1 W=1.145 L=1.145 MF=1 spiceprefix=X}
+C {lab_pin.sym} 320 320 0 1 {name=l150 lab=TOP}
+C {lab_pin.sym} 320 380 0 1 {name=l151 lab=BOTTOM_H16}
+T {W=L=1.145 adds the 2.1% sampling gain at tt} 340 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 350 0 0 {name=CGL16 model=cap_mim_m3_1 W=1.145 L=1.145 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 320 0 1 {name=l152 lab=TOP}
+C {lab_pin.sym} 720 380 0 1 {name=l153 lab=BOTTOM_L16}
+T {W=L=1.145 adds the 2.1% sampling gain at tt} 740 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 350 0 0 {name=CGH8 model=cap_mim_m3_1 W=1.145 L=1.145 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 320 0 1 {name=l154 lab=TOP}
+C {lab_pin.sym} 960 380 0 1 {name=l155 lab=BOTTOM_H8}
+T {W=L=1.145 adds 2.1% to bit 8 from one half} 980 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 350 0 0 {name=CGH4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 320 0 1 {name=l156 lab=TOP}
+C {lab_pin.sym} 1680 380 0 1 {name=l157 lab=BOTTOM_H4}
+T {W=L=1, the smallest MIM, adds 2.1% to bits 4 and 2 together} 1700 390 0 0 0.2 0.2 {}
