@@ -126,6 +126,27 @@ while k < 63
   let k = k + 1
 end
 
+* predict the calibrated code
+* The calibration holds the delay where it equals the comparator's decision
+* time at a 1 LSB input. The code is interpolated between the two codes whose
+* delays bracket that time, and held at 0 or 63 outside the range.
+let predicted = -1
+let k = 0
+while k < 63
+  if predicted lt 0 & delay[k] le decision[5] & delay[k + 1] gt decision[5]
+    let predicted = k + (decision[5] - delay[k]) / (delay[k + 1] - delay[k])
+  end
+  let k = k + 1
+end
+if predicted lt 0 & delay[0] gt decision[5]
+  echo "progress: every delay is longer than the decision time at 1 LSB, code 0 is predicted"
+  let predicted = 0
+end
+if predicted lt 0
+  echo "progress: every delay is shorter than the decision time at 1 LSB, code 63 is predicted"
+  let predicted = 63
+end
+
 if broken = 1 | tau_reg <= 0
   echo "error: a delay or decision time could not be measured"
 else
@@ -142,6 +163,9 @@ else
   echo "delay_code63_ps = $&delay_code63_ps"
   echo "largest_step_ps = $&largest_step_ps"
   echo "falling_steps = $&falling"
+  let span = delay[63] / delay[0]
+  echo "span = $&span"
+  echo "predicted_code = $&predicted"
 end
 .endc
 .end

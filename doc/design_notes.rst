@@ -164,6 +164,20 @@ rule. The current into the replica's input pair changes 3.6 to 5 times over
 the code, while the delay, which the rule was meant to bound, changes 1.25 to
 1.34 times.
 
+**The delay code spanned only 1.25 to 1.34 times.** VBN ran from 0.933 V at
+code 0 to 0.788 V at code 63, where the delay still rises slowly with VBN, so
+the converter's search found codes 47, 40 and 48 at tt, ss and ff, and the
+codes above 48 added only 5 to 7% of delay. A mismatch sample ended its
+search at code 63. RBOTTOM is now 215 um long instead of 277 um, which puts
+code 0 at 0.912 V, and RBASE 270 um instead of 300 um, which raises the step
+from 2.3 to 2.45 mV at tt. The delay now spans 1.40 to 1.77 times, the
+calibrated code predicted from the delay and the decision time at 1 LSB lies
+between 22 and 37 at every corner at -20 and 85 C, and the largest step is
+0.26 of the regeneration time constant at ff and -20 C (``delay_step``,
+schematic). With the old divider the same prediction gave 38.9 at -20 C and
+47.3 at 85 C at tt, where the converter's search found 47 at 27 C, so the
+converter may settle a few codes above the prediction.
+
 **The extra-high poly resistor found a false operating point.** With
 res_xhigh_po, VBN settled at -23.8 V with 0.28 A from VREF at tt and -20 C for
 some codes, and CLKD never rose. The divider uses res_high_po.

@@ -38,11 +38,11 @@ C {lab_pin.sym} 400 -190 0 1 {name=l9 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 400 -130 0 1 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 380 -160 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {L=20 for 19 kohm, sets the code step and the settling} 460 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 80 0 0 {name=RBOTTOM W=0.35 L=277 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 80 0 0 {name=RBOTTOM W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 50 0 1 {name=l12 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 400 110 0 1 {name=l13 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 380 80 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {L=277 puts VBN at 0.93 VREF at code 0} 460 70 0 0 0.2 0.2 {}
+T {L=215 puts VBN at 0.91 VREF at code 0, so that tt calibrates near code 32} 460 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 240 0 0 {name=MFOOT W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -52,11 +52,11 @@ C {lab_pin.sym} 420 210 0 1 {name=l16 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 420 270 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 240 0 1 {name=l18 sig_type=std_logic lab=VSS}
 T {W=1 keeps its share of the divider small} 460 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -160 0 0 {name=RBASE W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -160 0 0 {name=RBASE W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -190 0 1 {name=l19 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1000 -130 0 1 {name=l20 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 980 -160 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {L=300 for a base current near 2 uA} 1060 -170 0 0 0.2 0.2 {}
+T {L=270 for 2.2 uA and a step of 2.45 mV at tt, a delay span near 1.6} 1060 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MBASE W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
