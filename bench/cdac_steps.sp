@@ -201,7 +201,7 @@ else
   echo "inject_gain_pct = $&inject_slope"
   echo "inject_bow_lsb = $&inject_bow"
 
-  * place the last transition from the held gain and the bit steps
+  * place the last transition
   * After comparisons 1 to 4 have all switched, the held value meets the four
   * steps together. The window search sets the flag edge 1 LSB of input above
   * that point, so the code reaches 63 there, whose ideal place is +31 LSB.

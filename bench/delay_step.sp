@@ -49,7 +49,7 @@ clate_comparator late_comparator 0 15f
 
 .control
 set num_threads=1
-save clk_delay clkd clk_comparator rdy
+save clk_delay clkd clk_comparator rdy vbn
 let broken = 0
 
 * sweep the comparator input
@@ -93,21 +93,26 @@ let tau_reg = -(4 * sxy - sx * sy) / (4 * sxx - sx * sx)
 * sweep the delay code
 alterparam input = 31.25e-3
 let delay = vector(64)
+let bias = vector(64)
 let k = 0
 while k < 64
   alterparam code = $&k
   reset
   tran 2p 1.2n
   let td = -1
+  let level = -1
   meas tran td trig v(clk_delay) val=0.9 rise=1 targ v(clkd) val=0.9 rise=1
+  meas tran level find v(vbn) at=0.2n
   set measured = "$&td"
+  set measured_bias = "$&level"
   setplot const
   destroy all
-  if $measured <= 0
+  if $measured <= 0 | $measured_bias <= 0
     let broken = 1
   end
   let delay[k] = $measured
-  echo "code $&k, delay $measured s"
+  let bias[k] = $measured_bias
+  echo "code $&k, delay $measured s, VBN $measured_bias V"
   let k = k + 1
 end
 
@@ -163,6 +168,12 @@ else
   echo "delay_code63_ps = $&delay_code63_ps"
   echo "largest_step_ps = $&largest_step_ps"
   echo "falling_steps = $&falling"
+  let vbn_step_mv = (bias[0] - bias[63]) / 63 / 1m
+  let vbn_code0_v = bias[0]
+  let vbn_code63_v = bias[63]
+  echo "vbn_code0_v = $&vbn_code0_v"
+  echo "vbn_code63_v = $&vbn_code63_v"
+  echo "vbn_step_mv = $&vbn_step_mv"
   let span = delay[63] / delay[0]
   echo "span = $&span"
   echo "predicted_code = $&predicted"

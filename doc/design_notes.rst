@@ -169,8 +169,8 @@ code 0 to 0.788 V at code 63, where the delay still rises slowly with VBN, so
 the converter's search found codes 47, 40 and 48 at tt, ss and ff, and the
 codes above 48 added only 5 to 7% of delay. A mismatch sample ended its
 search at code 63. RBOTTOM is now 215 um long instead of 277 um, which puts
-code 0 at 0.912 V, and RBASE 270 um instead of 300 um, which raises the step
-from 2.3 to 2.45 mV at tt. The delay now spans 1.40 to 1.77 times, the
+code 0 at 0.912 V, and RBASE 270 um instead of 300 um, which gives a step of
+2.30 mV at -20 C and 2.62 mV at 85 C at tt. The delay now spans 1.40 to 1.77 times, the
 calibrated code predicted from the delay and the decision time at 1 LSB lies
 between 22 and 37 at every corner at -20 and 85 C, and the largest step is
 0.26 of the regeneration time constant at ff and -20 C (``delay_step``,

@@ -56,7 +56,7 @@ C {sky130_fd_pr/res_high_po.sym} 1000 -160 0 0 {name=RBASE W=0.35 L=270 model=re
 C {lab_pin.sym} 1000 -190 0 1 {name=l19 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1000 -130 0 1 {name=l20 sig_type=std_logic lab=BASE}
 C {lab_pin.sym} 980 -160 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {L=270 for 2.2 uA and a step of 2.45 mV at tt, a delay span near 1.6} 1060 -170 0 0 0.2 0.2 {}
+T {L=270 sets the code step, 2.3 mV at -20 C and 2.6 mV at 85 C at tt (delay_step, schematic)} 1060 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MBASE W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
