@@ -167,10 +167,10 @@ the code, while the delay, which the rule was meant to bound, changes 1.25 to
 **The delay code spanned only 1.25 to 1.34 times.** VBN ran from 0.933 V at
 code 0 to 0.788 V at code 63, where the delay still rises slowly with VBN, so
 the converter's search found codes 47, 40 and 48 at tt, ss and ff, and the
-codes above 48 added only 5 to 7% of delay. A mismatch sample ended its
-search at code 63. RBOTTOM is now 215 um long instead of 277 um, which puts
-code 0 at 0.912 V, and RBASE 270 um instead of 300 um, which gives a step of
-2.30 mV at -20 C and 2.62 mV at 85 C at tt. The delay now spans 1.40 to 1.77 times, the
+codes above 48 added only 5 to 7% of delay. A mismatch sample ended its search
+at code 63. RBOTTOM is now 215 um long instead of 277 um, which puts code 0 at
+0.912 V, and RBASE 270 um instead of 300 um, which gives a step of 2.30 mV at
+-20 C and 2.62 mV at 85 C at tt. The delay now spans 1.40 to 1.77 times, the
 calibrated code predicted from the delay and the decision time at 1 LSB lies
 between 22 and 37 at every corner at -20 and 85 C, and the largest step is
 0.26 of the regeneration time constant at ff and -20 C (``delay_step``,
@@ -205,14 +205,14 @@ capacitance after sampling and pulled the 16 LSB step down to 15.34 LSB.
 **The reference decoupling was too small.** The first cut gave about 5 pF
 because the area was wrong. The MOS part was enlarged to reach 21.8 pF.
 
-**The sampling switch's charge injection gave a gain error.** The
-signal-dependent channel charge of the transmission gate made the held value
-2.6% larger than the input at tt (1.65% at ss and 3.65% at ff), about 0.8 LSB
-at full scale at tt, in the ``cdac_steps`` bench. The channel charge of the
-PMOS and the NMOS both raise the gain, and the PMOS, at L = 0.35, holds about
-four fifths of it. The bit capacitors now carry a gain trim of 2.1% of
-their units, taken from the termination, and the PMOS is 10 um wide instead
-of 12 um. The last transition then lies 0.03 LSB below its place at tt
+**The sampling switch's charge injection gave a gain error.** The signal-
+dependent channel charge of the transmission gate made the held value 2.6%
+larger than the input at tt (1.65% at ss and 3.65% at ff), about 0.8 LSB at
+full scale at tt, in the ``cdac_steps`` bench. The channel charge of the PMOS
+and the NMOS both raise the gain, and the PMOS, at L = 0.35, has about four
+fifths of the gate area. The bit capacitors now carry a gain trim of 2.1% of
+their units, taken from the termination, and the PMOS is 10 um wide instead of
+12 um. The last transition then lies 0.03 LSB below its place at tt
 (``gain_code_error_lsb`` of ``cdac_steps``, schematic).
 
 **The smallest bits could not take a trim capacitor of their own.** 2.1% of
@@ -225,17 +225,23 @@ common mode by about 2 mV and leave the steps alone.
 
 **The gain spread between corners stays at 0.74 LSB (open).** After the trim
 the last transition lies 0.33 LSB above its place at ss and 0.40 LSB below it
-at ff (``cdac_steps``, schematic), against plus and minus 0.22 LSB. Two
-causes add. At ss the PMOS is off over the lower part of the range and the
-NMOS over the upper part, so less channel charge follows the input than at
-ff. The MIM also follows the cap corner while the switch and the comparator
-load do not, so at ss the steps are 0.7% larger and the injected charge is
-spread over 18% more capacitance. Narrowing the switch did not close it. The
-spread was 0.79 LSB with the PMOS at 12 um, 0.72 LSB at 10 um and 0.65 LSB at
-8 um, where full-scale tracking at ss grew from 2.7 to 3.7 ns. A standard
-threshold PMOS at L = 0.15 left 2 to 4 LSB of the previous sample on the top
-plates at ss. A switch whose charge does not follow the input, such as a
-bootstrapped NMOS, is the remaining fix.
+at ff (``cdac_steps``, schematic), against plus and minus 0.22 LSB. Two causes
+add about equally. The MIM follows the cap corner while the switch and the
+comparator load do not, so at ss the steps are 0.4% larger and the injected
+charge is spread over 18% more capacitance. With tt transistors and only the
+cap corner changed, the last transition moved by +0.21 LSB at cap high and
+-0.26 LSB at cap low. At ss the PMOS is also off over the lower part of the
+range and the NMOS over the upper part, so less channel charge follows the
+input than at ff. With nominal caps and only the transistor corner, supply and
+temperature changed, it moved by +0.15 LSB at ss and -0.10 LSB at ff
+(``cdac_steps`` with the cap and transistor corners split, schematic).
+Narrowing the switch did not close it. Before the trim the spread was 0.79 LSB
+with the PMOS at 12 um, 0.72 LSB at 10 um and 0.65 LSB at 8 um, where full-
+scale tracking at ss grew from 2.7 to 3.7 ns. A standard threshold PMOS at L =
+0.15 left 2 to 4 LSB of the previous sample on the top plates at ss. The cap
+corner part stays with any MOS switch, so the limit needs a smaller top-plate
+parasitic or a switch whose charge does not follow the input, such as a
+bootstrapped NMOS.
 
 SAR logic
 ---------
