@@ -216,12 +216,12 @@ their units, taken from the termination, and the PMOS is 10 um wide instead of
 (``gain_code_error_lsb`` of ``cdac_steps``, schematic).
 
 **The smallest bits could not take a trim capacitor of their own.** 2.1% of
-one unit is 0.4 fF, and the smallest MIM the kit draws, 1 um square, gives
-2.6 fF. Bit 16 carries a 1.145 um MIM on each half, bit 8 one on its high
-half, and a 1 um MIM on the high half of bit 4 trims bits 4 and 2 together.
-Only the sum of the two halves of a bit sets its step, because the P side
-switches one half and the N side the other, so the uneven halves move the
-common mode by about 2 mV and leave the steps alone.
+one unit is 0.4 fF, and the smallest MIM the kit draws, 1 um square, gives 2.6
+fF. Bit 16 carries a 1.145 um MIM on each half, bit 8 one on its high half,
+and a 1 um MIM on the high half of bit 4 trims bits 4 and 2 together. Only the
+sum of the two halves of a bit sets its step, because the P side switches one
+half and the N side the other, so the uneven halves move the common mode by
+about 2 mV and leave the steps alone.
 
 **The gain spread between corners stays at 0.74 LSB (open).** After the trim
 the last transition lies 0.33 LSB above its place at ss and 0.40 LSB below it
