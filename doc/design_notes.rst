@@ -205,14 +205,14 @@ capacitance after sampling and pulled the 16 LSB step down to 15.34 LSB.
 **The reference decoupling was too small.** The first cut gave about 5 pF
 because the area was wrong. The MOS part was enlarged to reach 21.8 pF.
 
-**The sampling switch's charge injection gave a gain error.** The signal-
-dependent channel charge of the transmission gate made the held value 2.6%
-larger than the input at tt (1.65% at ss and 3.65% at ff), about 0.8 LSB at
-full scale at tt, in the ``cdac_steps`` bench. The channel charge of the PMOS
-and the NMOS both raise the gain, and the PMOS, at L = 0.35, has about four
-fifths of the gate area. The bit capacitors now carry a gain trim of 2.1% of
-their units, taken from the termination, and the PMOS is 10 um wide instead of
-12 um. The last transition then lies 0.03 LSB below its place at tt
+**The sampling switch's charge injection gave a gain error.** The
+signal-dependent channel charge of the transmission gate made the held value
+2.6% larger than the input at tt (1.65% at ss and 3.65% at ff), about 0.8 LSB
+at full scale at tt, in the ``cdac_steps`` bench. The channel charge of the
+PMOS and the NMOS both raise the gain, and the PMOS, at L = 0.35, has about
+four fifths of the gate area. The bit capacitors now carry a gain trim of 2.1%
+of their units, taken from the termination, and the PMOS is 10 um wide instead
+of 12 um. The last transition then lies 0.03 LSB below its place at tt
 (``gain_code_error_lsb`` of ``cdac_steps``, schematic).
 
 **The smallest bits could not take a trim capacitor of their own.** 2.1% of
@@ -236,12 +236,12 @@ input than at ff. With nominal caps and only the transistor corner, supply and
 temperature changed, it moved by +0.15 LSB at ss and -0.10 LSB at ff
 (``cdac_steps`` with the cap and transistor corners split, schematic).
 Narrowing the switch did not close it. Before the trim the spread was 0.79 LSB
-with the PMOS at 12 um, 0.72 LSB at 10 um and 0.65 LSB at 8 um, where full-
-scale tracking at ss grew from 2.7 to 3.7 ns. A standard threshold PMOS at L =
-0.15 left 2 to 4 LSB of the previous sample on the top plates at ss. The cap
-corner part stays with any MOS switch, so the limit needs a smaller top-plate
-parasitic or a switch whose charge does not follow the input, such as a
-bootstrapped NMOS.
+with the PMOS at 12 um, 0.72 LSB at 10 um and 0.65 LSB at 8 um, where
+full-scale tracking at ss grew from 2.7 to 3.7 ns. A standard threshold PMOS
+at L = 0.15 left 2 to 4 LSB of the previous sample on the top plates at ss.
+The cap corner part stays with any MOS switch, so the limit needs a smaller
+top-plate parasitic or a switch whose charge does not follow the input, such
+as a bootstrapped NMOS.
 
 SAR logic
 ---------
