@@ -7,17 +7,21 @@ xdecap vref 0 vref_decap
 
 * differential input through the source impedance
 vinp inp_source 0 pwl(0 {vcm} 1n {vcm} 1.05n {vcm+0.5} 6n {vcm+0.5} 6.05n {vcm}
-+ 31n {vcm} 31.05n {vcm-0.375} 38n {vcm-0.375} 38.05n {vcm+0.375} 45n {vcm+0.375} 45.05n {vcm+0.1875})
++ 31n {vcm} 31.05n {vcm-0.375} 38n {vcm-0.375} 38.05n {vcm+0.375} 45n {vcm+0.375} 45.05n {vcm+0.1875}
++ 52n {vcm+0.1875} 52.05n {vcm-0.46875} 59n {vcm-0.46875} 59.05n {vcm+0.46875})
 vinn inn_source 0 pwl(0 {vcm} 1n {vcm} 1.05n {vcm-0.5} 6n {vcm-0.5} 6.05n {vcm}
-+ 31n {vcm} 31.05n {vcm+0.375} 38n {vcm+0.375} 38.05n {vcm-0.375} 45n {vcm-0.375} 45.05n {vcm-0.1875})
++ 31n {vcm} 31.05n {vcm+0.375} 38n {vcm+0.375} 38.05n {vcm-0.375} 45n {vcm-0.375} 45.05n {vcm-0.1875}
++ 52n {vcm-0.1875} 52.05n {vcm+0.46875} 59n {vcm+0.46875} 59.05n {vcm-0.46875})
 rinp inp_source inp 50
 rinn inn_source inn 50
 
 * sampling switches
 von on_stimulus 0 pwl(0 {vdd} 12n {vdd} 12.02n 0 31n 0 31.02n {vdd} 37n {vdd} 37.02n 0
-+ 38n 0 38.02n {vdd} 44n {vdd} 44.02n 0 45n 0 45.02n {vdd} 51n {vdd} 51.02n 0)
++ 38n 0 38.02n {vdd} 44n {vdd} 44.02n 0 45n 0 45.02n {vdd} 51n {vdd} 51.02n 0
++ 52n 0 52.02n {vdd} 58n {vdd} 58.02n 0 59n 0 59.02n {vdd} 65n {vdd} 65.02n 0)
 vonb on_b_stimulus 0 pwl(0 0 12n 0 12.02n {vdd} 31n {vdd} 31.02n 0 37n 0 37.02n {vdd}
-+ 38n {vdd} 38.02n 0 44n 0 44.02n {vdd} 45n {vdd} 45.02n 0 51n 0 51.02n {vdd})
++ 38n {vdd} 38.02n 0 44n 0 44.02n {vdd} 45n {vdd} 45.02n 0 51n 0 51.02n {vdd}
++ 52n {vdd} 52.02n 0 58n 0 58.02n {vdd} 59n {vdd} 59.02n 0 65n 0 65.02n {vdd})
 xbon on_stimulus 0 0 vdd vdd on sky130_fd_sc_hd__buf_2
 xbonb on_b_stimulus 0 0 vdd vdd on_b sky130_fd_sc_hd__buf_2
 xsp inp topp on on_b vdd 0 sample_switch
@@ -79,7 +83,7 @@ xcn topn h16n l16n h8n l8n h4n l4n h2n l2n dithn vref 0 cdac
 set num_threads=1
 option reltol=1e-4
 echo "progress: running the transient"
-tran 5p 52n
+tran 5p 66n
 echo "progress: transient done, measuring"
 
 let lsb = 31.25m
@@ -93,6 +97,7 @@ let cm = (v(topp) + v(topn)) / 2
 set measurements = ( t_track supply t_above t_below settled_above settled_below t_above_settled t_below_settled
 + cm_sampled cm_after cm_low cm_high dither_rest dither_on vref_charge
 + held_0 input_0 held_m24 input_m24 held_p24 input_p24 held_p12 input_p12
++ held_m30 input_m30 held_p30 input_p30
 + rest_a_16 above_16 rest_b_16 below_16 rest_a_8 above_8 rest_b_8 below_8
 + rest_a_4 above_4 rest_b_4 below_4 rest_a_2 above_2 rest_b_2 below_2 )
 foreach name $measurements
@@ -143,6 +148,10 @@ meas tran held_p24 find vd at=44.9n > /dev/null
 meas tran input_p24 find vin at=44.9n > /dev/null
 meas tran held_p12 find vd at=51.9n > /dev/null
 meas tran input_p12 find vin at=51.9n > /dev/null
+meas tran held_m30 find vd at=58.9n > /dev/null
+meas tran input_m30 find vin at=58.9n > /dev/null
+meas tran held_p30 find vd at=65.9n > /dev/null
+meas tran input_p30 find vin at=65.9n > /dev/null
 
 * charge drawn from VREF over the steps
 meas tran vref_charge integ i(vref) from=12.9n to=30.9n > /dev/null
@@ -196,6 +205,10 @@ else
   echo "inject_m24_lsb = $&inject_m24"
   echo "inject_p12_lsb = $&inject_p12"
   echo "inject_p24_lsb = $&inject_p24"
+  let inject_m30 = (held_m30 - input_m30) / lsb
+  let inject_p30 = (held_p30 - input_p30) / lsb
+  echo "inject_m30_lsb = $&inject_m30"
+  echo "inject_p30_lsb = $&inject_p30"
   let inject_slope = (inject_p24 - inject_m24) * 100 / 48
   let inject_bow = inject_p12 - (inject_0 + inject_p24) / 2
   echo "inject_gain_pct = $&inject_slope"
@@ -205,7 +218,10 @@ else
   * After comparisons 1 to 4 have all switched, the held value meets the four
   * steps together. The window search sets the flag edge 1 LSB of input above
   * that point, so the code reaches 63 there, whose ideal place is +31 LSB.
-  let held_gain = (held_p24 - held_m24) / (input_p24 - input_m24)
+  * The gain is taken from the samples at +30 and -30 LSB, because the
+  * injection compresses near full scale and a line through +24 and -24 LSB
+  * misses it, and the sample at 0 LSB still carries the previous one at ss.
+  let held_gain = (held_p30 - held_m30) / (input_p30 - input_m30)
   let last_transition = step_sum / held_gain + 1
   let gain_code_error = last_transition - 31
   echo "progress: steps add up to $&step_sum LSB, held gain $&held_gain"

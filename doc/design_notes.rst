@@ -212,8 +212,11 @@ at full scale at tt, in the ``cdac_steps`` bench. The channel charge of the
 PMOS and the NMOS both raise the gain, and the PMOS, at L = 0.35, has about
 four fifths of the gate area. The bit capacitors now carry a gain trim of 2.1%
 of their units, taken from the termination, and the PMOS is 10 um wide instead
-of 12 um. The last transition then lies 0.03 LSB below its place at tt
-(``gain_code_error_lsb`` of ``cdac_steps``, schematic).
+of 12 um. The last transition then lies 0.02 LSB above its place at tt
+(``gain_code_error_lsb`` of ``cdac_steps``, schematic). The bench takes the
+gain from samples at plus and minus 30 LSB, because the injection compresses
+near full scale, so a line through plus and minus 24 LSB put the last
+transition 0.01 to 0.05 LSB too low.
 
 **The smallest bits could not take a trim capacitor of their own.** 2.1% of
 one unit is 0.4 fF, and the smallest MIM the kit draws, 1 um square, gives 2.6
@@ -223,25 +226,24 @@ sum of the two halves of a bit sets its step, because the P side switches one
 half and the N side the other, so the uneven halves move the common mode by
 about 2 mV and leave the steps alone.
 
-**The gain spread between corners stays at 0.74 LSB (open).** After the trim
-the last transition lies 0.33 LSB above its place at ss and 0.40 LSB below it
+**The gain spread between corners stays at 0.70 LSB (open).** After the trim
+the last transition lies 0.35 LSB above its place at ss and 0.35 LSB below it
 at ff (``cdac_steps``, schematic), against plus and minus 0.22 LSB. Two causes
-add about equally. The MIM follows the cap corner while the switch and the
-comparator load do not, so at ss the steps are 0.4% larger and the injected
-charge is spread over 18% more capacitance. With tt transistors and only the
-cap corner changed, the last transition moved by +0.21 LSB at cap high and
--0.26 LSB at cap low. At ss the PMOS is also off over the lower part of the
-range and the NMOS over the upper part, so less channel charge follows the
-input than at ff. With nominal caps and only the transistor corner, supply and
-temperature changed, it moved by +0.15 LSB at ss and -0.10 LSB at ff
-(``cdac_steps`` with the cap and transistor corners split, schematic).
-Narrowing the switch did not close it. Before the trim the spread was 0.79 LSB
-with the PMOS at 12 um, 0.72 LSB at 10 um and 0.65 LSB at 8 um, where
-full-scale tracking at ss grew from 2.7 to 3.7 ns. A standard threshold PMOS
-at L = 0.15 left 2 to 4 LSB of the previous sample on the top plates at ss.
-The cap corner part stays with any MOS switch, so the limit needs a smaller
-top-plate parasitic or a switch whose charge does not follow the input, such
-as a bootstrapped NMOS.
+add. The MIM follows the cap corner while the switch and the comparator load
+do not, so at ss the steps are 0.4% larger and the injected charge is spread
+over 18% more capacitance. With tt transistors and only the cap corner
+changed, the last transition moved by +0.20 LSB at cap high and -0.25 LSB at
+cap low. At ss the PMOS is also off over the lower part of the range and the
+NMOS over the upper part, so less channel charge follows the input than at ff.
+With nominal caps and only the transistor corner, supply and temperature
+changed, it moved by +0.13 LSB at ss and -0.10 LSB at ff (``cdac_steps`` with
+the cap and transistor corners split, schematic). Narrowing the switch did not
+close it. Before the trim the spread was 0.75 LSB with the PMOS at 12 um, 0.68
+LSB at 10 um and 0.61 LSB at 8 um, where full-scale tracking at ss grew from
+2.7 to 3.7 ns. A standard threshold PMOS at L = 0.15 left 2 to 4 LSB of the
+previous sample on the top plates at ss. The cap corner part stays with any
+MOS switch, so the limit needs a smaller top-plate parasitic or a switch whose
+charge does not follow the input, such as a bootstrapped NMOS.
 
 SAR logic
 ---------

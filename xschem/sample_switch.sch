@@ -28,5 +28,5 @@ C {lab_pin.sym} 280 0 0 0 {name=l12 lab=ON_B}
 C {lab_pin.sym} 320 0 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 320 30 0 1 {name=l14 lab=IN}
 T {W=10 for 700 ohm pair at 1.15 V, tt. Its channel charge sets most of the sampling gain.} 340 40 0 0 0.2 0.2 {}
-T {W=12 tracked full scale at ss in 2.7 ns, W=10 in 3.1 ns with 0.4% less gain (cdac_steps, schematic).} 340 80 0 0 0.2 0.2 {}
+T {W=12 tracked full scale at ss in 2.7 ns, W=10 in 3.1 ns with 0.3% less gain (cdac_steps, schematic).} 340 80 0 0 0.2 0.2 {}
 T {L=0.35 is the shortest lvt PMOS model} 340 60 0 0 0.2 0.2 {}
