@@ -128,11 +128,11 @@ for 61 (``function`` at ff). It goes with the gain error.
 ``window_search`` bench tried code 25, where RDY led CLKD by 3.5 ps on the
 comparison at +1 LSB. The flag latch raised LATE 0.66 ns after RDY, 0.17 ns
 after CLK had fallen, and the bench, which reads the first comparison from 1
-to 2 ns, saw neither READY nor LATE and stopped with an error. It stopped in
-the same way with the previous bias DAC. A tie is what the search is meant to
-reach, so the bench has to read each comparison until the next clock edge, and
-the flag latch's time to resolve a tie at ss bounds the slowest comparison
-cycle.
+to 2 ns, saw neither READY nor LATE and stopped with an error. With the
+previous bias DAC the bench also stopped at ss with the same error. A tie is
+what the search is meant to reach, so the bench has to read each comparison
+until the next clock edge, and the flag latch's time to resolve a tie at ss
+bounds the slowest comparison cycle.
 
 Comparator, flag latch, delay line and bias DAC
 -----------------------------------------------
