@@ -49,7 +49,7 @@ clate_comparator late_comparator 0 15f
 
 .control
 set num_threads=1
-save clk_delay clkd clk_comparator rdy
+save clk_delay clkd clk_comparator rdy vbn
 let broken = 0
 
 * sweep the comparator input
@@ -93,21 +93,26 @@ let tau_reg = -(4 * sxy - sx * sy) / (4 * sxx - sx * sx)
 * sweep the delay code
 alterparam input = 31.25e-3
 let delay = vector(64)
+let bias = vector(64)
 let k = 0
 while k < 64
   alterparam code = $&k
   reset
   tran 2p 1.2n
   let td = -1
+  let level = -1
   meas tran td trig v(clk_delay) val=0.9 rise=1 targ v(clkd) val=0.9 rise=1
+  meas tran level find v(vbn) at=0.2n
   set measured = "$&td"
+  set measured_bias = "$&level"
   setplot const
   destroy all
-  if $measured <= 0
+  if $measured <= 0 | $measured_bias <= 0
     let broken = 1
   end
   let delay[k] = $measured
-  echo "code $&k, delay $measured s"
+  let bias[k] = $measured_bias
+  echo "code $&k, delay $measured s, VBN $measured_bias V"
   let k = k + 1
 end
 
@@ -126,6 +131,27 @@ while k < 63
   let k = k + 1
 end
 
+* predict the calibrated code
+* The calibration holds the delay where it equals the comparator's decision
+* time at a 1 LSB input. The code is interpolated between the two codes whose
+* delays bracket that time, and held at 0 or 63 outside the range.
+let predicted = -1
+let k = 0
+while k < 63
+  if predicted lt 0 & delay[k] le decision[5] & delay[k + 1] gt decision[5]
+    let predicted = k + (decision[5] - delay[k]) / (delay[k + 1] - delay[k])
+  end
+  let k = k + 1
+end
+if predicted lt 0 & delay[0] gt decision[5]
+  echo "progress: every delay is longer than the decision time at 1 LSB, code 0 is predicted"
+  let predicted = 0
+end
+if predicted lt 0
+  echo "progress: every delay is shorter than the decision time at 1 LSB, code 63 is predicted"
+  let predicted = 63
+end
+
 if broken = 1 | tau_reg <= 0
   echo "error: a delay or decision time could not be measured"
 else
@@ -142,6 +168,15 @@ else
   echo "delay_code63_ps = $&delay_code63_ps"
   echo "largest_step_ps = $&largest_step_ps"
   echo "falling_steps = $&falling"
+  let vbn_step_mv = (bias[0] - bias[63]) / 63 / 1m
+  let vbn_code0_v = bias[0]
+  let vbn_code63_v = bias[63]
+  echo "vbn_code0_v = $&vbn_code0_v"
+  echo "vbn_code63_v = $&vbn_code63_v"
+  echo "vbn_step_mv = $&vbn_step_mv"
+  let span = delay[63] / delay[0]
+  echo "span = $&span"
+  echo "predicted_code = $&predicted"
 end
 .endc
 .end

@@ -124,6 +124,16 @@ the CI run of commit d0dde54, schematic).
 sampling switch (3.65%, see below) turns an input of +29.875 LSB into code 63
 for 61 (``function`` at ff). It goes with the gain error.
 
+**The window search stopped at ss (open).** At ss and -20 C the
+``window_search`` bench tried code 25, where RDY led CLKD by 3.5 ps on the
+comparison at +1 LSB. The flag latch raised LATE 0.66 ns after RDY, 0.17 ns
+after CLK had fallen, and the bench, which reads the first comparison from 1
+to 2 ns, saw neither READY nor LATE and stopped with an error. With the
+previous bias DAC the bench also stopped at ss with the same error. A tie is
+what the search is meant to reach, so the bench has to read each comparison
+until the next clock edge, and the flag latch's time to resolve a tie at ss
+bounds the slowest comparison cycle.
+
 Comparator, flag latch, delay line and bias DAC
 -----------------------------------------------
 
@@ -164,6 +174,20 @@ rule. The current into the replica's input pair changes 3.6 to 5 times over
 the code, while the delay, which the rule was meant to bound, changes 1.25 to
 1.34 times.
 
+**The delay code spanned only 1.25 to 1.34 times.** VBN ran from 0.933 V at
+code 0 to 0.788 V at code 63, where the delay still rises slowly with VBN, so
+the converter's search found codes 47, 40 and 48 at tt, ss and ff, and the
+codes above 48 added only 5 to 7% of delay. A mismatch sample ended its search
+at code 63. RBOTTOM is now 215 um long instead of 277 um, which puts code 0 at
+0.912 V, and RBASE 270 um instead of 300 um, which gives a step of 2.30 mV at
+-20 C and 2.62 mV at 85 C at tt. The delay now spans 1.40 to 1.77 times, the
+calibrated code predicted from the delay and the decision time at 1 LSB lies
+between 22 and 37 at every corner at -20 and 85 C, and the largest step is
+0.26 of the regeneration time constant at ff and -20 C (``delay_step``,
+schematic). With the old divider the same prediction gave 38.9 at -20 C and
+47.3 at 85 C at tt, where the converter's search found 47 at 27 C, so the
+converter may settle a few codes above the prediction.
+
 **The extra-high poly resistor found a false operating point.** With
 res_xhigh_po, VBN settled at -23.8 V with 0.28 A from VREF at tt and -20 C for
 some codes, and CLKD never rose. The divider uses res_high_po.
@@ -191,12 +215,45 @@ capacitance after sampling and pulled the 16 LSB step down to 15.34 LSB.
 **The reference decoupling was too small.** The first cut gave about 5 pF
 because the area was wrong. The MOS part was enlarged to reach 21.8 pF.
 
-**The sampling switch's charge injection gives a gain error (open).** The
-signal-dependent channel charge of the transmission gate makes the held value
+**The sampling switch's charge injection gave a gain error.** The
+signal-dependent channel charge of the transmission gate made the held value
 2.6% larger than the input at tt (1.65% at ss and 3.65% at ff), about 0.8 LSB
-at full scale at tt, in the ``cdac_steps`` bench. Larger or smaller devices
-trade it against tracking time and did not bring it near 0.1 LSB. A
-bootstrapped NMOS switch would, and it is left for the next release.
+at full scale at tt, in the ``cdac_steps`` bench. The channel charge of the
+PMOS and the NMOS both raise the gain, and the PMOS, at L = 0.35, has about
+four fifths of the gate area. The bit capacitors now carry a gain trim of 2.1%
+of their units, taken from the termination, and the PMOS is 10 um wide instead
+of 12 um. The last transition then lies 0.02 LSB above its place at tt
+(``gain_code_error_lsb`` of ``cdac_steps``, schematic). The bench takes the
+gain from samples at plus and minus 30 LSB, because the injection compresses
+near full scale, so a line through plus and minus 24 LSB put the last
+transition 0.01 to 0.05 LSB too low.
+
+**The smallest bits could not take a trim capacitor of their own.** 2.1% of
+one unit is 0.4 fF, and the smallest MIM the kit draws, 1 um square, gives 2.6
+fF. Bit 16 carries a 1.145 um MIM on each half, bit 8 one on its high half,
+and a 1 um MIM on the high half of bit 4 trims bits 4 and 2 together. Only the
+sum of the two halves of a bit sets its step, because the P side switches one
+half and the N side the other, so the uneven halves move the common mode by
+about 2 mV and leave the steps alone.
+
+**The gain spread between corners stays at 0.70 LSB (open).** After the trim
+the last transition lies 0.35 LSB above its place at ss and 0.35 LSB below it
+at ff (``cdac_steps``, schematic), against plus and minus 0.22 LSB. Two causes
+add. The MIM follows the cap corner while the switch and the comparator load
+do not, so at ss the steps are 0.4% larger and the injected charge is spread
+over 18% more capacitance. With tt transistors and only the cap corner
+changed, the last transition moved by +0.20 LSB at cap high and -0.25 LSB at
+cap low. At ss the PMOS is also off over the lower part of the range and the
+NMOS over the upper part, so less channel charge follows the input than at ff.
+With nominal caps and only the transistor corner, supply and temperature
+changed, it moved by +0.13 LSB at ss and -0.10 LSB at ff (``cdac_steps`` with
+the cap and transistor corners split, schematic). Narrowing the switch did not
+close it. Before the trim the spread was 0.75 LSB with the PMOS at 12 um, 0.68
+LSB at 10 um and 0.61 LSB at 8 um, where full-scale tracking at ss grew from
+2.7 to 3.7 ns. A standard threshold PMOS at L = 0.15 left 2 to 4 LSB of the
+previous sample on the top plates at ss. The cap corner part stays with any
+MOS switch, so the limit needs a smaller top-plate parasitic or a switch whose
+charge does not follow the input, such as a bootstrapped NMOS.
 
 SAR logic
 ---------
