@@ -130,9 +130,9 @@ cready ready 0 15f
 rlate late_drive late 1k
 clate late 0 15f
 
-* illegal start, conversion running with T2 set and T1 clear, CLKC low
-.ic v(xdut.conv)={vdd} v(xdut.xconv.a_1108_47#)={vdd} v(xdut.xconv.a_1283_21#)=0
-+ v(xdut.t2)={vdd} v(xdut.xt2.a_1108_47#)={vdd} v(xdut.xt2.a_1283_21#)=0
+* illegal start, conversion running with token 2 set and token 1 clear, CLKC low
+.ic v(xdut.conv)={vdd} v(xdut.conv_b)=0
++ v(xdut.token2)={vdd} v(xdut.token2_b)=0 v(xdut.token1)=0 v(xdut.token1_b)={vdd}
 + v(clkc)=0
 
 .control
@@ -141,7 +141,7 @@ save v(clk) v(rst_n) v(pd) v(xin) v(clkc) v(track) v(track_b) v(done) v(pd_bias)
 + v(ph16) v(pl16) v(nh16) v(nl16) v(ph8) v(pl8) v(nh8) v(nl8)
 + v(ph4) v(pl4) v(nh4) v(nl4) v(ph2) v(pl2) v(nh2) v(nl2)
 + v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(flag_early)
-+ v(xdut.orclk) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.last) v(xdut.conv)
++ v(xdut.orclk) v(xdut.token1) v(xdut.token2) v(xdut.token3) v(xdut.token4) v(xdut.last) v(xdut.conv)
 echo "sar_sequence: running 29 clock periods"
 tran 50p 739.5n 0 200p
 echo "sar_sequence: transient done, checking"
@@ -178,7 +178,7 @@ if value eq sentinel
   let missing = missing + 1
 end
 let reset_errors = reset_errors + (value lt half)
-foreach node clkc xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.last xdut.conv ph16 nh16
+foreach node clkc xdut.token1 xdut.token2 xdut.token3 xdut.token4 xdut.last xdut.conv ph16 nh16
   let value = sentinel
   meas tran value find v($node) at=$&t_check
   if value eq sentinel
