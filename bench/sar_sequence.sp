@@ -5,6 +5,7 @@
 .param t_decide=0.3 t_ready=0.38 t_tau=0.5 t_sign=0.6
 .csparam window={window}
 .csparam supply={vdd}
+.csparam decision={t_ready}
 .func step(x) {0.5*(1+tanh(x/0.02))}
 
 * supplies
@@ -13,9 +14,9 @@ vss vss 0 0
 
 * digital inputs with real edges
 vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 12.45n 25n)
-vreset reset_source 0 pwl(0 0 3n 0 3.05n {vdd} 270.5n {vdd} 270.55n 0 272.5n 0 272.55n {vdd})
-vpower_down power_down_source 0 pwl(0 0 420.5n 0 420.55n {vdd} 472.5n {vdd} 472.55n 0)
-vdither dither_source 0 pulse(0 {vdd} 30n 50p 50p 24.95n 50n)
+vreset reset_source 0 pwl(0 0 3n 0 3.05n {vdd} 345.5n {vdd} 345.55n 0 347.5n 0 347.55n {vdd})
+vpower_down power_down_source 0 pwl(0 0 570.5n 0 570.55n {vdd} 622.5n {vdd} 622.55n 0)
+vdither dither_source 0 pulse(0 {vdd} 105n 50p 50p 24.95n 50n)
 vdither_enable dither_enable_source 0 {vdd}
 xclock_buffer clock_source vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 xreset_buffer reset_source vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
@@ -64,34 +65,43 @@ cflag_early flag_early 0 10f
 * input in LSB, one volt per LSB
 vinput xin 0 pwl(
 + 0 0.4
-+ 30n 0.4 30.1n -0.6
-+ 55n -0.6 55.1n 31.6
-+ 80n 31.6 80.1n -31.7
-+ 105n -31.7 105.1n 16.3
-+ 130n 16.3 130.1n -15.6
-+ 155n -15.6 155.1n 15.7
-+ 180n 15.7 180.1n 3.6
-+ 205n 3.6 205.1n -20.3
-+ 230n -20.3 230.1n 1.5
-+ 255n 1.5 255.1n 2.4
-+ 280n 2.4 280.1n 10.2
-+ 305n 10.2 305.1n -5.3
-+ 330n -5.3 330.1n 27.7
-+ 355n 27.7 355.1n 24.5
-+ 380n 24.5 380.1n -8.4
-+ 405n -8.4 405.1n 7.3
-+ 430n 7.3 430.1n 12.9
-+ 455n 12.9 455.1n 12.9
-+ 480n 12.9 480.1n 12.9
-+ 505n 12.9 505.1n -27.2
-+ 530n -27.2 530.1n 21.1
-+ 555n 21.1 555.1n -12.6
-+ 580n -12.6 580.1n 30.2
-+ 605n 30.2 605.1n -24.7
-+ 630n -24.7 630.1n 0.9
-+ 655n 0.9 655.1n -0.1
-+ 680n -0.1 680.1n -31.95
-+ 705n -31.95 705.1n 31.95
++ 30n 0.4 30.1n 0.4
++ 55n 0.4 55.1n 0.4
++ 80n 0.4 80.1n 0.4
++ 105n 0.4 105.1n -0.6
++ 130n -0.6 130.1n 31.6
++ 155n 31.6 155.1n -31.7
++ 180n -31.7 180.1n 16.3
++ 205n 16.3 205.1n -15.6
++ 230n -15.6 230.1n 15.7
++ 255n 15.7 255.1n 3.6
++ 280n 3.6 280.1n -20.3
++ 305n -20.3 305.1n 1.5
++ 330n 1.5 330.1n 2.4
++ 355n 2.4 355.1n 10.2
++ 380n 10.2 380.1n 10.2
++ 405n 10.2 405.1n 10.2
++ 430n 10.2 430.1n 10.2
++ 455n 10.2 455.1n -5.3
++ 480n -5.3 480.1n 27.7
++ 505n 27.7 505.1n 24.5
++ 530n 24.5 530.1n -8.4
++ 555n -8.4 555.1n 7.3
++ 580n 7.3 580.1n 12.9
++ 605n 12.9 605.1n 12.9
++ 630n 12.9 630.1n 12.9
++ 655n 12.9 655.1n 12.9
++ 680n 12.9 680.1n 12.9
++ 705n 12.9 705.1n 12.9
++ 730n 12.9 730.1n -27.2
++ 755n -27.2 755.1n 21.1
++ 780n 21.1 780.1n -12.6
++ 805n -12.6 805.1n 30.2
++ 830n 30.2 830.1n -24.7
++ 855n -24.7 855.1n 0.9
++ 880n 0.9 880.1n -0.1
++ 905n -0.1 905.1n -31.95
++ 930n -31.95 930.1n 31.95
 + )
 
 * DAC stand-in, each half of a bit moves the residue by half its weight
@@ -142,11 +152,11 @@ save v(clk) v(rst_n) v(pd) v(xin) v(clkc) v(track) v(track_b) v(done) v(pd_bias)
 + v(ph4) v(pl4) v(nh4) v(nl4) v(ph2) v(pl2) v(nh2) v(nl2)
 + v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(flag_early)
 + v(xdut.orclk) v(xdut.token1) v(xdut.token2) v(xdut.token3) v(xdut.token4) v(xdut.last) v(xdut.conv)
-echo "sar_sequence: running 29 clock periods"
-tran 50p 739.5n 0 200p
+echo "sar_sequence: running 38 clock periods"
+tran 50p 964.5n 0 200p
 echo "sar_sequence: transient done, checking"
 
-compose kind values 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 2 2 1 1 1 1 1 1 1 1 1 1
+compose kind values 3 3 3 1 1 1 1 1 1 1 1 1 1 0 3 3 3 1 1 1 1 1 1 2 2 3 3 3 1 1 1 1 1 1 1 1 1 1
 let slots = length(kind)
 let half = supply/2
 let missing = 0
@@ -156,6 +166,7 @@ let checked = 0
 let equal = 0
 let complement = 0
 let powerdown_runs = 0
+let swallowed_runs = 0
 let reset_errors = 0
 let conversion_sum = 0
 let conversion_max = 0
@@ -320,6 +331,16 @@ while slot lt slots
     echo "sar_sequence: slot $&slot power-down, TRACK_B peak $&value"
   end
 
+  if kind[slot] eq 3
+    let value = sentinel
+    meas tran value max v(track_b) from=$&t_from to=$&t_read
+    if value eq sentinel
+      let missing = missing + 1
+    end
+    let swallowed_runs = swallowed_runs + (value gt half)
+    echo "sar_sequence: slot $&slot swallowed after release, TRACK_B peak $&value"
+  end
+
   if kind[slot] eq 0
     let t_after = t_fall + 5.5e-9
     let value = sentinel
@@ -334,7 +355,7 @@ while slot lt slots
 end
 
 * power-down bias control held until the conversion ends
-let t_pd = 420.7e-9
+let t_pd = 570.7e-9
 let pd_bias_early = 0
 if t_pd gt 0
   let t_pd_done = sentinel
@@ -348,7 +369,7 @@ if t_pd gt 0
 end
 
 * dither step against the opening of the sampling switch
-let t_dither_slot = 42.5e-9
+let t_dither_slot = 117.5e-9
 let t_track_off = sentinel
 let t_dither = sentinel
 meas tran t_track_off when v(track)=$&half fall=1 td=$&t_dither_slot
@@ -364,17 +385,20 @@ else
   let conversion_ns = conversion_max*1e9
   let conversion_mean_ns = conversion_sum/cycle_count*1e9
   let cycle_ns = cycle_sum/cycle_count*1e9
+  let logic_ns = cycle_ns - decision
   echo "checked_codes = $&checked"
   echo "exact_codes = $&exact"
   echo "wrong_codes = $&wrong"
   echo "equal_controls = $&equal"
   echo "complement_errors = $&complement"
   echo "powerdown_conversions = $&powerdown_runs"
+  echo "swallowed_conversions = $&swallowed_runs"
   echo "pd_bias_early = $&pd_bias_early"
   echo "reset_errors = $&reset_errors"
   echo "conversion_ns = $&conversion_ns"
   echo "conversion_mean_ns = $&conversion_mean_ns"
   echo "cycle_ns = $&cycle_ns"
+  echo "logic_ns = $&logic_ns"
   echo "dither_after_track_ns = $&dither_after_track"
   echo "clkc_after_last_v = $&clkc_after_last"
 end
