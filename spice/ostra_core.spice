@@ -38,14 +38,6 @@ cw_topn TOPN VSS 5f
 * comparator clock to comparator and delay line, 60 um
 cw_clkc CLKC VSS 7f
 
-* Balance the load on OUTN. The SAR logic reads OUTP at six gate inputs
-* (9.3 fF) and OUTN at one (2.3 fF), and the slower output would widen the
-* window on one side only. Four inputs of two and2_1 cells and one of an
-* and3_1 add 7.4 fF of the same gate capacitance to OUTN.
-xbalance_outn_1 OUTN OUTN VSS VSS VDD VDD BALANCE_1 sky130_fd_sc_hd__and2_1
-xbalance_outn_2 OUTN OUTN VSS VSS VDD VDD BALANCE_2 sky130_fd_sc_hd__and2_1
-xbalance_outn_3 OUTN VDD VDD VSS VSS VDD VDD BALANCE_3 sky130_fd_sc_hd__and3_1
-
 * decisions and handshake, 40 um each
 cw_outp OUTP VSS 4f
 cw_outn OUTN VSS 4f
