@@ -156,6 +156,8 @@ echo "sar_sequence: running 38 clock periods"
 tran 50p 964.5n 0 200p
 echo "sar_sequence: transient done, checking"
 
+* Slot kinds are 1 for a code, 0 for a reset during a conversion, 2 for
+* power-down and 3 for an edge that the clock gate swallows after a release.
 compose kind values 3 3 3 1 1 1 1 1 1 1 1 1 1 0 3 3 3 1 1 1 1 1 1 2 2 3 3 3 1 1 1 1 1 1 1 1 1 1
 let slots = length(kind)
 let half = supply/2

@@ -231,3 +231,58 @@ the plan's 7.5 ns at tt, and a comparison cycle of 2.0 ns against 1.4 ns. About
 1.46 ns of each cycle is logic, the largest part being the path from READY to
 the completion signal through the decision latch (0.62 ns). This is still
 inside the 25 ns row, and it is left for the next release.
+
+The notes above belong to the first release's SAR logic of kit standard cells.
+The notes below belong to the custom transistor logic that replaced it.
+
+**Charge sharing set the decision latch of a later bit.** In the first cut the
+select device of each bit sat at the bottom of its above and below stacks,
+with READY on top. When READY and OUTN rose in comparison 1, the below latch of
+bit 4 shared its charge with the discharged select node of its own stack and
+fell below the trip point of its DAC driver, and its keeper, which that driver
+gates, let go. Comparisons 3 and 4 were skipped (``sar_sequence`` at tt,
+schematic). The select device now sits on top of each stack, next to the
+latch node, so that a stack that is not selected never reaches the node.
+
+**A select node held high pulled a set latch back up.** A second cut drove the
+bottom of each bit's stacks from a NAND gate, low when selected and high
+otherwise. A latch set in an earlier comparison was recharged through its
+READY and OUTP devices in the next one and let go (six bits with both
+controls equal, ``sar_sequence`` at tt). Putting the select device on top fixed this
+too.
+
+**A late OUTP set the above latch through a shared READY foot.** With every
+stack on one READY device, OUTP rising during the hold of a flagged comparison
+shared the above latch's node with the large, floating foot node and set it
+next to the default decision (both controls of bit 8 active at x = 16.3 LSB,
+``sar_sequence`` at tt). Each stack now has its own READY device, above its
+OUTP or OUTN device, so that an OUTP without READY never reaches the node.
+
+**LAST was set at the end of comparison 4.** LAST was set by token 4 and the
+completion signal. After a flagged comparison 4, the token latch set while the
+completion node was still low, and comparison 5 was skipped (47 for 35 at
+x = 3.6 LSB, ``sar_sequence`` at tt). The stack of LAST now sits on the
+completion foot, so that only the grant of comparison 5 sets it.
+
+**The output latches could not load a one.** Each output bit is a latch with a
+weak keeper, loaded through the adder's pass gate and its own. The keeper's
+NMOS held the node at 1.1 V against the two pass gates, so a bit that fell
+from one to zero stayed at one (48 for 16 at x = -15.6 LSB, ``sar_sequence``
+at tt). Keepers of 3 and 8 um length did not help, because their gate
+capacitance slowed DOUT and coupled into the node. The keepers are now
+supplied from the output clock, the NMOS from ORCLK and the PMOS from
+ORCLK_B, so that they let go while the latch loads and hold once it closes.
+
+**PD_BIAS rose before DONE.** A NOR of PD_B and CONV switched as fast as the
+DONE inverter and won by a few picoseconds (``pd_bias_early`` = 1). The NOR
+now reads ARMED, which follows DONE.
+
+**The completion waited for the DAC controls.** The completion branches read
+PH16 and NH16, which carry 40 fF in the bench and about 80 fF in the core, and
+READY to CLKC falling took 0.56 ns. Bits 16 and 8 now give the completion a
+fast copy of each decision, and the completion node no longer drives the CLKC
+gate. The comparison cycle fell from 1.59 to 1.44 ns at tt, of which 1.06 ns
+is logic against the 0.7 ns aimed for (``sar_sequence`` at tt, schematic). The
+rest is spent in the precharge of the completion node, which also charges the
+shared foot until the token latch sets, and in the slow edge of READY under
+the eight READY devices.
