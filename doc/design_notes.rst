@@ -273,6 +273,13 @@ capacitance slowed DOUT and coupled into the node. The keepers are now
 supplied from the output clock, the NMOS from ORCLK and the PMOS from
 ORCLK_B, so that they let go while the latch loads and hold once it closes.
 
+**A held reset drew 63 uA.** An intermediate cut cleared the output latches
+by holding the output clock high while RST_N was low, so that they loaded the
+cleared code. The keepers, supplied from the output clock, then fought the
+pass gates for as long as the reset lasted, and the ``powerdown`` bench, which
+holds RST_N low, read 63.45 uA at tt. Each output latch now has its own reset
+device, and the bench reads 0.023 uA at tt (schematic).
+
 **PD_BIAS rose before DONE.** A NOR of PD_B and CONV switched as fast as the
 DONE inverter and won by a few picoseconds (``pd_bias_early`` = 1). The NOR
 now reads ARMED, which follows DONE.
