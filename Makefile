@@ -30,7 +30,7 @@ sine: netlists
 
 # Run the block benches at the typical corner.
 blocks: netlists
-	@for bench in cdac_steps window_search sar_sequence; do \
+	@for bench in cdac_steps sar_sequence; do \
 		signoff sim signoff/ostra.toml $$bench --corner tt || exit 1; \
 	done
 

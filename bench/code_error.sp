@@ -28,9 +28,8 @@ let above_seen = 0
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
-.include spice/window_replica.spice
 .include bench/lib/converter.inc
-.include bench/lib/window_search.inc
+.include bench/lib/searches.inc
 
 
 * fine ramps in LSB, changed 2 ns after each sampling edge
@@ -58,14 +57,16 @@ set num_threads=1
 
 * Transitions to bisect, with the code above each, the half-width of the
 * first bracket in LSB and the number of halvings, each ending in a bracket
-* of 61 uV. The sign of comparison 1 comes first and gives the offset that
-* centres the others. The sign of comparison 5 lies 2 LSB above it. The sign
-* of comparison 2 starts 2 LSB wide, because the gain error of the sampling
+* of 61 uV. The sign of comparison 1 comes first, centred on the offset
+* found by the searches within 0.125 LSB, and gives the offset that centres
+* the others. The sign of comparison 5 lies 2 LSB above it. The sign of
+* comparison 2 starts 2 LSB wide, because the gain error of the sampling
 * switch moves it by up to 0.6 LSB. A bracket whose trials all fall on one
 * side did not hold its transition, and the bench then fails.
+let offset_estimate = offset_lsb
 let uppers[0] = 32
-let widths[0] = 0.25
-let halvings[0] = 8
+let widths[0] = 0.125
+let halvings[0] = 7
 let uppers[1] = 16
 let widths[1] = 1
 let halvings[1] = 10
@@ -74,12 +75,11 @@ let widths[2] = 0.125
 let halvings[2] = 7
 
 * Each trial shifts the first ramp input, -0.375 LSB, by the offset source
-* and converts once.
-save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(trial_end)
+* and converts once. The searches' breakpoint on TRIAL_END still stands, so
+* each trial stops just after its DONE.
 echo "* code error records" > code_error.txt
 if search_ok eq 1
   alter @vtrial[dc] = 1
-  stop when v(trial_end) > 0.8
   while index lt 3
     let upper = uppers[index]
     let centre = upper - 32 + offset_estimate
@@ -100,8 +100,18 @@ if search_ok eq 1
       if done_time lt 0
         echo "error: the conversion at $&middle LSB gave no DONE"
         let search_ok = 0
+        break
       end
+
+      * read the code and FLAG after DONE
       let read_time = done_time + 0.2e-9
+      let bit5 = -1
+      let bit4 = -1
+      let bit3 = -1
+      let bit2 = -1
+      let bit1 = -1
+      let bit0 = -1
+      let flag_level = -1
       meas tran bit5 find v(dout5) at=$&read_time
       meas tran bit4 find v(dout4) at=$&read_time
       meas tran bit3 find v(dout3) at=$&read_time
@@ -109,6 +119,11 @@ if search_ok eq 1
       meas tran bit1 find v(dout1) at=$&read_time
       meas tran bit0 find v(dout0) at=$&read_time
       meas tran flag_level find v(flag) at=$&read_time
+      if (bit5 lt 0) | (bit4 lt 0) | (bit3 lt 0) | (bit2 lt 0) | (bit1 lt 0) | (bit0 lt 0) | (flag_level lt 0)
+        echo "error: the code or FLAG of the conversion at $&middle LSB was not measured"
+        let search_ok = 0
+        break
+      end
       let code = (bit5 gt search_half) * 32 + (bit4 gt search_half) * 16 + (bit3 gt search_half) * 8
       let code = code + (bit2 gt search_half) * 4 + (bit1 gt search_half) * 2 + (bit0 gt search_half)
       let flag_bit = flag_level gt search_half
@@ -122,6 +137,9 @@ if search_ok eq 1
         let below_seen = 1
       end
       let step = step + 1
+    end
+    if search_ok eq 0
+      break
     end
     let transition = (low + high) / 2
     if (below_seen eq 0) | (above_seen eq 0)

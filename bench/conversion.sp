@@ -7,9 +7,8 @@ OSTRA conversion time with a 50% clock
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
-.include spice/window_replica.spice
 .include bench/lib/converter.inc
-.include bench/lib/window_search.inc
+.include bench/lib/searches.inc
 
 * inputs in LSB, changed 2 ns after each sampling edge
 vstair stair 0 pwl(

@@ -6,23 +6,10 @@ OSTRA function over the full scale
 * codes around a last-comparison threshold (marked exact, where code and FLAG
 * must both be right).
 
-.control
-* results kept across analyses
-let low = 0
-let high = 0
-let step = 0
-let middle = 0
-let shift = 0
-let code = 0
-let offset_lsb = 0
-.endc
-
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
-.include spice/window_replica.spice
 .include bench/lib/converter.inc
-.include bench/lib/window_search.inc
-.include bench/lib/offset_search.inc
+.include bench/lib/searches.inc
 
 
 * staircase in LSB, changed 2 ns after each sampling edge

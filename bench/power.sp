@@ -7,9 +7,8 @@ OSTRA active power on a sine
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
-.include spice/window_replica.spice
 .include bench/lib/converter.inc
-.include bench/lib/window_search.inc
+.include bench/lib/searches.inc
 
 * input and controls
 vstair stair 0 sin(0 28.5 5meg)

@@ -7,23 +7,10 @@ OSTRA wake-up from power-down
 * sampling edge, 7 ns after one and 12 ns after one, each followed by three
 * conversions.
 
-.control
-* results kept across analyses
-let low = 0
-let high = 0
-let step = 0
-let middle = 0
-let shift = 0
-let code = 0
-let offset_lsb = 0
-.endc
-
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
-.include spice/window_replica.spice
 .include bench/lib/converter.inc
-.include bench/lib/window_search.inc
-.include bench/lib/offset_search.inc
+.include bench/lib/searches.inc
 
 * input in LSB, stepped 2 ns after each sampling edge
 vstair_one stair_one 0 pulse(0 1 31n 100p 100p 24.9n 50n)

@@ -3,9 +3,9 @@
 * The including deck defines the sources stair (input in LSB), offset (LSB
 * added to it), clock_source, reset_source, pd_source, cal_en_source,
 * dither_en_source and dither_source. Stimulus buffers run from vdd_bench,
-* so the macro's VDD pin carries the macro's current alone. RST_N is held low
-* until the source release goes high, so that the converter rests while the
-* delay code is searched.
+* so the macro's VDD pin carries the macro's current alone. While the source
+* searching is high, the input comes from the source search (in LSB) instead
+* of the staircase, and PD and dither are held off.
 
 * supplies
 vdd vdd 0 {vdd}
@@ -15,19 +15,22 @@ vreference reference_source 0 {vref}
 rreference reference_source vref 5
 vref_bench vref_bench 0 {vref}
 
+* search input, set by the searches
+vsearching searching 0 0
+vsearch search 0 0
+
 * differential input through the source impedance
-binput_p input_source_p 0 v = {vcm} + {vref/64} * (v(stair) + v(offset))
-binput_n input_source_n 0 v = {vcm} - {vref/64} * (v(stair) + v(offset))
+binput_p input_source_p 0 v = {vcm} + {vref/64} * (v(searching) > {vdd/2} ? v(search) : v(stair) + v(offset))
+binput_n input_source_n 0 v = {vcm} - {vref/64} * (v(searching) > {vdd/2} ? v(search) : v(stair) + v(offset))
 rinput_p input_source_p inp 50
 rinput_n input_source_n inn 50
 
 * clock and controls through kit buffers
 xclock clock_source vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_2
-vrelease release 0 0
-xreset reset_source release vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__and2_2
-xpd pd_source vss vss vdd_bench vdd_bench pd sky130_fd_sc_hd__buf_2
+xreset reset_source vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
+xpd searching pd_source vss vss vdd_bench vdd_bench pd sky130_fd_sc_hd__and2b_2
 xcal_en cal_en_source vss vss vdd_bench vdd_bench cal_en sky130_fd_sc_hd__buf_2
-xdither_en dither_en_source vss vss vdd_bench vdd_bench dither_en sky130_fd_sc_hd__buf_2
+xdither_en searching dither_en_source vss vss vdd_bench vdd_bench dither_en sky130_fd_sc_hd__and2b_2
 xdither dither_source vss vss vdd_bench vdd_bench dither sky130_fd_sc_hd__buf_2
 
 * delay code, set by the search
@@ -51,9 +54,9 @@ xadc vdd vss vref inp inn clk pd rst_n cal_en dither_en dither
 + ostra_adc
 
 * trial end
-* A bisection trial stops its transient once TRIAL_END passes 0.8 V, about
-* 0.6 ns after DONE rises, so that the code has been registered. The trial
-* source stays low outside the bisections.
+* A trial stops its transient once TRIAL_END passes 0.8 V, about 0.6 ns after
+* DONE rises, so that the code and FLAG have been registered. The trial source
+* stays low outside the trials.
 vtrial trial 0 0
 btrial_done trial_done 0 v = v(trial) * (time > 7e-9 ? v(done) : 0)
 rtrial_done trial_done trial_end 1k

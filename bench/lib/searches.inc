@@ -1,0 +1,188 @@
+* Offset and delay code searches
+
+* Both searches run on the converter itself, one conversion a trial from
+* reset, with the input taken from the fixture's search source and PD and
+* dither held off. ngspice keeps a vector across analyses only if it was made
+* before the first one, so a deck that keeps results of its own declares them
+* in a control block above this include.
+
+* The offset comes first, with the delay code at 63, the longest delay and
+* the narrowest window. The offset is read from DOUT at DONE, where a flagged
+* comparison 1 has been settled by its late sign, so it does not depend on the
+* window while the window stays below 2 LSB. The code search needs the offset,
+* because its residues are counted from a threshold after offset removal.
+
+* The offset bisection takes 7 conversions, which halve the bracket from 16
+* LSB to 0.125 LSB. The code search takes one conversion for each bit whose
+* trial is flagged at +1 LSB and two for the others, 6 to 12 in all.
+
+* The code search converts at +1 LSB first. Its input at -1 LSB lies 1 LSB
+* above the threshold of comparison 1, and a flag there drives that bit below
+* and moves the residue of the last comparison to +3 LSB. The input at +1 LSB
+* lies 1 LSB below the threshold of comparison 4, where the forced decision is
+* the right one.
+
+.csparam search_supply = {vdd}
+
+.control
+set num_threads=1
+
+* results kept across analyses
+let search_half = search_supply / 2
+let search_ok = 1
+let search_done = 0
+let offset_lsb = 0
+let window_code = 0
+let low = -8
+let high = 8
+let below_seen = 0
+let above_seen = 0
+let halving = 0
+let weight = 32
+let residue = 1
+let trial = 0
+let trial_input = 0
+let trial_code = 63
+let level = 0
+let code = 0
+let flag_bit = 0
+let searching_code = 0
+
+* Stop each trial just after the DONE that registers its code and FLAG.
+save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(trial_end)
+alter @vsearching[dc] = $&search_supply
+alter @vtrial[dc] = 1
+stop when v(trial_end) > 0.8
+
+echo "measuring the offset"
+while trial lt 19
+
+  * choose the input and delay code
+  if searching_code eq 0
+    let trial_input = (low + high) / 2
+    let trial_code = 63
+  else
+    let trial_input = offset_lsb + 2 + residue
+    let trial_code = window_code + weight
+  end
+  alter @vsearch[dc] = $&trial_input
+  let level = search_supply * (floor(trial_code / 32) - 2 * floor(trial_code / 64))
+  alter @vcode5[dc] = $&level
+  let level = search_supply * (floor(trial_code / 16) - 2 * floor(trial_code / 32))
+  alter @vcode4[dc] = $&level
+  let level = search_supply * (floor(trial_code / 8) - 2 * floor(trial_code / 16))
+  alter @vcode3[dc] = $&level
+  let level = search_supply * (floor(trial_code / 4) - 2 * floor(trial_code / 8))
+  alter @vcode2[dc] = $&level
+  let level = search_supply * (floor(trial_code / 2) - 2 * floor(trial_code / 4))
+  alter @vcode1[dc] = $&level
+  let level = search_supply * (floor(trial_code / 1) - 2 * floor(trial_code / 2))
+  alter @vcode0[dc] = $&level
+
+  * convert once
+  tran 50p 28n 0 200p
+  let done_time = -1
+  meas tran done_time when v(done)=$&search_half rise=1 td=4n
+  if done_time lt 0
+    echo "error: the conversion of $&trial_input LSB at delay code $&trial_code gave no DONE"
+    let search_ok = 0
+    break
+  end
+
+  * read the code and FLAG after DONE
+  let read_time = done_time + 0.2e-9
+  let bit5 = -1
+  let bit4 = -1
+  let bit3 = -1
+  let bit2 = -1
+  let bit1 = -1
+  let bit0 = -1
+  let flag_level = -1
+  meas tran bit5 find v(dout5) at=$&read_time
+  meas tran bit4 find v(dout4) at=$&read_time
+  meas tran bit3 find v(dout3) at=$&read_time
+  meas tran bit2 find v(dout2) at=$&read_time
+  meas tran bit1 find v(dout1) at=$&read_time
+  meas tran bit0 find v(dout0) at=$&read_time
+  meas tran flag_level find v(flag) at=$&read_time
+  if (bit5 lt 0) | (bit4 lt 0) | (bit3 lt 0) | (bit2 lt 0) | (bit1 lt 0) | (bit0 lt 0) | (flag_level lt 0)
+    echo "error: the code or FLAG of the conversion of $&trial_input LSB was not measured"
+    let search_ok = 0
+    break
+  end
+  let code = (bit5 gt search_half) * 32 + (bit4 gt search_half) * 16 + (bit3 gt search_half) * 8
+  let code = code + (bit2 gt search_half) * 4 + (bit1 gt search_half) * 2 + (bit0 gt search_half)
+  let flag_bit = flag_level gt search_half
+
+  * halve the offset bracket on the sign of comparison 1
+  if searching_code eq 0
+    echo "offset trial: input $&trial_input LSB gives code $&code"
+    if code ge 32
+      let high = trial_input
+      let above_seen = 1
+    else
+      let low = trial_input
+      let below_seen = 1
+    end
+    let halving = halving + 1
+    if halving ge 7
+      let offset_lsb = (low + high) / 2
+      echo "offset_lsb = $&offset_lsb"
+      if (below_seen eq 0) | (above_seen eq 0)
+        echo "error: the sign of comparison 1 lies outside -8 to +8 LSB"
+        let search_ok = 0
+        break
+      end
+      let searching_code = 1
+      echo "searching the delay code"
+    end
+
+  * keep the trial bit while the window is wider than 1 LSB
+  else
+    echo "code trial: delay code $&trial_code at residue $&residue LSB gives code $&code, FLAG $&flag_bit"
+    if (flag_bit eq 1) | (residue lt 0)
+      if flag_bit eq 1
+        let window_code = trial_code
+      end
+      let weight = weight / 2
+      let residue = 1
+      if weight lt 1
+        let search_done = 1
+        break
+      end
+    else
+      let residue = -1
+    end
+  end
+  let trial = trial + 1
+end
+
+* check the delay code
+if search_ok eq 1
+  echo "window_code = $&window_code"
+  if search_done eq 0
+    echo "error: the delay code search did not finish within its trials"
+    let search_ok = 0
+  end
+  if (window_code eq 0) | (window_code eq 63)
+    echo "error: the delay code search ended at code $&window_code"
+    let search_ok = 0
+  end
+end
+
+* apply the delay code and return the input to the deck
+alter @vsearching[dc] = 0
+alter @vtrial[dc] = 0
+let level = search_supply * (floor(window_code / 32) - 2 * floor(window_code / 64))
+alter @vcode5[dc] = $&level
+let level = search_supply * (floor(window_code / 16) - 2 * floor(window_code / 32))
+alter @vcode4[dc] = $&level
+let level = search_supply * (floor(window_code / 8) - 2 * floor(window_code / 16))
+alter @vcode3[dc] = $&level
+let level = search_supply * (floor(window_code / 4) - 2 * floor(window_code / 8))
+alter @vcode2[dc] = $&level
+let level = search_supply * (floor(window_code / 2) - 2 * floor(window_code / 4))
+alter @vcode1[dc] = $&level
+let level = search_supply * (floor(window_code / 1) - 2 * floor(window_code / 2))
+alter @vcode0[dc] = $&level
+.endc
