@@ -25,8 +25,17 @@ $(BUILD)/xschem:
 	mkdir -p $@
 
 # Convert a -1 dBFS sine at the typical corner and print its codes and power.
+# signoff prints only when the run ends, so the run log is shown while it
+# runs, with each conversion's input and code as the deck prints it.
+SINE_LOG := $(BUILD)/signoff/ostra.sim.power/spec/power/tt/run.log
+
 sine: netlists
-	signoff sim signoff/ostra.toml power --corner tt
+	@rm -f $(SINE_LOG)
+	@signoff sim signoff/ostra.toml power --corner tt > $(BUILD)/sine.txt 2>&1 & sim=$$!; \
+	tail -F -n +1 --pid=$$sim $(SINE_LOG) 2>/dev/null; \
+	wait $$sim; status=$$?; \
+	cat $(BUILD)/sine.txt; \
+	exit $$status
 
 # Run the block benches at the typical corner.
 blocks: netlists
