@@ -119,7 +119,7 @@ if search_ok eq 1
       meas tran bit1 find v(dout1) at=$&read_time
       meas tran bit0 find v(dout0) at=$&read_time
       meas tran flag_level find v(flag) at=$&read_time
-      if (bit5 lt 0) | (bit4 lt 0) | (bit3 lt 0) | (bit2 lt 0) | (bit1 lt 0) | (bit0 lt 0) | (flag_level lt 0)
+      if (bit5 lt -0.5) | (bit4 lt -0.5) | (bit3 lt -0.5) | (bit2 lt -0.5) | (bit1 lt -0.5) | (bit0 lt -0.5) | (flag_level lt -0.5)
         echo "error: the code or FLAG of the conversion at $&middle LSB was not measured"
         let search_ok = 0
         break

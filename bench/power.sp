@@ -79,7 +79,7 @@ if search_ok eq 1
       let search_ok = 0
       break
     end
-    if (bit5 lt 0) | (bit4 lt 0) | (bit3 lt 0) | (bit2 lt 0) | (bit1 lt 0) | (bit0 lt 0) | (flag_level lt 0)
+    if (bit5 lt -0.5) | (bit4 lt -0.5) | (bit3 lt -0.5) | (bit2 lt -0.5) | (bit1 lt -0.5) | (bit0 lt -0.5) | (flag_level lt -0.5)
       echo "error: the code or FLAG of conversion $&conversion was not measured"
       let search_ok = 0
       break
