@@ -120,6 +120,29 @@ and the race moved by tens of picoseconds with the step. With trtol = 2 in
 every run the same input gives code 33 with FLAG high at tt (``function`` in
 the CI run of commit d0dde54, schematic).
 
+**A replica could not set the converter's window.** The delay code was
+searched on a second instance of the comparator, flag latch, delay line and
+bias DAC, and set the window on comparison 1. In the mismatch samples of the
+CI run of commit d0dde54 the replica carried its own mismatch, and its search
+ended at code 63 in sample 5. The calibration loop counts the flag of the
+last comparison, and the delay line's kicks raise VBN by about one code over
+the five comparisons, so even a matched replica sets another window. The
+benches now search the code on the converter itself, on FLAG at residues of
++1 and -1 LSB about the threshold between codes 33 and 34, and the replica
+is gone.
+
+**The offset bracket was too narrow for mismatch.** In sample 2 of the same
+run the sign of comparison 1 lay beyond +2 LSB, the end of the offset
+bracket. The offset is now bisected from -8 to +8 LSB in seven conversions.
+It is read from DOUT at DONE, at delay code 63, because a flagged comparison
+1 drives its bit to the default and only the late sign, applied at DONE,
+gives its true sign.
+
+**A low output read as a missing value.** The searches set each vector that
+they read to -1 before the measure and took any negative value as missing.
+In the first run of the new searches at tt a low DOUT1 read -12 nV, and the
+first trial failed. A level is now missing only below -0.5 V.
+
 **The full-scale codes at ff are 2 LSB high.** At ff the gain error of the
 sampling switch (3.65%, see below) turns an input of +29.875 LSB into code 63
 for 61 (``function`` at ff). It goes with the gain error.

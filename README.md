@@ -84,11 +84,11 @@ Outside the rows, the same run gives a CLK-to-DONE time of 14.4 to 14.8 ns
 at tt, 19.5 to 19.6 ns at ss and 11.2 to 11.8 ns at ff (`conversion`), and an
 untrimmed offset of -0.001 LSB at every corner (`code_error`). The sign of
 comparison 2 lies 0.37 LSB above its nominal place at tt, 0.17 LSB at ss and
-0.54 LSB at ff, from the gain error of the sampling switch. The replica
-search chose delay code 47 at tt, 40 at ss and 48 at ff for the `function`
-bench.
-Its inputs an eighth of an LSB either side of the nominal transitions into
-codes 1 and 62 do not bracket the first and last transitions at any corner,
+0.54 LSB at ff, from the gain error of the sampling switch. In that run the
+delay code of the `function` bench still came from a replica of the
+comparator, flag latch, delay line and bias DAC, which chose code 47 at tt,
+40 at ss and 48 at ff. The `function` bench's inputs an eighth of an LSB
+either side of the nominal transitions into codes 1 and 62 do not bracket the first and last transitions at any corner,
 because the sampling switch's gain error moves them, so the bench prints a
 note instead of those two figures. After PD is released, the first one or
 two conversions give wrong codes while the delay bias settles, one of them
@@ -96,6 +96,30 @@ two conversions give wrong codes while the delay bias settles, one of them
 right (`wakeup`).
 
 The planted fault, crossed controls of the 16 LSB and 8 LSB bits on the P side, makes `function_typical` fail with 5 of 8 conversions bad.
+
+## Offset and delay code searches
+
+Every whole-circuit bench except `powerdown` first finds the converter's
+offset and delay code on the converter itself, with `bench/lib/searches.inc`.
+Each trial converts once from reset, with the input set by the search and PD
+and dither held off, and stops about 0.6 ns after the DONE that registers
+what it reads.
+
+| Search | Reads at DONE | Trials | Conversions | Prints |
+|---|---|---|---|---|
+| Offset | DOUT, whether the code is 32 or above | Bisection from -8 to +8 LSB down to 0.125 LSB, at delay code 63 | 7 | `offset_lsb` |
+| Delay code | FLAG, at residues of +1 and -1 LSB about the threshold between codes 33 and 34 after offset removal | One bit of the 6-bit code a trial, from the top | 6 to 12 | `window_code` |
+
+A flag at either residue means that the window is still wider than 1 LSB, so
+the trial bit stays set, because a higher code gives a longer delay and a
+narrower window. The residue of +1 LSB is converted first, and the second
+conversion is skipped when it is flagged. The offset is found first, at the
+narrowest window, because the code search counts its residues from the
+offset, while the offset read at DONE holds for any window below 2 LSB.
+A bracket that never saw both sides, a code search that ends at code 0 or 63,
+or a trial whose DONE, code or FLAG is missing fails the bench. The bench then
+applies the code, and `function` and `wakeup` also remove the offset from
+their inputs. Both searches print each trial as they go.
 
 ## Getting started
 
@@ -106,9 +130,12 @@ tool and must be installed on the machine. Only a run whose last line is
 is listed in `signoff/pending`.
 
 To set up and convert a sine at the typical corner (the five conversions of
-the power bench, with the delay code found by the replica search), run
+the power bench after the searches), run
 
     python3 -m pip install numpy pytest && make sine
+
+It shows the run log while the bench runs, with each search trial and each
+conversion's input and code, and prints the figures when the run ends.
 
 To run the tests, the measurement-code tests and then `signoff run` on every
 configuration in `signoff/`, run
@@ -121,8 +148,7 @@ configuration in `signoff/`, run
 
 One conversion of the whole circuit at tt costs 113 s of CPU, against the
 15 s that the plan allowed. That is ngspice's analysis time for one 29 ns
-transient of the converter and its bench fixture, without the window replica,
-with trtol = 2 and a 200 ps largest step: 4,176 Newton iterations over 9,053
+transient of the converter and its bench fixture, with trtol = 2 and a 200 ps largest step: 4,176 Newton iterations over 9,053
 circuit equations, measured with ngspice's `rusage` on this 8-core machine
 while three other runs shared it. Netlist parsing adds about 10 s. With eight
 runs sharing the machine, as in CI, a conversion takes about 2.5 minutes. The
@@ -140,8 +166,8 @@ the first place to shrink.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, a schematic and a symbol each |
-| `spice/` | `ostra_core`, `ostra_adc` and the window replica of the benches |
-| `bench/` | ngspice decks, one a bench, and the fixture and searches they include |
+| `spice/` | `ostra_core` and `ostra_adc` |
+| `bench/` | ngspice decks, one a bench, and the fixture and the searches that they include |
 | `scripts/` | Measurement code that the benches call |
 | `tests/` | Tests of the measurement code, and the planted faults |
 | `signoff/` | The configuration, the copy of the locked limits and the pending list |
