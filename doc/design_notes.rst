@@ -25,8 +25,8 @@ commit 88f5286 was heading for about 110 minutes on 8 cores, close to the
 conversion, code error and wake-up benches were shortened, but the CI run of
 commit 1b1aeb9 still did not finish within 120 minutes. The benches now run
 fewer conversions. Each bisection trial stops about 0.6 ns after DONE instead of
-running to 28 ns. The offset search takes four halvings instead of five, which
-leave the offset within 0.125 LSB. The function staircase holds 8 conversions
+running to 28 ns. The offset search took four halvings instead of five, which
+left the offset within 0.125 LSB. The function staircase holds 8 conversions
 instead of 12. The repeated mid-scale input, the input at -0.5 LSB and the
 steps from +28.5 and -28.5 LSB were dropped, and the inputs beside the end
 transitions now step to the exact codes near mid-scale instead. The wake-up
@@ -35,8 +35,8 @@ instead of two and five, the conversion bench four instead of six and the
 power bench five instead of 17.
 In code_error the sign of comparison 5 starts from a bracket of 0.25 LSB
 around the sign of comparison 1 moved by 2 LSB, and the window edges of
-comparisons 1 and 2 are no longer bisected. The window search runs its two
-comparisons in 3.5 ns instead of 4.3 ns, and every operating point starts
+comparisons 1 and 2 are no longer bisected. The replica's window search ran
+its two comparisons in 3.5 ns instead of 4.3 ns, and every operating point starts
 with gmin stepping, which needs a quarter of the Newton iterations of the
 plain attempt that failed first. The SAR logic, which holds 1,260 of the deck's
 1,800 transistors, is the first place to save simulation time.
@@ -93,8 +93,8 @@ gate load on OUTN from two and2_1 cells and one and3_1.
 **Mismatch samples missed the offset search.** The function bench first
 found the offset on the last-comparison threshold within 0.5 LSB. In mismatch
 samples at tt the offset exceeded that, so the search failed before any
-staircase ran. The search now bisects the sign of comparison 1 from -2 to +2
-LSB in four halvings.
+staircase ran. The search then bisected the sign of comparison 1 from -2 to +2
+LSB in four halvings, which the next mismatch run also outgrew (see below).
 
 **Power-down current was 4.0 uA at ff and 85 C.** The clock toggled the pin
 buffer, a 15 fF route and the input of the SAR logic's own clock gate at 40
