@@ -27,6 +27,10 @@
 .control
 set num_threads=1
 
+* Skip the node table that each trial's operating point prints, so that the
+* log shows the trials.
+option noinit
+
 * results kept across analyses
 let search_half = search_supply / 2
 let search_ok = 1
