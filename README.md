@@ -121,6 +121,11 @@ or a trial whose DONE, code or FLAG is missing fails the bench. The bench then
 applies the code, and `function` and `wakeup` also remove the offset from
 their inputs. Both searches print each trial as they go.
 
+In a `signoff sim` run of `function` at tt on the schematic, the searches
+found an offset of -0.0625 LSB and delay code 44 in 7 and 9 conversions, and
+all 8 conversions of the staircase, the exact codes included, were right. The
+`power` bench at tt found the same offset and code in 7 and 10 conversions.
+
 ## Getting started
 
 You need the tools of the chip machine (ngspice, xschem and the sky130A kit
@@ -148,14 +153,25 @@ configuration in `signoff/`, run
 
 One conversion of the whole circuit at tt costs 113 s of CPU, against the
 15 s that the plan allowed. That is ngspice's analysis time for one 29 ns
-transient of the converter and its bench fixture, with trtol = 2 and a 200 ps largest step: 4,176 Newton iterations over 9,053
-circuit equations, measured with ngspice's `rusage` on this 8-core machine
+transient of the converter and its bench fixture, with trtol = 2 and a
+200 ps largest step: 4,176 Newton iterations over 9,053 circuit equations,
+measured with ngspice's `rusage` on this 8-core machine
 while three other runs shared it. Netlist parsing adds about 10 s. With eight
 runs sharing the machine, as in CI, a conversion takes about 2.5 minutes. The
 deck holds about 1,800 transistors, 1,260 of them in the SAR logic, and the
-kit's transistor model gives each about five internal nodes. The clean-clone
-CI run of commit d0dde54, `bash .ci/run` with an empty HOME, took 106
-minutes of wall time on 8 cores, about 610 CPU minutes against the 150 that
+kit's transistor model gives each about five internal nodes.
+
+The searches add 13 to 19 conversions to each run of a whole-circuit bench.
+A search trial converts once from its own operating point and stops at about
+19 ns, and in a plain ngspice run of the `function` deck at tt each trial took
+29 to 36 s of analysis (about 3,950 Newton iterations over 583 time points),
+after 101 s of netlist loading, expansion and parsing, while two other runs
+shared the machine. In the same conditions the whole `function` bench at tt
+took 24 minutes of wall time and 1,440 s of CPU, and `make sine` 20 minutes
+and 1,180 s.
+
+The clean-clone CI run of commit d0dde54, `bash .ci/run` with an empty HOME,
+took 106 minutes of wall time on 8 cores, about 610 CPU minutes against the 150 that
 the plan allowed. That run ended SIGNOFF FAIL only because the pending row
 of the planted fault had gone stale once `function_typical` was met, and
 that row has been removed since. Both misses stand in `signoff/pending`, and the SAR logic is
