@@ -94,6 +94,12 @@ if search_ok eq 1
     if conversion lt 5
       stop when v(trial_end) < 0.2
       resume
+      let stop_time = time[length(time) - 1]
+      if stop_time gt 130e-9
+        echo "error: the sampling edge after conversion $&conversion never came"
+        let search_ok = 0
+        break
+      end
       delete all
       stop when v(trial_end) > 0.8
     end
