@@ -286,10 +286,12 @@ now reads ARMED, which follows DONE.
 
 **The completion waited for the DAC controls.** The completion branches read
 PH16 and NH16, which carry 40 fF in the bench and about 80 fF in the core, and
-READY to CLKC falling took 0.56 ns. Bits 16 and 8 now give the completion a
-fast copy of each decision, and the completion node no longer drives the CLKC
-gate. The comparison cycle fell from 1.59 to 1.44 ns at tt, of which 1.06 ns
-is logic against the 0.7 ns aimed for (``sar_sequence`` at tt, schematic). The
-rest is spent in the precharge of the completion node, which also charges the
-shared foot until the token latch sets, and in the slow edge of READY under
-the eight READY devices.
+READY to CLKC falling took 0.56 ns. Bits 16 and 8 now drive their completion
+branch from a NAND of their two latch nodes, and the completion node no longer
+drives the CLKC gate. The mean comparison cycle fell from 1.59 to 1.31 ns at tt, of which
+0.93 ns is logic against the 0.7 ns aimed for (``sar_sequence`` at tt,
+schematic). A clear comparison takes about 1.15 ns, and 17 of the bench's 104
+comparisons 1 to 4 are flagged and add the hold. The rest of the logic time is spent in
+the precharge of the completion node, which also charges the shared foot
+until the token latch sets, and in the slow edge of READY under the eight
+READY devices.

@@ -45,8 +45,8 @@ hand-written SPICE with estimated wire loads.
 | VREF | analog in | 1.0 V reference, decoupled inside the macro |
 | INP, INN | analog in | Input, 0.9 V common mode, 2 Vpp differential |
 | CLK | in | Sampling clock, 40 MS/s. Samples on the falling edge. |
-| PD | in | Power-down, active high. Gates CLK inside the macro. |
-| RST_N | in | Reset, active low. Forces the converter into tracking. |
+| PD | in | Power-down, active high. Gates CLK inside the macro. The first three CLK falling edges after release start no conversion, so that the delay bias settles first. |
+| RST_N | in | Reset, active low. Forces the converter into tracking. The first three CLK falling edges after release start no conversion. |
 | CAL_EN | in | Calibration enable, buffered but not used in this release |
 | DITHER_EN | in | Dither enable |
 | DITHER | in | Dither bit, applied at the next sampling edge (driven by the controller in a later release) |
