@@ -7,7 +7,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists sine blocks test signoff check clean
+.PHONY: all netlists sine cost blocks test signoff check clean
 
 all: netlists
 
@@ -36,6 +36,13 @@ sine: netlists
 	wait $$sim; status=$$?; \
 	cat $(BUILD)/sine.txt; \
 	exit $$status
+
+# Convert once at the typical corner and print where ngspice spent its time.
+COST_LOG := $(BUILD)/signoff/ostra.sim.cost/spec/cost/tt/run.log
+
+cost: netlists
+	signoff sim signoff/ostra.toml cost --corner tt
+	@grep -E 'time|Expansion|iterations|equations|timepoints' $(COST_LOG)
 
 # Run the block benches at the typical corner.
 blocks: netlists

@@ -1,9 +1,12 @@
 OSTRA conversion time with a 50% clock
 
-* A full-scale step is followed by an input near a threshold of comparison
-* 5, where a late decision ends the slowest cycle, and a step back to full
-* scale. The tracking that each next input needs is measured on the top
-* plates after DONE.
+* Full-scale steps alternate with the two slowest inputs, in LSB after offset
+* removal. At +3 LSB the residue of comparison 5 is +1 LSB, where the code
+* search has put the window edge, so RDY and the delayed clock tie and the
+* flag latch itself must resolve. At +2.0005 LSB comparison 5 sees a residue
+* of half a millivolt, so it is flagged and ends on the hold. Each slow input
+* is followed by a step of more than 30 LSB, and the tracking that each next
+* input needs is measured on the top plates after DONE.
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
@@ -14,8 +17,10 @@ OSTRA conversion time with a 50% clock
 vstair stair 0 pwl(
 + 0 31.5
 + 6n 31.5 6.1n -31.5
-+ 31n -31.5 31.1n 2.0005
-+ 56n 2.0005 56.1n 31.5
++ 31n -31.5 31.1n 3
++ 56n 3 56.1n -31.5
++ 81n -31.5 81.1n 2.0005
++ 106n 2.0005 106.1n 31.5
 + )
 vexact exact 0 0
 
@@ -31,9 +36,10 @@ vdither dither_source 0 0
 .control
 set num_threads=1
 if search_ok eq 1
+  alter @voffset[dc] = $&offset_lsb
   save v(clk) v(done) v(stair) v(exact) v(xadc.xcore.topp) v(xadc.xcore.topn)
   echo "running the conversions"
-  tran 50p 105n 0 200p
+  tran 50p 155n 0 200p
   set wr_singlescale
   set wr_vecnames
   wrdata conversion.dat v(clk) v(done) v(stair) v(exact) v(xadc.xcore.topp) v(xadc.xcore.topn)

@@ -157,8 +157,8 @@ tran 50p 964.5n 0 200p
 echo "sar_sequence: transient done, checking"
 
 * Slot kinds are 1 for a code, 0 for a reset during a conversion, 2 for
-* power-down and 3 for an edge that the clock gate swallows after a release.
-compose kind values 3 3 3 1 1 1 1 1 1 1 1 1 1 0 3 3 3 1 1 1 1 1 1 2 2 3 3 3 1 1 1 1 1 1 1 1 1 1
+* power-down and 3 for an edge that the clock gate swallows after PD falls.
+compose kind values 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 2 2 3 3 3 1 1 1 1 1 1 1 1 1 1
 let slots = length(kind)
 let half = supply/2
 let missing = 0

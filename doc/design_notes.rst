@@ -128,8 +128,7 @@ ended at code 63 in sample 5. The calibration loop counts the flag of the
 last comparison, and the delay line's kicks raise VBN by about one code over
 the five comparisons, so even a matched replica sets another window. The
 benches now search the code on the converter itself, on FLAG at residues of
-+1 and -1 LSB about the threshold between codes 33 and 34, and the replica
-is gone.
++1 and -1 LSB about a last-comparison threshold, and the replica is gone.
 
 **The offset bracket was too narrow for mismatch.** In sample 2 of the same
 run the sign of comparison 1 lay beyond +2 LSB, the end of the offset
@@ -147,7 +146,7 @@ first trial failed. A level is now missing only below -0.5 V.
 sampling switch (3.65%, see below) turns an input of +29.875 LSB into code 63
 for 61 (``function`` at ff). It goes with the gain error.
 
-**The window search stopped at ss (open).** At ss and -20 C the
+**The replica's window search stopped at ss.** At ss and -20 C the
 ``window_search`` bench tried code 25, where RDY led CLKD by 3.5 ps on the
 comparison at +1 LSB. The flag latch raised LATE 0.66 ns after RDY, 0.17 ns
 after CLK had fallen, and the bench, which reads the first comparison from 1
@@ -155,7 +154,28 @@ to 2 ns, saw neither READY nor LATE and stopped with an error. With the
 previous bias DAC the bench also stopped at ss with the same error. A tie is
 what the search is meant to reach, so the bench has to read each comparison
 until the next clock edge, and the flag latch's time to resolve a tie at ss
-bounds the slowest comparison cycle.
+bounds the slowest comparison cycle. The replica and its bench were removed
+with the searches on the converter, whose trials read at DONE and so wait
+for any tie to resolve.
+
+**An early flag hid the residue of the code search.** The first code search
+converted at +1 and -1 LSB about the threshold between codes 33 and 34. Its
+input at -1 LSB puts comparison 1 at +1 LSB, where a flag drives bit 16
+below and moves the last residue to +3 LSB, so FLAG stays low whatever the
+window. In the ``function`` run at tt the trial at delay code 32 gave code 32
+with FLAG low, which a flagged and a resolved comparison 1 both give. Each
+input about a last-comparison threshold puts one earlier comparison at a
+residue of 1 LSB, so the search now counts FLAG_EARLY as a flag too, and it
+uses the threshold between codes 37 and 38, where those comparisons are the
+third and the fourth.
+
+**RST_N swallowed three clock edges.** The first cut of the custom SAR logic
+cleared its count of swallowed CLK edges with RST_N as well as with PD. Every
+search trial starts from reset, so its first conversion came three periods
+later, and the first offset trial of ``function`` at tt saw no DONE within its
+28 ns. Only PD clears the count now, and RST_N presets it while PD is low, so
+the converter samples on the first CLK falling edge after reset and swallows
+three edges only after power-down.
 
 Comparator, flag latch, delay line and bias DAC
 -----------------------------------------------

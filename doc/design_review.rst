@@ -190,7 +190,96 @@ Cases of the second reading
      - RST_N also resets the conversion register, through which every
        sequencer register, DAC control and flag capture is reset, so a low
        RST_N forces the tracking state.
-     - The block bench ``sar_sequence`` sets the conversion register and the
-       second sequencer register high with ``.ic`` under a low RST_N and checks
-       the conversions that follow. It runs by hand, not in CI, and it does not
-       let the illegal state run before the reset.
+     - The block bench ``sar_sequence`` sets the conversion latch and the
+       second token latch high with ``.ic`` under a low RST_N and checks the
+       conversions that follow. It runs in CI at tt (row
+       ``sar_logic_reset``), and it does not let the illegal state run before
+       the reset.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+The first release's netlists, waveforms and CI run were read, and the plan
+was changed for the second release: a custom SAR logic, searches on the
+converter itself, a new wake-up rule, gain compensation in the CDAC and a
+simulation budget. A reviewer who had only the specification and the
+changed plan worked concrete cases through it by reading and hand
+arithmetic. RV6 and RV7 come from the first release's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Dummies that absorb the switch's channel charge shrink every DAC step
+       by as much as they correct, and a narrower switch reaches a 2% gain
+       error at ff only with tracking at ss near 9 ns. Even 2% puts +29.9
+       LSB at code 63 for 61 at ff.
+     - Blocks code error and function at ff
+     - The bit capacitors are larger than their units by the typical gain,
+       taken from the termination, and the switch PMOS is narrowed from 12
+       to 10 um.
+     - ``cdac_steps`` prints the full-scale code error from gain at every
+       corner, and ``function`` converts both full-scale ends at every
+       corner. The spread left between corners, 0.70 LSB against the plan's
+       0.44 LSB, stands in ``signoff/pending``.
+   * - RV2
+     - A flagged comparison 1 drives its bit to the default before the
+       comparator decides, so an offset read from that bit comes out about
+       +W, and the code search then runs to a bracket end.
+     - Blocks every bench that uses the calibrated window
+     - The offset is bisected on DOUT read at DONE, after the late sign, over
+       plus and minus 8 LSB.
+     - Every search prints ``offset_lsb`` and fails on a bracket that never
+       saw both sides. ``function_mismatch`` runs five samples with their
+       own searches.
+   * - RV3
+     - After power-down VBN starts far from its operating point, and at ff
+       the first codes after release were up to 29 LSB off.
+     - Blocks wake-up codes within 1 LSB
+     - The clock gate swallows the first three CLK falling edges after PD
+       falls, so that VBN settles before the first sample.
+     - ``sar_sequence`` counts conversions started on the swallowed edges
+       (row ``sar_logic_wake_up``). The ``wakeup`` bench with a power-down
+       long enough for every bias node to settle, and the largest code error
+       after release, are not built yet and stand in ``signoff/pending``.
+   * - RV4
+     - The delay spanned only 1.25 to 1.34 times over the code, the searches
+       found codes 40 to 48, and a mismatch sample ran to code 63.
+     - Blocks function_mismatch and the loop at mismatch
+     - The bias DAC's divider and unit current were changed so that the
+       delay spans about 1.6 times, with tt near code 32.
+     - ``delay_step`` prints the span and the predicted calibrated code at
+       every corner, and every search prints its code.
+   * - RV5
+     - The simulation targets did not follow from a count of runs and
+       conversions.
+     - Blocks the CI time aim
+     - CI is counted from its runs, the conversions of each run, searches
+       included, and the seconds of one conversion.
+     - The count and the measured CI time in the README.
+   * - RV6
+     - The delay line's kicks raise VBN by about one code over a
+       conversion, so a window set on comparison 1 is not the window of the
+       last comparison, which the calibration loop counts.
+     - Costs window accuracy in every bench
+     - The delay code is searched on the converter itself, on the flag of
+       the last comparison at residues of plus and minus 1 LSB about one of
+       its thresholds. The replica is gone.
+     - The exact codes and FLAG of ``function`` at every corner and in the
+       mismatch samples.
+   * - RV7
+     - The SAR logic of kit cells held 79% of the transistors and most of
+       each comparison cycle, so one conversion cost 72 to 113 s of analysis
+       and conversion_time at ss kept only 0.9 ns.
+     - Blocks CI time, costs conversion_time margin
+     - The SAR logic is redrawn in custom transistor gates.
+     - ``sar_sequence`` rows on its codes, controls, reset, power-down,
+       transistor count and logic time, and ``conversion`` at every corner
+       with a tie of RDY and the delayed clock on comparison 5. The logic
+       time of 0.93 ns against 0.7 ns stands in ``signoff/pending``.

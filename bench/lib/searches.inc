@@ -16,11 +16,12 @@
 * LSB to 0.125 LSB. The code search takes one conversion for each bit whose
 * trial is flagged at +1 LSB and two for the others, 6 to 12 in all.
 
-* The code search converts at +1 LSB first. Its input at -1 LSB lies 1 LSB
-* above the threshold of comparison 1, and a flag there drives that bit below
-* and moves the residue of the last comparison to +3 LSB. The input at +1 LSB
-* lies 1 LSB below the threshold of comparison 4, where the forced decision is
-* the right one.
+* The code search uses the last-comparison threshold at +6 LSB and converts
+* at +1 LSB first. Each of its inputs also puts one earlier comparison at a
+* residue of 1 LSB (comparison 3 at -1 LSB, comparison 4 at +1 LSB). A flag
+* there drives that bit below, which moves the last residue of the -1 LSB
+* input to +3 LSB, so a trial counts FLAG_EARLY as a flag too. Both inputs
+* keep comparisons 1 and 2 clear of their windows.
 
 .csparam search_supply = {vdd}
 
@@ -50,10 +51,11 @@ let trial_code = 63
 let level = 0
 let code = 0
 let flag_bit = 0
+let early_bit = 0
 let searching_code = 0
 
 * Stop each trial just after the DONE that registers its code and FLAG.
-save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(trial_end)
+save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(flag_early) v(trial_end)
 alter @vsearching[dc] = $&search_supply
 alter @vtrial[dc] = 1
 stop when v(trial_end) > 0.8
@@ -66,7 +68,7 @@ while trial lt 19
     let trial_input = (low + high) / 2
     let trial_code = 63
   else
-    let trial_input = offset_lsb + 2 + residue
+    let trial_input = offset_lsb + 6 + residue
     let trial_code = window_code + weight
   end
   alter @vsearch[dc] = $&trial_input
@@ -102,6 +104,7 @@ while trial lt 19
   let bit1 = -1
   let bit0 = -1
   let flag_level = -1
+  let early_level = -1
   meas tran bit5 find v(dout5) at=$&read_time
   meas tran bit4 find v(dout4) at=$&read_time
   meas tran bit3 find v(dout3) at=$&read_time
@@ -109,7 +112,8 @@ while trial lt 19
   meas tran bit1 find v(dout1) at=$&read_time
   meas tran bit0 find v(dout0) at=$&read_time
   meas tran flag_level find v(flag) at=$&read_time
-  if (bit5 lt -0.5) | (bit4 lt -0.5) | (bit3 lt -0.5) | (bit2 lt -0.5) | (bit1 lt -0.5) | (bit0 lt -0.5) | (flag_level lt -0.5)
+  meas tran early_level find v(flag_early) at=$&read_time
+  if (bit5 lt -0.5) | (bit4 lt -0.5) | (bit3 lt -0.5) | (bit2 lt -0.5) | (bit1 lt -0.5) | (bit0 lt -0.5) | (flag_level lt -0.5) | (early_level lt -0.5)
     echo "error: the code or FLAG of the conversion of $&trial_input LSB was not measured"
     let search_ok = 0
     break
@@ -117,6 +121,7 @@ while trial lt 19
   let code = (bit5 gt search_half) * 32 + (bit4 gt search_half) * 16 + (bit3 gt search_half) * 8
   let code = code + (bit2 gt search_half) * 4 + (bit1 gt search_half) * 2 + (bit0 gt search_half)
   let flag_bit = flag_level gt search_half
+  let early_bit = early_level gt search_half
 
   * halve the offset bracket on the sign of comparison 1
   if searching_code eq 0
@@ -143,9 +148,9 @@ while trial lt 19
 
   * keep the trial bit while the window is wider than 1 LSB
   else
-    echo "code trial: delay code $&trial_code at residue $&residue LSB gives code $&code, FLAG $&flag_bit"
-    if (flag_bit eq 1) | (residue lt 0)
-      if flag_bit eq 1
+    echo "code trial: delay code $&trial_code at residue $&residue LSB gives code $&code, FLAG $&flag_bit, FLAG_EARLY $&early_bit"
+    if (flag_bit eq 1) | (early_bit eq 1) | (residue lt 0)
+      if (flag_bit eq 1) | (early_bit eq 1)
         let window_code = trial_code
       end
       let weight = weight / 2

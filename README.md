@@ -46,7 +46,7 @@ hand-written SPICE with estimated wire loads.
 | INP, INN | analog in | Input, 0.9 V common mode, 2 Vpp differential |
 | CLK | in | Sampling clock, 40 MS/s. Samples on the falling edge. |
 | PD | in | Power-down, active high. Gates CLK inside the macro. The first three CLK falling edges after release start no conversion, so that the delay bias settles first. |
-| RST_N | in | Reset, active low. Forces the converter into tracking. The first three CLK falling edges after release start no conversion. |
+| RST_N | in | Reset, active low. Forces the converter into tracking. The converter samples on the first CLK falling edge after release. |
 | CAL_EN | in | Calibration enable, buffered but not used in this release |
 | DITHER_EN | in | Dither enable |
 | DITHER | in | Dither bit, applied at the next sampling edge (driven by the controller in a later release) |
@@ -108,11 +108,13 @@ what it reads.
 | Search | Reads at DONE | Trials | Conversions | Prints |
 |---|---|---|---|---|
 | Offset | DOUT, whether the code is 32 or above | Bisection from -8 to +8 LSB down to 0.125 LSB, at delay code 63 | 7 | `offset_lsb` |
-| Delay code | FLAG, at residues of +1 and -1 LSB about the threshold between codes 33 and 34 after offset removal | One bit of the 6-bit code a trial, from the top | 6 to 12 | `window_code` |
+| Delay code | FLAG and FLAG_EARLY, at residues of +1 and -1 LSB about the threshold between codes 37 and 38 after offset removal | One bit of the 6-bit code a trial, from the top | 6 to 12 | `window_code` |
 
 A flag at either residue means that the window is still wider than 1 LSB, so
 the trial bit stays set, because a higher code gives a longer delay and a
-narrower window. The residue of +1 LSB is converted first, and the second
+narrower window. Each of the two inputs also puts comparison 3 or 4 at a
+residue of 1 LSB, and a flag there would move the last residue, so FLAG_EARLY
+counts as a flag too. The residue of +1 LSB is converted first, and the second
 conversion is skipped when it is flagged. The offset is found first, at the
 narrowest window, because the code search counts its residues from the
 offset, while the offset read at DONE holds for any window below 2 LSB.
