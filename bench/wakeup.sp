@@ -3,9 +3,11 @@ OSTRA wake-up from power-down
 * The input cycles through the four codes around the last-comparison
 * threshold at +2 LSB (residues of -1.5, -0.5, +0.5 and +1.5 LSB after offset
 * removal), where code and FLAG are only right with the delay bias settled.
-* PD rises in the middle of a conversion and is released 1 ns before a
-* sampling edge, 7 ns after one and 12 ns after one, each followed by three
-* conversions.
+* PD rises in the middle of a conversion and stays high for 150 to 180 ns,
+* several time constants of every bias node, so that each release starts from
+* the power-down state. It is released 1 ns before a sampling edge, 7 ns after
+* one and 12 ns after one. The clock gate swallows the first three falling
+* edges after each release, and two conversions follow.
 
 .include spice/ostra_core.spice
 .include spice/ostra_adc.spice
@@ -22,8 +24,8 @@ vexact exact 0 1
 voffset offset 0 0
 vclock clock_source 0 pulse({vdd} 0 4n 100p 100p 12.4n 25n)
 vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
-vpd pd_source 0 pwl(0 0 33n 0 33.1n {vdd} 128n {vdd} 128.1n 0
-+ 208n 0 208.1n {vdd} 311n {vdd} 311.1n 0 408n 0 408.1n {vdd} 516n {vdd} 516.1n 0)
+vpd pd_source 0 pwl(0 0 33n 0 33.1n {vdd} 203n {vdd} 203.1n 0
++ 333n 0 333.1n {vdd} 486n {vdd} 486.1n 0 608n 0 608.1n {vdd} 791n {vdd} 791.1n 0)
 vcal_en cal_en_source 0 0
 vdither_en dither_en_source 0 0
 vdither dither_source 0 0
@@ -35,7 +37,7 @@ if search_ok eq 1
   save v(clk) v(pd) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
   save v(flag) v(stair) v(exact)
   echo "running three power-down cycles"
-  tran 50p 605n 0 200p
+  tran 50p 930n 0 200p
   set wr_singlescale
   set wr_vecnames
   wrdata wakeup.dat v(clk) v(pd) v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from conversions import decode, describe, edges, judge
+from conversions import decode, describe, edges, ideal_code, judge
 from waves import WaveformError, figure, read_wrdata, report, vector
 
 
@@ -21,6 +21,15 @@ def wakeup_time(conversions, release, assert_time):
     if first_good is None:
         raise WaveformError(f"no good conversion follows the release at {release * 1e9:.2f} ns")
     return first_good.done_time - release
+
+
+def error_after_release(conversions, windows):
+    """Largest code error, in LSB, of the conversions that complete inside any window."""
+    errors = [abs(c.code - ideal_code(c.input_lsb)) for c in conversions
+              if not c.missing and any(start < c.sample_time < stop for start, stop in windows)]
+    if not errors:
+        raise WaveformError("no conversion completes after a release")
+    return max(errors)
 
 
 def judge_wakeup(arguments):
@@ -47,9 +56,10 @@ def judge_wakeup(arguments):
         if conversion.sample_time < asserts[0] and reasons:
             bad_before += 1
 
-    times = []
+    times, windows = [], []
     for index, release in enumerate(releases):
         following = asserts[index + 1] if index + 1 < len(asserts) else end
+        windows.append((release, following))
         times.append(wakeup_time(conversions, release, following))
         print(f"release at {release * 1e9:8.2f} ns: first good code after {times[-1] * 1e9:.2f} ns")
 
@@ -57,6 +67,7 @@ def judge_wakeup(arguments):
     figure("unfinished_conversions", unfinished)
     figure("conversions_in_powerdown", in_powerdown)
     figure("wakeup_ns", max(times) * 1e9)
+    figure("error_after_release_lsb", error_after_release(conversions, windows))
 
 
 def main(argv=None):
