@@ -124,7 +124,10 @@ their inputs. Both searches print each trial as they go.
 In a `signoff sim` run of `function` at tt on the schematic, the searches
 found an offset of -0.0625 LSB and delay code 44 in 7 and 9 conversions, and
 all 8 conversions of the staircase, the exact codes included, were right. The
-`power` bench at tt found the same offset and code in 7 and 10 conversions.
+`power`, `wakeup` and `code_error` benches at tt found the same offset and
+code, in 7 and 9 or 10 conversions. With that code, `code_error` gave a
+largest code error of 1 LSB over 30 conversions and `wakeup` gave 65.6 ns,
+and `power` gave 0.391 mW with no bad conversion.
 
 ## Getting started
 
@@ -167,8 +170,9 @@ A search trial converts once from its own operating point and stops at about
 29 to 36 s of analysis (about 3,950 Newton iterations over 583 time points),
 after 101 s of netlist loading, expansion and parsing, while two other runs
 shared the machine. In the same conditions the whole `function` bench at tt
-took 24 minutes of wall time and 1,440 s of CPU, and `make sine` 20 minutes
-and 1,180 s.
+took 24 minutes of wall time and 1,440 s of CPU, `make sine` 20 minutes and
+1,180 s, `wakeup` 29 minutes and 1,730 s, and `code_error` 42 minutes and
+2,490 s.
 
 The clean-clone CI run of commit d0dde54, `bash .ci/run` with an empty HOME,
 took 106 minutes of wall time on 8 cores, about 610 CPU minutes against the 150 that
