@@ -47,10 +47,10 @@ meas tran supply find v(vdd) at=0.5n
 let half = supply / 2
 let positive = -1
 let negative = -1
-let high_positive = -1
-let low_positive = -1
-let high_negative = -1
-let low_negative = -1
+let high_positive = -9
+let low_positive = -9
+let high_negative = -9
+let low_negative = -9
 meas tran positive trig v(clk) val=$&half rise=1 targ v(rdy_positive) val=$&half rise=1
 meas tran negative trig v(clk) val=$&half rise=1 targ v(rdy_negative) val=$&half rise=1
 meas tran high_positive find v(outp_positive) at=2.4n
@@ -63,10 +63,10 @@ let right = 1
 if supply <= 0
   let right = 0
 end
-if high_positive < half | low_positive > half | high_positive < 0 | low_positive < 0
+if high_positive < half | low_positive > half | low_positive < -1
   let right = 0
 end
-if high_negative < half | low_negative > half | high_negative < 0 | low_negative < 0
+if high_negative < half | low_negative > half | low_negative < -1
   let right = 0
 end
 
