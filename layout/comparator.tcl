@@ -6,10 +6,10 @@
 # Each PMOS sits just above the highest track that its column needs, and the
 # tracks above it pass over it, which keeps the latch and inverter columns
 # short.
-# Gates leave their contacts on local interconnect, which passes under the
-# metal1 drain columns, and reach metal1 beside the device on its supply
-# side. An NMOS and a PMOS in one column with the same gate share one gate
-# strip, and their drains on the same net share one metal1 column.
+# Gates leave their contacts sideways on local interconnect and rise on the
+# supply side, away from the drain column, to reach metal1 at their track. An
+# NMOS and a PMOS in one column with the same gate share one gate strip, and
+# their drains on the same net share one metal1 column.
 
 set output [lindex $argv end]
 if {![string match *.gds $output]} {
@@ -34,7 +34,7 @@ proc rect {layer x0 y0 x1 y1} {
 set vss_top 0.8
 set nmos_pad 3.4
 set track_base 3.85
-set pitch 0.6
+set pitch 0.5
 set lowest_pad [expr {$track_base + $pitch * 3 + 0.45}]
 set vdd_bottom 13.6
 set vdd_top 14.4
@@ -140,11 +140,16 @@ proc tap {net x} {
 }
 
 # Bring a gate strip to metal1 at its track
-proc gate_contact {net x xg} {
+proc gate_contact {net x} {
     set y [track_y $net]
-    rect li [expr {min($x, $xg) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $xg) + 0.085}] [expr {$y + 0.085}]
-    rect mcon [expr {$xg - 0.085}] [expr {$y - 0.085}] [expr {$xg + 0.085}] [expr {$y + 0.085}]
-    tap $net $xg
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    tap $net $x
+}
+
+# Lead a gate contact sideways on local interconnect
+proc jog {x0 x1 y} {
+    rect li [expr {min($x0, $x1) - 0.085}] [expr {$y - 0.085}] [expr {max($x0, $x1) + 0.085}] [expr {$y + 0.085}]
 }
 
 # Generate each device once
@@ -268,13 +273,7 @@ foreach {row name x gate left right width length} $devices {
         }
     }
 
-    # Share the gate strip of the NMOS below
-    if {$row eq "p" && [info exists nmos_gate($x)] && $nmos_gate($x) eq $gate} {
-        column li 0.085 $x $pmos_pad $nmos_pad
-        continue
-    }
-
-    # Run the gate strip to its track, and to metal1 on the supply side
+    # Find the supply side, where the gate strip rises clear of the drain
     if {$left in {VSS VDD}} {
         set xg [expr {$x - $offset}]
     } elseif {$right in {VSS VDD}} {
@@ -283,11 +282,26 @@ foreach {row name x gate left right width length} $devices {
         set xg $x
     }
     if {$row eq "n"} {
-        column li 0.085 $x $nmos_pad [track_y $gate]
-    } else {
-        column li 0.085 $x $pmos_pad [track_y $gate]
+        set gate_side($x) $xg
     }
-    gate_contact $gate $x $xg
+
+    # Share the gate strip of the NMOS below
+    if {$row eq "p" && [info exists nmos_gate($x)] && $nmos_gate($x) eq $gate} {
+        set xg $gate_side($x)
+        jog $x $xg $pmos_pad
+        column li 0.085 $xg $pmos_pad $nmos_pad
+        continue
+    }
+
+    # Run the gate strip to its track, and to metal1
+    if {$row eq "n"} {
+        jog $x $xg $nmos_pad
+        column li 0.085 $xg $nmos_pad [track_y $gate]
+    } else {
+        jog $x $xg $pmos_pad
+        column li 0.085 $xg $pmos_pad [track_y $gate]
+    }
+    gate_contact $gate $xg
 }
 
 # Cover the PMOS devices and the well taps with one well
@@ -319,7 +333,7 @@ puts "comparator: tracks"
 foreach net [lsort [array names pins]] {
     set xs [lsort -real $pins($net)]
     set y [track_y $net]
-    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.1}]
 }
 
 # Label the ports in the schematic's order
