@@ -65,16 +65,17 @@ array set track {
 # Devices: row, name, x, gate, left, right, width, length
 # The input pair and the NMOS and PMOS latch pairs are split in two halves
 # each, placed ABBA between dummies. Each NMOS latch half sits under the PMOS
-# half with the same gate, as do the inverters.
+# half with the same gate, as do the inverters. The clock inverter sits beside
+# the latch tail switch that it drives.
 set devices {
-    n MCLKN     0.00 CLK  VSS  CLKB 0.84 0.15
-    n MTAIL     1.05 CLK  VSS  TAIL 2    0.15
-    n DUMMY     2.10 VSS  VSS  VSS  1    0.15
-    n MINP_A    3.15 INP  FN   TAIL 1    0.15
-    n MINN_A    4.20 INN  TAIL FP   1    0.15
-    n MINN_B    5.25 INN  FP   TAIL 1    0.15
-    n MINP_B    6.30 INP  TAIL FN   1    0.15
-    n DUMMY     7.35 VSS  VSS  VSS  1    0.15
+    n MTAIL     0.00 CLK  VSS  TAIL 2    0.15
+    n DUMMY     1.05 VSS  VSS  VSS  1    0.15
+    n MINP_A    2.10 INP  FN   TAIL 1    0.15
+    n MINN_A    3.15 INN  TAIL FP   1    0.15
+    n MINN_B    4.20 INN  FP   TAIL 1    0.15
+    n MINP_B    5.25 INP  TAIL FN   1    0.15
+    n DUMMY     6.30 VSS  VSS  VSS  1    0.15
+    n MCLKN     7.35 CLK  VSS  CLKB 0.84 0.15
     n MRESETP   8.40 FN   VSS  LP   1    0.15
     n MRESETN   9.45 FP   VSS  LN   1    0.15
     n DUMMY    10.50 VSS  VSS  VSS  0.75 0.15
@@ -91,9 +92,9 @@ set devices {
     n MNORN    22.05 OUTN NOR  FOOT 2    0.15
     n MNORFOOT 23.10 CLK  FOOT VSS  2    0.15
     n MRDYN    24.15 NOR  VSS  RDY  0.84 0.15
-    p MCLKP     0.00 CLK  VDD  CLKB 1.5  0.15
-    p MPRESETP  2.10 CLK  VDD  FN   0.84 0.15
-    p MPRESETN  7.35 CLK  VDD  FP   0.84 0.15
+    p MPRESETP  1.05 CLK  VDD  FN   0.84 0.15
+    p MPRESETN  6.30 CLK  VDD  FP   0.84 0.15
+    p MCLKP     7.35 CLK  VDD  CLKB 1.5  0.15
     p MTAILB    9.45 CLKB VDD  TAILB 5   0.15
     p DUMMY    10.50 VDD  VDD  VDD  1    0.15
     p MLATPP_A 11.55 LN   TAILB LP  1    0.15
@@ -113,7 +114,7 @@ set devices {
 # Ports entering from the edges
 set left_ports {CLK}
 set right_ports {OUTP OUTN RDY}
-set top_ports {INP 3.675 INN 4.725}
+set top_ports {INP 2.625 INN 3.675}
 
 # Draw a via from metal1 to metal2
 proc via1 {x y} {
