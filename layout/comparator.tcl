@@ -35,7 +35,6 @@ set vss_top 0.8
 set nmos_pad 3.4
 set track_base 3.85
 set pitch 0.5
-set lowest_pad [expr {$track_base + $pitch * 3 + 0.45}]
 set vdd_bottom 13.6
 set vdd_top 14.4
 set left_edge -0.8
@@ -49,13 +48,13 @@ proc track_y {net} {
 # Tracks from the NMOS row up
 # A gate whose device has signals on both sides takes a track above those of
 # its source and drain, and TAILB runs above the latch gates, whose contacts
-# sit under the TAILB columns.
+# sit under the TAILB columns. LP and LN run three tracks apart.
 array set track {
     TAIL 0 LP 0 FOOT 0
-    FN 1 LN 1
-    FP 2 XP 2
-    INP 3 TAILB 3 XN 3
-    INN 4 RDY 4
+    FN 1 XP 1
+    FP 2 XN 2
+    INP 3 LN 3
+    INN 4 TAILB 4 RDY 4
     CLK 5
     CLKB 6 NOR 6
     OUTP 7
@@ -220,7 +219,7 @@ foreach {row name x gate left right width length} $devices {
     set offset [expr {$length / 2.0 + 0.145}]
     if {$row eq "p"} {
         if {$dummy} {
-            set pmos_pad $lowest_pad
+            set pmos_pad [expr {[track_y TAILB] + 0.45}]
         } else {
             set pmos_pad [expr {$track_base + $pitch * $highest($x) + 0.45}]
         }
