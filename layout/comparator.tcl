@@ -64,8 +64,9 @@ array set track {
 # Devices: row, name, x, gate, left, right, width, length
 # The input pair and the NMOS and PMOS latch pairs are split in two halves
 # each, placed ABBA between dummies. Each NMOS latch half sits under the PMOS
-# half with the same gate, as do the inverters. The clock inverter sits beside
-# the latch tail switch that it drives.
+# half with the same gate, as do the inverters. The halves face each other so
+# that columns of the same latch node stand side by side. The clock inverter
+# sits beside the latch tail switch that it drives.
 set devices {
     n MTAIL     0.00 CLK  VSS  TAIL 2    0.15
     n DUMMY     1.05 VSS  VSS  VSS  1    0.15
@@ -79,8 +80,8 @@ set devices {
     n MRESETN   9.45 FP   VSS  LN   1    0.15
     n DUMMY    10.50 VSS  VSS  VSS  0.75 0.15
     n MLATNP_A 11.55 LN   VSS  LP   0.75 0.15
-    n MLATNN_A 12.60 LP   LN   VSS  0.75 0.15
-    n MLATNN_B 13.65 LP   VSS  LN   0.75 0.15
+    n MLATNN_A 12.60 LP   VSS  LN   0.75 0.15
+    n MLATNN_B 13.65 LP   LN   VSS  0.75 0.15
     n MLATNP_B 14.70 LN   LP   VSS  0.75 0.15
     n DUMMY    15.75 VSS  VSS  VSS  0.75 0.15
     n MSKEWPN  16.80 LP   VSS  XP   0.7  0.15
@@ -97,8 +98,8 @@ set devices {
     p MTAILB    9.45 CLKB VDD  TAILB 5   0.15
     p DUMMY    10.50 VDD  VDD  VDD  1    0.15
     p MLATPP_A 11.55 LN   TAILB LP  1    0.15
-    p MLATPN_A 12.60 LP   LN   TAILB 1   0.15
-    p MLATPN_B 13.65 LP   TAILB LN  1    0.15
+    p MLATPN_A 12.60 LP   TAILB LN  1    0.15
+    p MLATPN_B 13.65 LP   LN   TAILB 1   0.15
     p MLATPP_B 14.70 LN   LP   TAILB 1   0.15
     p DUMMY    15.75 VDD  VDD  VDD  1    0.15
     p MSKEWPP  16.80 LP   VDD  XP   1    0.15
