@@ -38,7 +38,7 @@ set pitch 0.5
 set vdd_bottom 13.6
 set vdd_top 14.4
 set left_edge -0.8
-set right_edge 26.9
+set right_edge 28.0
 
 proc track_y {net} {
     global track track_base pitch
@@ -51,14 +51,12 @@ proc track_y {net} {
 # sit under the TAILB columns. LP and LN run three tracks apart.
 array set track {
     TAIL 0 LP 0 FOOT 0
-    FN 1 XP 1
-    FP 2 XN 2
-    INP 3 LN 3
-    INN 4 TAILB 4 RDY 4
+    FN 1 XP 1 NOR 1
+    FP 2 XN 2 RDY 2
+    INP 3 LN 3 OUTP 3
+    INN 4 TAILB 4 OUTN 4
     CLK 5
-    CLKB 6 NOR 6
-    OUTP 7
-    OUTN 8
+    CLKB 6
 }
 
 # Devices: row, name, x, gate, left, right, width, length
@@ -66,7 +64,8 @@ array set track {
 # each, placed ABBA between dummies. Each NMOS latch half sits under the PMOS
 # half with the same gate, as do the inverters. The halves face each other so
 # that columns of the same latch node stand side by side. The clock inverter
-# sits beside the latch tail switch that it drives.
+# sits beside the latch tail switch that it drives, and the NOR's precharge
+# device stands apart from its clocked foot so that NOR can take a low track.
 set devices {
     n MTAIL     0.00 CLK  VSS  TAIL 2    0.15
     n DUMMY     1.05 VSS  VSS  VSS  1    0.15
@@ -106,9 +105,9 @@ set devices {
     p MSKEWNP  17.85 LN   VDD  XN   1    0.15
     p MOUTPP   18.90 XP   VDD  OUTP 3    0.15
     p MOUTNP   19.95 XN   VDD  OUTN 3    0.15
-    p MNORPRE  23.10 CLK  VDD  NOR  0.84 0.15
     p MRDYP    24.15 NOR  VDD  RDY  3    0.15
     p MNORKEEP 25.60 RDY  VDD  NOR  0.42 1
+    p MNORPRE  27.05 CLK  VDD  NOR  0.84 0.15
 }
 
 # Ports entering from the edges
@@ -180,15 +179,18 @@ proc device_cell {row width length dummy} {
 # Paint rails and substrate and well taps
 puts "comparator: rails and taps"
 rect m1 $left_edge 0 $right_edge $vss_top
-rect psd -0.6 0.12 26.7 0.68
-rect psc -0.4 0.315 26.5 0.485
-rect li -0.5 0.235 26.6 0.565
-rect mcon -0.4 0.315 26.5 0.485
+set tap_left [expr {$left_edge + 0.2}]
+set tap_right [expr {$right_edge - 0.2}]
+proc tap_strip {diffusion contact bottom top} {
+    global tap_left tap_right
+    rect $diffusion $tap_left [expr {$bottom + 0.12}] $tap_right [expr {$top - 0.12}]
+    rect li [expr {$tap_left + 0.1}] [expr {$bottom + 0.235}] [expr {$tap_right - 0.1}] [expr {$top - 0.235}]
+    rect $contact [expr {$tap_left + 0.2}] [expr {$bottom + 0.315}] [expr {$tap_right - 0.2}] [expr {$top - 0.315}]
+    rect mcon [expr {$tap_left + 0.2}] [expr {$bottom + 0.315}] [expr {$tap_right - 0.2}] [expr {$top - 0.315}]
+}
+tap_strip psd psc 0 $vss_top
 rect m1 $left_edge $vdd_bottom $right_edge $vdd_top
-rect nsd -0.6 [expr {$vdd_bottom + 0.12}] 26.7 [expr {$vdd_top - 0.12}]
-rect nsc -0.4 [expr {$vdd_bottom + 0.315}] 26.5 [expr {$vdd_top - 0.315}]
-rect li -0.5 [expr {$vdd_bottom + 0.235}] 26.6 [expr {$vdd_top - 0.235}]
-rect mcon -0.4 [expr {$vdd_bottom + 0.315}] 26.5 [expr {$vdd_top - 0.315}]
+tap_strip nsd nsc $vdd_bottom $vdd_top
 
 # Find the NMOS gates that a PMOS above can share, and the highest track
 # that each column needs
@@ -306,7 +308,7 @@ foreach {row name x gate left right width length} $devices {
 }
 
 # Cover the PMOS devices and the well taps with one well
-rect nwell -1.0 $well_bottom 27.1 [expr {$vdd_top + 0.25}]
+rect nwell [expr {$left_edge - 0.2}] $well_bottom [expr {$right_edge + 0.2}] [expr {$vdd_top + 0.25}]
 
 # Bring the inputs down from the top on metal3
 puts "comparator: inputs"
