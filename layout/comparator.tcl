@@ -260,17 +260,17 @@ foreach {row name x gate left right width length} $devices {
         if {$row eq "n"} {
             set end [expr {$nmos_pad - 0.375}]
             if {$net eq "VSS"} {
-                column m1 0.115 $xs $vss_reach [expr {$end - $width + 0.2}]
+                column m1 0.085 $xs $vss_reach [expr {$end - $width + 0.2}]
             } else {
-                column m1 0.115 $xs $end [expr {[track_y $net] + 0.16}]
+                column m1 0.085 $xs $end [expr {[track_y $net] + 0.16}]
                 tap $net $xs
             }
         } else {
             set end [expr {$pmos_pad + 0.42}]
             if {$net eq "VDD"} {
-                column m1 0.115 $xs [expr {$end + $width - 0.2}] $vdd_reach
+                column m1 0.085 $xs [expr {$end + $width - 0.2}] $vdd_reach
             } else {
-                column m1 0.115 $xs $end [expr {[track_y $net] - 0.16}]
+                column m1 0.085 $xs $end [expr {[track_y $net] - 0.16}]
                 tap $net $xs
             }
         }
@@ -336,7 +336,7 @@ puts "comparator: tracks"
 foreach net [lsort [array names pins]] {
     set xs [lsort -real $pins($net)]
     set y [track_y $net]
-    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.1}]
+    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.07}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.07}]
 }
 
 # Label the ports in the schematic's order
