@@ -6,10 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists sine blocks test signoff check clean
+.PHONY: all netlists layout sine blocks test signoff check clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +24,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 $(BUILD)/xschem:
+	mkdir -p $@
+
+layout: $(LAYOUTS)
+
+# Draw each layout cell in Magic without a display and write its GDS.
+$(BUILD)/gds/%.gds: layout/%.tcl | $(BUILD)/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "no layout in $@"; exit 1; }
+
+$(BUILD)/gds:
 	mkdir -p $@
 
 # Convert a -1 dBFS sine at the typical corner and print its codes and power.

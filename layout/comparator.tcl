@@ -11,10 +11,7 @@
 # NMOS and a PMOS in one column with the same gate share one gate strip, and
 # their drains on the same net share one metal1 column.
 
-set output [lindex $argv end]
-if {![string match *.gds $output]} {
-    set output build/gds/comparator.gds
-}
+set output build/gds/comparator.gds
 
 drc off
 snap internal
