@@ -47,6 +47,11 @@ scope after the next one, so the bisections lost their brackets. Every vector
 that must outlive an analysis is now declared in a control block above the
 first analysis.
 
+**A right decision read as wrong at ss.** The first ``comparator_decision``
+check took a low output below 0 V as a missing value, and at ss a low output
+sits 2 uV below ground. The bench now sets its outputs to -9 V before they
+are measured and rejects only values below -1 V.
+
 **A comparison in the control language wrote a file.** ``let code = (a > b)``
 redirects output to a file named ``b)`` in ngspice. The benches use ``gt``,
 ``lt``, ``ge`` and ``eq`` in expressions.
@@ -195,6 +200,35 @@ some codes, and CLKD never rose. The divider uses res_high_po.
 **VBN rippled with each comparison.** A 7 um MIM on VBN let the replica's
 kick move VBN by 8 mV, about three codes. A 14 um MIM keeps it to 2 to 3 mV
 with settling still under 100 ns.
+
+**The first comparator layout doubled the decision time.** It routed three
+channels, one under each device row and one between them, joined by
+feedthrough columns the full height of the cell. CLK to RDY at 1 LSB took
+607 ps at tt, 813 ps at ss and 476 ps at ff against 321, 428 and 256 ps from
+the schematic (``comparator_decision``, extracted layout). The same extracted
+netlist without its wiring capacitors gave 302 ps at tt, so the wiring alone
+cost 300 ps. LP and LN carried 14 fF each, 3.7 fF of it between them. The
+layout now has one channel, each PMOS sits just above the highest track that
+its column needs, gates leave on local interconnect on the supply side of
+the device, the latch halves face each other, LP and LN run three tracks
+apart, the clock inverter sits beside MTAILB, and columns and tracks are
+drawn at 0.17 and 0.14 um. The decision then takes 446, 604 and 347 ps
+(``signoff run signoff/comparator.toml``, extracted layout), with 5.8 fF on
+LN and 5.6 fF on LP. At ss this uses all of the 0.9 ns that the conversion
+has left over five comparisons, so the flag latch's layout has no margin left
+there.
+
+**The latch nodes coupled through their columns.** With LP and LN three
+tracks apart, 2.3 fF still joined them, because the ABBA halves put the drain
+column of one node beside the gate strip of the other six times over 3.5 um.
+Mirroring the middle halves so that columns of the same node stand together
+brought it to 1.6 fF and the decision at ss from 631 to 619 ps.
+
+**A precharge device over a NOR input broke the spacing rules.** MNORPRE was
+moved over MNORN to shorten CLK, but MNORN has signals on both sides, so its
+gate contact sits in its middle column, and the NOR column coming down from
+MNORPRE passed within 0.14 um of it. MNORPRE stays at the end of the row, past
+the keeper.
 
 Sampling switch, CDAC and reference decoupling
 ----------------------------------------------
