@@ -212,7 +212,7 @@ layout now has one channel, each PMOS sits just above the highest track that
 its column needs, gates leave on local interconnect on the supply side of
 the device, the latch halves face each other, LP and LN run three tracks
 apart, the clock inverter sits beside MTAILB, and columns and tracks are
-drawn at 0.17 and 0.14 um. The decision then takes 446, 604 and 347 ps
+drawn at 0.17 and 0.14 um. The decision then takes 444, 601 and 345 ps
 (``signoff run signoff/comparator.toml``, extracted layout), with 5.8 fF on
 LN and 5.6 fF on LP. At ss this uses all of the 0.9 ns that the conversion
 has left over five comparisons, so the flag latch's layout has no margin left
@@ -227,8 +227,8 @@ brought it to 1.6 fF and the decision at ss from 631 to 619 ps.
 **A precharge device over a NOR input broke the spacing rules.** MNORPRE was
 moved over MNORN to shorten CLK, but MNORN has signals on both sides, so its
 gate contact sits in its middle column, and the NOR column coming down from
-MNORPRE passed within 0.14 um of it. MNORPRE stays at the end of the row, past
-the keeper.
+MNORPRE passed within 0.14 um of it. MNORPRE now stands over MNORFOOT,
+mirrored so that its NOR column ends above the FOOT column of MNORFOOT.
 
 Sampling switch, CDAC and reference decoupling
 ----------------------------------------------

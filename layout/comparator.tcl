@@ -35,7 +35,7 @@ set pitch 0.5
 set vdd_bottom 13.6
 set vdd_top 14.4
 set left_edge -0.8
-set right_edge 28.0
+set right_edge 26.9
 
 proc track_y {net} {
     global track track_base pitch
@@ -61,8 +61,9 @@ array set track {
 # each, placed ABBA between dummies. Each NMOS latch half sits under the PMOS
 # half with the same gate, as do the inverters. The halves face each other so
 # that columns of the same latch node stand side by side. The clock inverter
-# sits beside the latch tail switch that it drives, and the NOR's precharge
-# device stands apart from its clocked foot so that NOR can take a low track.
+# sits beside the latch tail switch that it drives. The NOR's precharge device
+# stands over its clocked foot, mirrored so that its NOR column meets the
+# FOOT column end to end, which lets NOR take a low track.
 set devices {
     n MTAIL     0.00 CLK  VSS  TAIL 2    0.15
     n DUMMY     1.05 VSS  VSS  VSS  1    0.15
@@ -102,9 +103,9 @@ set devices {
     p MSKEWNP  17.85 LN   VDD  XN   1    0.15
     p MOUTPP   18.90 XP   VDD  OUTP 3    0.15
     p MOUTNP   19.95 XN   VDD  OUTN 3    0.15
+    p MNORPRE  23.10 CLK  NOR  VDD  0.84 0.15
     p MRDYP    24.15 NOR  VDD  RDY  3    0.15
     p MNORKEEP 25.60 RDY  VDD  NOR  0.42 1
-    p MNORPRE  27.05 CLK  VDD  NOR  0.84 0.15
 }
 
 # Ports entering from the edges
