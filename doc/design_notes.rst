@@ -211,12 +211,13 @@ cost 300 ps. LP and LN carried 14 fF each, 3.7 fF of it between them. The
 layout now has one channel, each PMOS sits just above the highest track that
 its column needs, gates leave on local interconnect on the supply side of
 the device, the latch halves face each other, LP and LN run three tracks
-apart, the clock inverter sits beside MTAILB, and columns and tracks are
-drawn at 0.17 and 0.14 um. The decision then takes 444, 601 and 345 ps
-(``signoff run signoff/comparator.toml``, extracted layout), with 5.8 fF on
-LN and 5.6 fF on LP. At ss this uses all of the 0.9 ns that the conversion
-has left over five comparisons, so the flag latch's layout has no margin left
-there.
+apart, the clock inverter sits beside MTAILB, columns and tracks are drawn
+at 0.17 and 0.14 um, and the tracks start 0.3 um from the gate contacts. The
+decision then takes 441, 596 and 343 ps (``signoff run
+signoff/comparator.toml``, extracted layout), with 5.6 fF on LN and 5.4 fF on
+LP. Over five comparisons at ss this takes 840 ps of the 0.9 ns that the
+conversion has left, so about 60 ps remain there for the flag latch's
+layout.
 
 **The latch nodes coupled through their columns.** With LP and LN three
 tracks apart, 2.3 fF still joined them, because the ABBA halves put the drain

@@ -30,10 +30,11 @@ proc rect {layer x0 y0 x1 y1} {
 # Heights
 set vss_top 0.8
 set nmos_pad 3.4
-set track_base 3.85
+set clearance 0.3
+set track_base [expr {$nmos_pad + $clearance}]
 set pitch 0.5
-set vdd_bottom 13.6
-set vdd_top 14.4
+set vdd_bottom 12.7
+set vdd_top 13.5
 set left_edge -0.8
 set right_edge 26.9
 
@@ -220,9 +221,9 @@ foreach {row name x gate left right width length} $devices {
     set offset [expr {$length / 2.0 + 0.145}]
     if {$row eq "p"} {
         if {$dummy} {
-            set pmos_pad [expr {[track_y TAILB] + 0.45}]
+            set pmos_pad [expr {[track_y TAILB] + $clearance}]
         } else {
-            set pmos_pad [expr {$track_base + $pitch * $highest($x) + 0.45}]
+            set pmos_pad [expr {$track_base + $pitch * $highest($x) + $clearance}]
         }
         set well_bottom [expr {min($well_bottom, $pmos_pad - 0.25)}]
     }
