@@ -27,7 +27,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Heights
+# Heights and edges
 set vss_top 0.8
 set nmos_pad 3.4
 set clearance 0.3
@@ -342,13 +342,13 @@ foreach net [lsort [array names pins]] {
 puts "comparator: labels"
 foreach net $left_ports {
     set y [track_y $net]
-    box [internal $left_edge] [internal [expr {$y - 0.16}]] [internal [expr {$left_edge + 0.4}]] [internal [expr {$y + 0.16}]]
+    box [internal $left_edge] [internal [expr {$y - 0.07}]] [internal [expr {$left_edge + 0.4}]] [internal [expr {$y + 0.07}]]
     label $net w m2
     port make
 }
 foreach net $right_ports {
     set y [track_y $net]
-    box [internal [expr {$right_edge - 0.4}]] [internal [expr {$y - 0.16}]] [internal $right_edge] [internal [expr {$y + 0.16}]]
+    box [internal [expr {$right_edge - 0.4}]] [internal [expr {$y - 0.07}]] [internal $right_edge] [internal [expr {$y + 0.07}]]
     label $net e m2
     port make
 }
