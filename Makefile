@@ -6,10 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists sine blocks test signoff check clean
+.PHONY: all netlists layout layout-images sine blocks test signoff check clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +25,23 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
 
 $(BUILD)/xschem:
 	mkdir -p $@
+
+layout: $(LAYOUTS)
+
+# Draw each cell from its Magic script. Magic ends a batch run without an
+# error status when the script fails, so the rule checks that the GDS came.
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/gds
+	@rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Render the committed layout images in doc/.
+layout-images: layout
+	@for gds in $(LAYOUTS); do \
+		cell=$$(basename $$gds .gds); \
+		klayout -zz -rd gds=$$gds -rd png=doc/$$cell.png -r scripts/layout_image.py || exit 1; \
+	done
 
 # Convert a -1 dBFS sine at the typical corner and print its codes and power.
 sine: netlists

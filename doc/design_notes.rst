@@ -288,3 +288,33 @@ the plan's 7.5 ns at tt, and a comparison cycle of 2.0 ns against 1.4 ns. About
 1.46 ns of each cycle is logic, the largest part being the path from READY to
 the completion signal through the decision latch (0.62 ns). This is still
 inside the 25 ns row, and it is left for the next release.
+
+**The drawn flag latch resolved a 20 ps lead in twice the time.** In the
+first layout every transistor had a column of its own and READY_B and
+LATE_B ran on adjacent channel tracks, coupled by 5.9 fF. The grant to READY
+took 609 ps at tt against 240 ps on the schematic (``flag_latch_grant``,
+extracted). Each PMOS now stands over the NMOS that shares its gate, which
+halves the width, the two nodes lie two tracks apart, and the gate lines of
+the cross-coupled pair and the filter lie on the side away from the other
+node. The grant took 463 ps at tt.
+
+**The CLKD track slowed the grant to RDY alone.** Beside READY_B, CLKD
+coupled 1.4 fF into READY_B and 0.96 fF into LATE_B, while RDY coupled 0.2
+and 0.4 fF, so the later input pushed back on the node that was falling. RDY
+and CLKD now run at the bottom of the channel, and the grant takes 437 ps at
+tt, 573 ps at ss and 355 ps at ff (``flag_latch_grant``, extracted). The
+remaining wiring of about 9 fF on each arbiter node, against about 10 fF of
+transistor, is why the drawn latch is still slower than its schematic.
+
+**The drawn delay line is twice as slow as its schematic (open).** At code
+32 the extracted delay line took 605 ps at tt, 890 ps at ss and 486 ps at ff,
+against 304, 427 and 246 ps on the schematic (``delay_line_delay``). The
+channel wiring puts 2 to 6 fF on FA, FB, LA, LB and the output inverter
+nodes, each as much as the small transistors on them, and the starved
+discharge of FA and FB slows in proportion. Removing the wiring of FA and FB,
+of LA and LB, or of the output inverters alone took about 100 ps each off the
+tt figure. Placing the reset transistors under the PMOS latch pair, between
+the input pair and the NMOS latch pair, and keeping LA and LB lines apart
+brought the tt figure down from 801 ps. A layout with shared diffusion and
+shared gates is needed to come near the schematic, and the comparator's own
+extraction moves the decision time that the delay has to match.

@@ -1,0 +1,224 @@
+# Delay line layout
+
+# The PMOS row sits under the VDD rail and the NMOS row over the VSS rail.
+# Each column holds a PMOS over an NMOS, or either alone. Their source, drain
+# and gate lines run into one channel between the rows, where each net other
+# than a supply has one horizontal metal2 track. The lines of the two devices
+# of a column meet where they carry the same net and otherwise end at tracks
+# that keep the PMOS line above the NMOS line. CLK enters on the left, VBN
+# comes down from the top on metal3, and CLKD leaves on the right, so that
+# the cell stands beside the comparator in the same orientation.
+
+set cell delay_line
+set output build/gds/delay_line.gds
+
+# Geometry in microns
+set pitch 1.34
+set facing_pitch 1.8
+set gate_offset 0.65
+set track_pitch 0.5
+set channel_margin 0.3
+set nmos_top 2.6
+
+# Columns from the left edge: the side of the gate line, then the PMOS and
+# the NMOS, each as name, width, left strip, right strip and gate nets, or
+# "-" for none. The input pair and both latch pairs stand between dummies of
+# their own width, tied to the rail of their row. The reset devices sit
+# under the PMOS latch pair, between the input pair and the NMOS latch pair,
+# because the wiring of FA, FB, LA and LB sets the delay. The gate lines of
+# the latch columns lie on the left, away from the drain of their own device,
+# so that no LA line runs beside an LB line.
+set columns_list {
+    +1 MCLKP    0.75 VDD   CLKB  CLK   MCLKN   0.42 VSS  CLKB  CLK
+    +1 MTAILB   2.5  VDD   TAILB CLKB  MTAIL   1    VSS  TAIL  CLK
+    +1 -        0    -     -     -     DINL    1    VSS  VSS   VSS
+    +1 MPRESETA 0.42 VDD   FA    CLK   MINA    1    TAIL FA    VBN
+    +1 MPRESETB 0.42 VDD   FB    CLK   MINB    0.42 TAIL FB    VBN
+    +1 DLATPL   1    VDD   VDD   VDD   DINR    0.42 VSS  VSS   VSS
+    -1 MLATPA   1    TAILB LA    LB    MRESETA 0.5  VSS  LA    FA
+    -1 MLATPB   1    TAILB LB    LA    MRESETB 0.5  VSS  LB    FB
+    -1 DLATPR   1    VDD   VDD   VDD   DLATNL  0.75 VSS  VSS   VSS
+    -1 MDUMMYP  0.5  VDD   DUMMY LB    MLATNA  0.75 VSS  LA    LB
+    -1 MOUT1P   0.5  VDD   X1    LA    MLATNB  0.75 VSS  LB    LA
+    +1 -        0    -     -     -     DLATNR  0.75 VSS  VSS   VSS
+    +1 -        0    -     -     -     MDUMMYN 0.42 VSS  DUMMY LB
+    +1 -        0    -     -     -     MOUT1N  0.42 VSS  X1    LA
+    +1 MOUT2P   1.5  VDD   X2    X1    MOUT2N  0.5  VSS  X2    X1
+    +1 MOUT3P   1.5  VDD   X3    X2    MOUT3N  0.6  VSS  X3    X2
+    +1 MOUT4P   3    VDD   CLKD  X3    MOUT4N  0.84 VSS  CLKD  X3
+}
+
+# Channel tracks from the bottom, each holding nets that do not overlap,
+# ordered so that a PMOS line always ends above the NMOS line of its column
+set tracks {{FB X2 CLKD} {VBN LA X3} {CLK DUMMY} {FA CLKB} {TAIL LB} {X1 TAILB}}
+
+# Steps after this line are the same in every cell script
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Lay out the rows and the channel
+load $cell -silent
+set track_count [llength $tracks]
+set pmos_bottom [expr {$nmos_top + 2 * $channel_margin + $track_pitch * ($track_count - 1)}]
+set vss_y [expr {$nmos_top - 1.99}]
+set vdd_y [expr {$pmos_bottom + 4.02}]
+set index 0
+foreach row $tracks {
+    foreach net $row {
+        set track_y($net) [expr {$nmos_top + $channel_margin + $track_pitch * $index}]
+    }
+    incr index
+}
+
+# Place a device and run its three lines to the rails or the tracks
+proc place {name type width side x left right gate} {
+    global nmos_top pmos_bottom vss_y vdd_y track_y gate_offset columns
+    set half [expr {$width / 2.0}]
+    if {$type eq "n"} {
+        set y [expr {$nmos_top - $half - 0.155}]
+        box [um [expr {$x - 0.365}]] [um [expr {$y - $half - 0.285}]] [um [expr {$x - 0.365}]] [um [expr {$y - $half - 0.285}]]
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $width l 0.15 nf 1 \
+            guard 0 topc 0 botc 1 full_metal 1 viagate 0
+        set diff_in $nmos_top
+        set diff_out [expr {$nmos_top - $width}]
+        set gate_y [expr {$diff_out - 0.275}]
+        set rail VSS
+        set rail_edge [expr {$vss_y + 0.24}]
+        set toward 1
+    } else {
+        set y [expr {$pmos_bottom + $half + 0.18}]
+        box [um [expr {$x - 0.545}]] [um [expr {$y - $half - 0.49}]] [um [expr {$x - 0.545}]] [um [expr {$y - $half - 0.49}]]
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $width l 0.15 nf 1 \
+            guard 0 topc 1 botc 0 full_metal 1 viagate 0
+        set diff_in $pmos_bottom
+        set diff_out [expr {$pmos_bottom + $width}]
+        set gate_y [expr {$diff_out + 0.32}]
+        set rail VDD
+        set rail_edge [expr {$vdd_y - 0.24}]
+        set toward -1
+    }
+
+    # Strips
+    foreach {net strip_x} [list $left [expr {$x - 0.22}] $right [expr {$x + 0.22}]] {
+        if {$net eq $rail} {
+            rect metal1 [expr {$strip_x - 0.115}] [expr {min($diff_out, $rail_edge)}] \
+                [expr {$strip_x + 0.115}] [expr {max($diff_out, $rail_edge)}]
+        } else {
+            set end [expr {$track_y($net) - $toward * 0.16}]
+            rect metal1 [expr {$strip_x - 0.07}] [expr {min($diff_in, $end)}] \
+                [expr {$strip_x + 0.07}] [expr {max($diff_in, $end)}]
+            via1 $strip_x $track_y($net)
+            lappend columns($net) $strip_x
+        }
+    }
+
+    # Gate contact moved beside the device
+    set gate_x [expr {$x + $side * $gate_offset}]
+    rect locali [expr {min($x - 0.165, $gate_x - 0.165)}] [expr {$gate_y - 0.085}] \
+        [expr {max($x + 0.165, $gate_x + 0.165)}] [expr {$gate_y + 0.085}]
+    rect viali [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
+    rect metal1 [expr {$gate_x - 0.145}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.145}] [expr {$gate_y + 0.115}]
+    if {$gate eq $rail} {
+        set end $rail_edge
+    } else {
+        set end [expr {$track_y($gate) - $toward * 0.16}]
+        via1 $gate_x $track_y($gate)
+        lappend columns($gate) $gate_x
+    }
+    rect metal1 [expr {$gate_x - 0.07}] [expr {min($gate_y, $end)}] [expr {$gate_x + 0.07}] [expr {max($gate_y, $end)}]
+}
+
+# Place a PMOS over an NMOS, or either alone where the other is "-"
+proc place_column {side x pname pwidth pleft pright pgate nname nwidth nleft nright ngate} {
+    global track_y
+    if {$pname ne "-" && $nname ne "-"} {
+        foreach pnet [list $pleft $pright $pgate] nnet [list $nleft $nright $ngate] {
+            if {$pnet ne $nnet && $pnet ne "VDD" && $nnet ne "VSS" && $track_y($pnet) <= $track_y($nnet)} {
+                error "column of $pname and $nname: track of $pnet must lie above that of $nnet"
+            }
+        }
+    }
+    if {$pname ne "-"} {
+        place $pname p $pwidth $side $x $pleft $pright $pgate
+    }
+    if {$nname ne "-"} {
+        place $nname n $nwidth $side $x $nleft $nright $ngate
+    }
+}
+
+# Place the columns. Columns whose gate lines face each other stand further
+# apart.
+set x 1.2
+set last_side 1
+foreach {side pname pwidth pleft pright pgate nname nwidth nleft nright ngate} $columns_list {
+    if {$side < $last_side} {
+        set x [expr {$x + $facing_pitch - $pitch}]
+    }
+    place_column $side $x $pname $pwidth $pleft $pright $pgate $nname $nwidth $nleft $nright $ngate
+    set last_side $side
+    set last_x $x
+    set x [expr {$x + $pitch}]
+}
+set width [expr {$last_x + 1.2}]
+
+# Tracks, with CLK run to the left edge and CLKD to the right edge
+lappend columns(CLK) 0.16
+lappend columns(CLKD) [expr {$width - 0.16}]
+foreach net [concat {*}$tracks] {
+    set xs [lsort -real $columns($net)]
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.16}] \
+        [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.16}]
+}
+
+# Rails with their taps
+rect metal1 0 [expr {$vss_y - 0.24}] $width [expr {$vss_y + 0.24}]
+rect psubdiff 0.2 [expr {$vss_y - 0.205}] [expr {$width - 0.2}] [expr {$vss_y + 0.205}]
+rect psubdiffcont 0.32 [expr {$vss_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_y + 0.085}]
+rect locali 0.24 [expr {$vss_y - 0.085}] [expr {$width - 0.24}] [expr {$vss_y + 0.085}]
+rect viali 0.32 [expr {$vss_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_y + 0.085}]
+rect nwell 0 [expr {$pmos_bottom - 0.4}] $width [expr {$vdd_y + 0.45}]
+rect metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}]
+rect nsubdiff 0.2 [expr {$vdd_y - 0.205}] [expr {$width - 0.2}] [expr {$vdd_y + 0.205}]
+rect nsubdiffcont 0.32 [expr {$vdd_y - 0.085}] [expr {$width - 0.32}] [expr {$vdd_y + 0.085}]
+rect locali 0.24 [expr {$vdd_y - 0.085}] [expr {$width - 0.24}] [expr {$vdd_y + 0.085}]
+rect viali 0.32 [expr {$vdd_y - 0.085}] [expr {$width - 0.32}] [expr {$vdd_y + 0.085}]
+
+# Bring VBN down from the top edge on metal3, between the input gates
+set xs [lsort -real $columns(VBN)]
+set vbn_x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+set top [expr {$vdd_y + 0.45}]
+rect metal2 [expr {$vbn_x - 0.185}] [expr {$track_y(VBN) - 0.16}] [expr {$vbn_x + 0.185}] [expr {$track_y(VBN) + 0.16}]
+rect via2 [expr {$vbn_x - 0.14}] [expr {$track_y(VBN) - 0.14}] [expr {$vbn_x + 0.14}] [expr {$track_y(VBN) + 0.14}]
+rect metal3 [expr {$vbn_x - 0.2}] [expr {$track_y(VBN) - 0.2}] [expr {$vbn_x + 0.2}] $top
+
+# Label the ports
+proc port_label {net layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make $index
+}
+port_label CLK metal2 0 [expr {$track_y(CLK) - 0.16}] 0.32 [expr {$track_y(CLK) + 0.16}] 1
+port_label VBN metal3 [expr {$vbn_x - 0.2}] [expr {$top - 0.4}] [expr {$vbn_x + 0.2}] $top 2
+port_label CLKD metal2 [expr {$width - 0.32}] [expr {$track_y(CLKD) - 0.16}] $width [expr {$track_y(CLKD) + 0.16}] 3
+port_label VDD metal1 0 [expr {$vdd_y - 0.24}] 0.5 [expr {$vdd_y + 0.24}] 4
+port_label VSS metal1 0 [expr {$vss_y - 0.24}] 0.5 [expr {$vss_y + 0.24}] 5
+
+# Write the GDS
+select top cell
+puts "delay_line: [format %.2f $width] um wide"
+file mkdir [file dirname $output]
+gds write $output
+puts "delay_line: wrote $output"
+quit -noprompt
