@@ -290,31 +290,37 @@ the completion signal through the decision latch (0.62 ns). This is still
 inside the 25 ns row, and it is left for the next release.
 
 **The drawn flag latch resolved a 20 ps lead in twice the time.** In the
-first layout every transistor had a column of its own and READY_B and
-LATE_B ran on adjacent channel tracks, coupled by 5.9 fF. The grant to READY
-took 609 ps at tt against 240 ps on the schematic (``flag_latch_grant``,
-extracted). Each PMOS now stands over the NMOS that shares its gate, which
-halves the width, the two nodes lie two tracks apart, and the gate lines of
-the cross-coupled pair and the filter lie on the side away from the other
-node. The grant took 463 ps at tt.
+first layout every transistor had a column of its own, all tracks ran in a
+channel between the PMOS and NMOS rows, and READY_B and LATE_B ran on
+adjacent tracks, coupled by 5.9 fF. The grant to READY took 609 ps at tt
+against 240 ps on the schematic (``flag_latch_grant``, extracted). Each PMOS
+now stands over the NMOS that shares its gate, which halves the width, the
+two nodes lie a track apart, and a gate line runs beside a supply strip or a
+strip of its own net, because a drain line beside its own gate line doubles
+their coupling. The tracks run over the rows as well as between them, so
+that the rows stand 0.8 um apart and a PMOS to NMOS line stays short. The
+wiring on each arbiter node fell from 13.9 to 7.0 fF.
 
 **The CLKD track slowed the grant to RDY alone.** Beside READY_B, CLKD
 coupled 1.4 fF into READY_B and 0.96 fF into LATE_B, while RDY coupled 0.2
 and 0.4 fF, so the later input pushed back on the node that was falling. RDY
-and CLKD now run at the bottom of the channel, and the grant takes 437 ps at
-tt, 573 ps at ss and 355 ps at ff (``flag_latch_grant``, extracted). The
-remaining wiring of about 9 fF on each arbiter node, against about 10 fF of
-transistor, is why the drawn latch is still slower than its schematic.
+and CLKD now run low, away from both nodes. The grant takes 394 ps at tt,
+521 ps at ss and 321 ps at ff (``flag_latch_grant``, extracted), and 391 ps
+at tt with CLKD leading RDY by 20 ps, so the two halves stay within 3 ps of
+each other. With a lead of 200 ps the grant takes 334 ps against 218 ps on
+the schematic at tt, so every comparison cycle of the converter grows by
+about 0.12 ns once the flag latch is put back extracted.
 
-**The drawn delay line is twice as slow as its schematic (open).** At code
-32 the extracted delay line took 605 ps at tt, 890 ps at ss and 486 ps at ff,
+**The drawn delay line is slower than its schematic (open).** At code 32 the
+extracted delay line takes 477 ps at tt, 690 ps at ss and 380 ps at ff,
 against 304, 427 and 246 ps on the schematic (``delay_line_delay``). The
-channel wiring puts 2 to 6 fF on FA, FB, LA, LB and the output inverter
-nodes, each as much as the small transistors on them, and the starved
-discharge of FA and FB slows in proportion. Removing the wiring of FA and FB,
-of LA and LB, or of the output inverters alone took about 100 ps each off the
-tt figure. Placing the reset transistors under the PMOS latch pair, between
-the input pair and the NMOS latch pair, and keeping LA and LB lines apart
-brought the tt figure down from 801 ps. A layout with shared diffusion and
-shared gates is needed to come near the schematic, and the comparator's own
-extraction moves the decision time that the delay has to match.
+first layout, with all tracks in a channel between the rows, took 801 ps at
+tt. The wiring puts 2 to 5 fF on FA, FB, LA, LB and the output inverter
+nodes, about as much as the small transistors on them, and the starved
+discharge of FA and FB slows in proportion. At ss, removing the wiring of FA
+and FB alone or of LA and LB alone took the figure to 573 and 580 ps. The
+reset transistors sit under the PMOS latch pair, between the input pair and
+the NMOS latch pair, so that FA and FB stay short. A layout with shared
+diffusion and shared gates is needed to come nearer the schematic, and the
+comparator's own extraction moves the decision time that the delay has to
+match.

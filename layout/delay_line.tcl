@@ -1,23 +1,22 @@
 # Delay line layout
 
 # The PMOS row sits under the VDD rail and the NMOS row over the VSS rail.
-# Each column holds a PMOS over an NMOS, or either alone. Their source, drain
-# and gate lines run into one channel between the rows, where each net other
-# than a supply has one horizontal metal2 track. The lines of the two devices
-# of a column meet where they carry the same net and otherwise end at tracks
-# that keep the PMOS line above the NMOS line. CLK enters on the left, VBN
-# comes down from the top on metal3, and CLKD leaves on the right, so that
-# the cell stands beside the comparator in the same orientation.
+# Each column holds a PMOS over an NMOS, or either alone. Their source,
+# drain and gate lines run vertically on metal1 to horizontal metal2 tracks,
+# one for each net other than a supply, which pass over both rows. The
+# lines of the two devices of a column meet where they carry the same net
+# and otherwise end apart. CLK enters on the left, VBN comes down from the
+# top on metal3, and CLKD leaves on the right, so that the cell stands
+# beside the comparator in the same orientation.
 
 set cell delay_line
 set output build/gds/delay_line.gds
 
 # Geometry in microns
-set pitch 1.34
-set facing_pitch 1.8
-set gate_offset 0.65
-set track_pitch 0.5
-set channel_margin 0.3
+set pitch 1.36
+set facing_pitch 1.86
+set gate_offset 0.67
+set row_gap 0.8
 set nmos_top 2.6
 
 # Columns from the left edge: the side of the gate line, then the PMOS and
@@ -25,11 +24,12 @@ set nmos_top 2.6
 # "-" for none. The input pair and both latch pairs stand between dummies of
 # their own width, tied to the rail of their row. The reset devices sit
 # under the PMOS latch pair, between the input pair and the NMOS latch pair,
-# because the wiring of FA, FB, LA and LB sets the delay. The gate lines of
-# the latch columns lie on the left, away from the drain of their own device,
-# so that no LA line runs beside an LB line.
+# because the wiring of FA, FB, LA and LB sets the delay. A gate line runs
+# beside a supply strip or a strip of its own net wherever it can, because a
+# drain line beside its own gate line doubles their coupling, and no LA line
+# runs beside an LB line.
 set columns_list {
-    +1 MCLKP    0.75 VDD   CLKB  CLK   MCLKN   0.42 VSS  CLKB  CLK
+    -1 MCLKP    0.75 VDD   CLKB  CLK   MCLKN   0.42 VSS  CLKB  CLK
     +1 MTAILB   2.5  VDD   TAILB CLKB  MTAIL   1    VSS  TAIL  CLK
     +1 -        0    -     -     -     DINL    1    VSS  VSS   VSS
     +1 MPRESETA 0.42 VDD   FA    CLK   MINA    1    TAIL FA    VBN
@@ -40,17 +40,28 @@ set columns_list {
     -1 DLATPR   1    VDD   VDD   VDD   DLATNL  0.75 VSS  VSS   VSS
     -1 MDUMMYP  0.5  VDD   DUMMY LB    MLATNA  0.75 VSS  LA    LB
     -1 MOUT1P   0.5  VDD   X1    LA    MLATNB  0.75 VSS  LB    LA
-    +1 -        0    -     -     -     DLATNR  0.75 VSS  VSS   VSS
-    +1 -        0    -     -     -     MDUMMYN 0.42 VSS  DUMMY LB
-    +1 -        0    -     -     -     MOUT1N  0.42 VSS  X1    LA
-    +1 MOUT2P   1.5  VDD   X2    X1    MOUT2N  0.5  VSS  X2    X1
-    +1 MOUT3P   1.5  VDD   X3    X2    MOUT3N  0.6  VSS  X3    X2
-    +1 MOUT4P   3    VDD   CLKD  X3    MOUT4N  0.84 VSS  CLKD  X3
+    -1 -        0    -     -     -     DLATNR  0.75 VSS  VSS   VSS
+    -1 -        0    -     -     -     MDUMMYN 0.42 VSS  DUMMY LB
+    -1 -        0    -     -     -     MOUT1N  0.42 VSS  X1    LA
+    -1 MOUT2P   1.5  VDD   X2    X1    MOUT2N  0.5  VSS  X2    X1
+    -1 MOUT3P   1.5  VDD   X3    X2    MOUT3N  0.6  VSS  X3    X2
+    -1 MOUT4P   3    VDD   CLKD  X3    MOUT4N  0.84 VSS  CLKD  X3
 }
 
-# Channel tracks from the bottom, each holding nets that do not overlap,
-# ordered so that a PMOS line always ends above the NMOS line of its column
-set tracks {{FB X2 CLKD} {VBN LA X3} {CLK DUMMY} {FA CLKB} {TAIL LB} {X1 TAILB}}
+# Tracks as height over the top of the NMOS row and the nets on it. The
+# rows lie 0.8 um apart and the tracks run over them as well as between
+# them, so that a line from a PMOS to an NMOS stays short.
+set tracks {
+    -1.25 FB
+    -0.75 VBN
+    -0.25 {FA LA X3}
+     0.4  {LB TAIL X2}
+     1.05 X1
+     1.55 DUMMY
+     2.05 TAILB
+     2.55 {CLK CLKD}
+     3.05 CLKB
+}
 
 # Steps after this line are the same in every cell script
 proc um {value} {
@@ -68,18 +79,36 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Lay out the rows and the channel
+# Lay out the rows and the tracks
 load $cell -silent
-set track_count [llength $tracks]
-set pmos_bottom [expr {$nmos_top + 2 * $channel_margin + $track_pitch * ($track_count - 1)}]
+set pmos_bottom [expr {$nmos_top + $row_gap}]
 set vss_y [expr {$nmos_top - 1.99}]
 set vdd_y [expr {$pmos_bottom + 4.02}]
-set index 0
-foreach row $tracks {
+foreach {height row} $tracks {
     foreach net $row {
-        set track_y($net) [expr {$nmos_top + $channel_margin + $track_pitch * $index}]
+        set track_y($net) [expr {$nmos_top + $height}]
     }
-    incr index
+}
+
+# Lowest and highest points of a device's line to a track
+proc line_span {type width line net} {
+    global nmos_top pmos_bottom track_y
+    if {$type eq "p"} {
+        set low $pmos_bottom
+        set high [expr {$pmos_bottom + $width}]
+        if {$line eq "gate"} {
+            set low [expr {$high + 0.32 - 0.115}]
+            set high [expr {$high + 0.32 + 0.115}]
+        }
+    } else {
+        set low [expr {$nmos_top - $width}]
+        set high $nmos_top
+        if {$line eq "gate"} {
+            set high [expr {$low - 0.275 + 0.115}]
+            set low [expr {$low - 0.275 - 0.115}]
+        }
+    }
+    return [list [expr {min($low, $track_y($net) - 0.16)}] [expr {max($high, $track_y($net) + 0.16)}]]
 }
 
 # Place a device and run its three lines to the rails or the tracks
@@ -91,23 +120,19 @@ proc place {name type width side x left right gate} {
         box [um [expr {$x - 0.365}]] [um [expr {$y - $half - 0.285}]] [um [expr {$x - 0.365}]] [um [expr {$y - $half - 0.285}]]
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $width l 0.15 nf 1 \
             guard 0 topc 0 botc 1 full_metal 1 viagate 0
-        set diff_in $nmos_top
         set diff_out [expr {$nmos_top - $width}]
         set gate_y [expr {$diff_out - 0.275}]
         set rail VSS
         set rail_edge [expr {$vss_y + 0.24}]
-        set toward 1
     } else {
         set y [expr {$pmos_bottom + $half + 0.18}]
         box [um [expr {$x - 0.545}]] [um [expr {$y - $half - 0.49}]] [um [expr {$x - 0.545}]] [um [expr {$y - $half - 0.49}]]
         magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $width l 0.15 nf 1 \
             guard 0 topc 1 botc 0 full_metal 1 viagate 0
-        set diff_in $pmos_bottom
         set diff_out [expr {$pmos_bottom + $width}]
         set gate_y [expr {$diff_out + 0.32}]
         set rail VDD
         set rail_edge [expr {$vdd_y - 0.24}]
-        set toward -1
     }
 
     # Strips
@@ -116,9 +141,8 @@ proc place {name type width side x left right gate} {
             rect metal1 [expr {$strip_x - 0.115}] [expr {min($diff_out, $rail_edge)}] \
                 [expr {$strip_x + 0.115}] [expr {max($diff_out, $rail_edge)}]
         } else {
-            set end [expr {$track_y($net) - $toward * 0.16}]
-            rect metal1 [expr {$strip_x - 0.07}] [expr {min($diff_in, $end)}] \
-                [expr {$strip_x + 0.07}] [expr {max($diff_in, $end)}]
+            lassign [line_span $type $width strip $net] low high
+            rect metal1 [expr {$strip_x - 0.115}] $low [expr {$strip_x + 0.115}] $high
             via1 $strip_x $track_y($net)
             lappend columns($net) $strip_x
         }
@@ -131,22 +155,35 @@ proc place {name type width side x left right gate} {
     rect viali [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
     rect metal1 [expr {$gate_x - 0.145}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.145}] [expr {$gate_y + 0.115}]
     if {$gate eq $rail} {
-        set end $rail_edge
+        rect metal1 [expr {$gate_x - 0.07}] [expr {min($gate_y, $rail_edge)}] \
+            [expr {$gate_x + 0.07}] [expr {max($gate_y, $rail_edge)}]
     } else {
-        set end [expr {$track_y($gate) - $toward * 0.16}]
+        lassign [line_span $type $width gate $gate] low high
+        rect metal1 [expr {$gate_x - 0.07}] $low [expr {$gate_x + 0.07}] $high
+
+        # A track close to the gate contact would leave a notch
+        if {abs($track_y($gate) - $gate_y) < 0.6} {
+            rect metal1 [expr {$gate_x - 0.145}] [expr {min($gate_y, $track_y($gate))}] \
+                [expr {$gate_x + 0.145}] [expr {max($gate_y, $track_y($gate))}]
+        }
         via1 $gate_x $track_y($gate)
         lappend columns($gate) $gate_x
     }
-    rect metal1 [expr {$gate_x - 0.07}] [expr {min($gate_y, $end)}] [expr {$gate_x + 0.07}] [expr {max($gate_y, $end)}]
 }
 
-# Place a PMOS over an NMOS, or either alone where the other is "-"
+# Place a PMOS over an NMOS, or either alone where the other is "-". Where
+# the two carry different nets on one line, the PMOS line must end above
+# the NMOS line.
 proc place_column {side x pname pwidth pleft pright pgate nname nwidth nleft nright ngate} {
-    global track_y
     if {$pname ne "-" && $nname ne "-"} {
-        foreach pnet [list $pleft $pright $pgate] nnet [list $nleft $nright $ngate] {
-            if {$pnet ne $nnet && $pnet ne "VDD" && $nnet ne "VSS" && $track_y($pnet) <= $track_y($nnet)} {
-                error "column of $pname and $nname: track of $pnet must lie above that of $nnet"
+        foreach line {strip strip gate} pnet [list $pleft $pright $pgate] nnet [list $nleft $nright $ngate] {
+            if {$pnet eq $nnet || $pnet eq "VDD" || $nnet eq "VSS"} {
+                continue
+            }
+            set low [lindex [line_span p $pwidth $line $pnet] 0]
+            set high [lindex [line_span n $nwidth $line $nnet] 1]
+            if {$low - $high < 0.14} {
+                error "column of $pname and $nname: the line of $pnet must end above that of $nnet"
             }
         }
     }
@@ -176,10 +213,12 @@ set width [expr {$last_x + 1.2}]
 # Tracks, with CLK run to the left edge and CLKD to the right edge
 lappend columns(CLK) 0.16
 lappend columns(CLKD) [expr {$width - 0.16}]
-foreach net [concat {*}$tracks] {
-    set xs [lsort -real $columns($net)]
-    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.16}] \
-        [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.16}]
+foreach {height row} $tracks {
+    foreach net $row {
+        set xs [lsort -real $columns($net)]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.16}] \
+            [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.16}]
+    }
 }
 
 # Rails with their taps

@@ -2,36 +2,36 @@
 
 # The PMOS row sits under the VDD rail and the NMOS row over the VSS rail.
 # Each column holds a PMOS over an NMOS that shares its gate. Their source,
-# drain and gate lines run into one channel between the rows, where each net
-# other than a supply has one horizontal metal2 track. The lines of the two
-# devices of a column meet where they carry the same net and otherwise end
-# at tracks that keep the PMOS line above the NMOS line. The READY half lies
-# left of the axis and the LATE half is its mirror image on the right, with
-# RDY and CLKD exchanged as in the schematic.
+# drain and gate lines run vertically on metal1 to horizontal metal2 tracks,
+# one for each net other than a supply, which pass over both rows. The
+# lines of the two devices of a column meet where they carry the same net
+# and otherwise end apart. The READY half lies left of the axis and the LATE
+# half is its mirror image on the right, with RDY and CLKD exchanged as in
+# the schematic.
 
 set cell flag_latch
 set output build/gds/flag_latch.gds
 
 # Geometry in microns
-set pitch 1.34
-set facing_pitch 1.8
-set gate_offset 0.65
-set track_pitch 0.5
-set channel_margin 0.3
+set pitch 1.36
+set facing_pitch 1.86
+set gate_offset 0.67
+set row_gap 0.8
 set nmos_top 2.6
 
 # Columns from the left edge to the axis: the side of the gate line, then
 # the PMOS and the NMOS, each as name, width, left strip, right strip and
-# gate nets. The gate lines of the cross-coupled pair and of the filter lie
-# on the left, so that no LATE_B line runs beside a READY_B line.
+# gate nets. A gate line runs beside a supply strip or a strip of its own
+# net wherever it can, because a drain line beside its own gate line
+# doubles their coupling, and no LATE_B line runs beside a READY_B line.
 set ready_half {
-    +1 MBR2P 3    VDD    READY    READY_B2 MBR2N 1    VSS READY    READY_B2
-    +1 MBR1P 0.84 VDD    READY_B2 READY_F  MBR1N 1    VSS READY_B2 READY_F
-    +1 MPRB  1.5  VDD    PR1      RDY      MNRB  1    VSS NR1      RDY
-    +1 MPRC  1.5  PR1    READY_B  CLKD     MNRC  1    NR2 NR1      CLKD
-    +1 MPRD  1.5  PR1    READY_B  READY    MNRD  1    VSS NR2      READY
-    -1 MPRA  2    VDD    READY_B  LATE_B   MNRA  1    NR1 READY_B  LATE_B
-    -1 MFRP  1.5  LATE_B READY_F  READY_B  MFRN  0.65 VSS READY_F  READY_B
+    +1 MBR2P 3    READY    VDD     READY_B2 MBR2N 1    READY    VSS     READY_B2
+    +1 MBR1P 0.84 READY_B2 VDD     READY_F  MBR1N 1    READY_B2 VSS     READY_F
+    +1 MPRB  1.5  VDD      PR1     RDY      MNRB  1    VSS      NR1     RDY
+    +1 MPRC  1.5  READY_B  PR1     CLKD     MNRC  1    NR1      NR2     CLKD
+    +1 MPRD  1.5  READY_B  PR1     READY    MNRD  1    NR2      VSS     READY
+    -1 MPRA  2    VDD      READY_B LATE_B   MNRA  1    NR1      READY_B LATE_B
+    -1 MFRP  1.5  READY_F  LATE_B  READY_B  MFRN  0.65 READY_F  VSS     READY_B
 }
 
 # Mirror the READY half into the LATE half
@@ -54,14 +54,24 @@ foreach {side pname pwidth pleft pright pgate nname nwidth nleft nright ngate} $
         [mirror_name $nname] $nwidth [mirror $nright] [mirror $nleft] [mirror $ngate]]
 }
 
-# Channel tracks from the bottom, each holding nets that do not overlap.
-# READY_B and LATE_B lie two tracks apart, because on adjacent tracks their
-# coupling slowed the resolution of a 20 ps lead from 240 to 609 ps. RDY and
-# CLKD lie at the bottom, away from both, because a CLKD track beside
-# READY_B coupled 1.4 fF into it and 0.4 fF less into LATE_B, which slowed
-# the grant to RDY alone.
-set tracks {RDY {NR2 NL2} CLKD {NR1 NL1} {READY LATE} READY_B
-    {READY_F LATE_F} LATE_B {READY_B2 PR1 PL1 LATE_B2}}
+# Tracks as height over the top of the NMOS row and the nets on it. The
+# rows lie 0.8 um apart and the tracks run over them as well as between
+# them, so that a line from a PMOS to an NMOS stays short. READY_B and LATE_B
+# lie a track apart with mirrored nets between them, because on adjacent
+# tracks their coupling slowed the resolution of a 20 ps lead from 240 to
+# 609 ps. RDY and CLKD run low, away from both, because a CLKD track beside
+# READY_B slowed the grant to RDY alone.
+set tracks {
+    -1.25 CLKD
+    -0.75 {NR1 NL1}
+    -0.25 RDY
+     0.4  {NR2 NL2}
+     1.05 LATE_B
+     1.55 {READY_F LATE_F READY_B2 LATE_B2}
+     2.05 READY_B
+     2.55 {READY LATE}
+     3.05 {PR1 PL1}
+}
 
 # Steps after this line are the same in every cell script
 proc um {value} {
@@ -79,18 +89,36 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Lay out the rows and the channel
+# Lay out the rows and the tracks
 load $cell -silent
-set track_count [llength $tracks]
-set pmos_bottom [expr {$nmos_top + 2 * $channel_margin + $track_pitch * ($track_count - 1)}]
+set pmos_bottom [expr {$nmos_top + $row_gap}]
 set vss_y [expr {$nmos_top - 1.99}]
 set vdd_y [expr {$pmos_bottom + 4.02}]
-set index 0
-foreach row $tracks {
+foreach {height row} $tracks {
     foreach net $row {
-        set track_y($net) [expr {$nmos_top + $channel_margin + $track_pitch * $index}]
+        set track_y($net) [expr {$nmos_top + $height}]
     }
-    incr index
+}
+
+# Lowest and highest points of a device's line to a track
+proc line_span {type width line net} {
+    global nmos_top pmos_bottom track_y
+    if {$type eq "p"} {
+        set low $pmos_bottom
+        set high [expr {$pmos_bottom + $width}]
+        if {$line eq "gate"} {
+            set low [expr {$high + 0.32 - 0.115}]
+            set high [expr {$high + 0.32 + 0.115}]
+        }
+    } else {
+        set low [expr {$nmos_top - $width}]
+        set high $nmos_top
+        if {$line eq "gate"} {
+            set high [expr {$low - 0.275 + 0.115}]
+            set low [expr {$low - 0.275 - 0.115}]
+        }
+    }
+    return [list [expr {min($low, $track_y($net) - 0.16)}] [expr {max($high, $track_y($net) + 0.16)}]]
 }
 
 # Place a device and run its three lines to the rails or the tracks
@@ -102,23 +130,19 @@ proc place {name type width side x left right gate} {
         box [um [expr {$x - 0.365}]] [um [expr {$y - $half - 0.285}]] [um [expr {$x - 0.365}]] [um [expr {$y - $half - 0.285}]]
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $width l 0.15 nf 1 \
             guard 0 topc 0 botc 1 full_metal 1 viagate 0
-        set diff_in $nmos_top
         set diff_out [expr {$nmos_top - $width}]
         set gate_y [expr {$diff_out - 0.275}]
         set rail VSS
         set rail_edge [expr {$vss_y + 0.24}]
-        set toward 1
     } else {
         set y [expr {$pmos_bottom + $half + 0.18}]
         box [um [expr {$x - 0.545}]] [um [expr {$y - $half - 0.49}]] [um [expr {$x - 0.545}]] [um [expr {$y - $half - 0.49}]]
         magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $width l 0.15 nf 1 \
             guard 0 topc 1 botc 0 full_metal 1 viagate 0
-        set diff_in $pmos_bottom
         set diff_out [expr {$pmos_bottom + $width}]
         set gate_y [expr {$diff_out + 0.32}]
         set rail VDD
         set rail_edge [expr {$vdd_y - 0.24}]
-        set toward -1
     }
 
     # Strips
@@ -127,9 +151,8 @@ proc place {name type width side x left right gate} {
             rect metal1 [expr {$strip_x - 0.115}] [expr {min($diff_out, $rail_edge)}] \
                 [expr {$strip_x + 0.115}] [expr {max($diff_out, $rail_edge)}]
         } else {
-            set end [expr {$track_y($net) - $toward * 0.16}]
-            rect metal1 [expr {$strip_x - 0.07}] [expr {min($diff_in, $end)}] \
-                [expr {$strip_x + 0.07}] [expr {max($diff_in, $end)}]
+            lassign [line_span $type $width strip $net] low high
+            rect metal1 [expr {$strip_x - 0.115}] $low [expr {$strip_x + 0.115}] $high
             via1 $strip_x $track_y($net)
             lappend columns($net) $strip_x
         }
@@ -142,22 +165,35 @@ proc place {name type width side x left right gate} {
     rect viali [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
     rect metal1 [expr {$gate_x - 0.145}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.145}] [expr {$gate_y + 0.115}]
     if {$gate eq $rail} {
-        set end $rail_edge
+        rect metal1 [expr {$gate_x - 0.07}] [expr {min($gate_y, $rail_edge)}] \
+            [expr {$gate_x + 0.07}] [expr {max($gate_y, $rail_edge)}]
     } else {
-        set end [expr {$track_y($gate) - $toward * 0.16}]
+        lassign [line_span $type $width gate $gate] low high
+        rect metal1 [expr {$gate_x - 0.07}] $low [expr {$gate_x + 0.07}] $high
+
+        # A track close to the gate contact would leave a notch
+        if {abs($track_y($gate) - $gate_y) < 0.6} {
+            rect metal1 [expr {$gate_x - 0.145}] [expr {min($gate_y, $track_y($gate))}] \
+                [expr {$gate_x + 0.145}] [expr {max($gate_y, $track_y($gate))}]
+        }
         via1 $gate_x $track_y($gate)
         lappend columns($gate) $gate_x
     }
-    rect metal1 [expr {$gate_x - 0.07}] [expr {min($gate_y, $end)}] [expr {$gate_x + 0.07}] [expr {max($gate_y, $end)}]
 }
 
-# Place a PMOS over an NMOS, or either alone where the other is "-"
+# Place a PMOS over an NMOS, or either alone where the other is "-". Where
+# the two carry different nets on one line, the PMOS line must end above
+# the NMOS line.
 proc place_column {side x pname pwidth pleft pright pgate nname nwidth nleft nright ngate} {
-    global track_y
     if {$pname ne "-" && $nname ne "-"} {
-        foreach pnet [list $pleft $pright $pgate] nnet [list $nleft $nright $ngate] {
-            if {$pnet ne $nnet && $pnet ne "VDD" && $nnet ne "VSS" && $track_y($pnet) <= $track_y($nnet)} {
-                error "column of $pname and $nname: track of $pnet must lie above that of $nnet"
+        foreach line {strip strip gate} pnet [list $pleft $pright $pgate] nnet [list $nleft $nright $ngate] {
+            if {$pnet eq $nnet || $pnet eq "VDD" || $nnet eq "VSS"} {
+                continue
+            }
+            set low [lindex [line_span p $pwidth $line $pnet] 0]
+            set high [lindex [line_span n $nwidth $line $nnet] 1]
+            if {$low - $high < 0.14} {
+                error "column of $pname and $nname: the line of $pnet must end above that of $nnet"
             }
         }
     }
@@ -188,10 +224,12 @@ foreach {side pname pwidth pleft pright pgate nname nwidth nleft nright ngate} [
 set width [expr {$last_x + 1.2}]
 
 # Tracks
-foreach net [concat {*}$tracks] {
-    set xs [lsort -real $columns($net)]
-    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.16}] \
-        [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.16}]
+foreach {height row} $tracks {
+    foreach net $row {
+        set xs [lsort -real $columns($net)]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.16}] \
+            [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.16}]
+    }
 }
 
 # Rails with their taps
