@@ -38,11 +38,11 @@ set columns_list {
     -1 MLATPA   1    TAILB LA    LB    MRESETA 0.5  VSS  LA    FA
     -1 MLATPB   1    TAILB LB    LA    MRESETB 0.5  VSS  LB    FB
     -1 DLATPR   1    VDD   VDD   VDD   DLATNL  0.75 VSS  VSS   VSS
-    -1 MDUMMYP  0.5  VDD   DUMMY LB    MLATNA  0.75 VSS  LA    LB
-    -1 MOUT1P   0.5  VDD   X1    LA    MLATNB  0.75 VSS  LB    LA
+    -1 -        0    -     -     -     MLATNA  0.75 VSS  LA    LB
+    -1 -        0    -     -     -     MLATNB  0.75 VSS  LB    LA
     -1 -        0    -     -     -     DLATNR  0.75 VSS  VSS   VSS
-    -1 -        0    -     -     -     MDUMMYN 0.42 VSS  DUMMY LB
-    -1 -        0    -     -     -     MOUT1N  0.42 VSS  X1    LA
+    -1 MDUMMYP  0.5  VDD   DUMMY LB    MDUMMYN 0.42 VSS  DUMMY LB
+    -1 MOUT1P   0.5  VDD   X1    LA    MOUT1N  0.42 VSS  X1    LA
     -1 MOUT2P   1.5  VDD   X2    X1    MOUT2N  0.5  VSS  X2    X1
     -1 MOUT3P   1.5  VDD   X3    X2    MOUT3N  0.6  VSS  X3    X2
     -1 MOUT4P   3    VDD   CLKD  X3    MOUT4N  0.84 VSS  CLKD  X3
@@ -50,16 +50,16 @@ set columns_list {
 
 # Tracks as height over the top of the NMOS row and the nets on it. The
 # rows lie 0.8 um apart and the tracks run over them as well as between
-# them, so that a line from a PMOS to an NMOS stays short.
+# them, so that a line from a PMOS to an NMOS stays short. LA and LB lie
+# two tracks apart.
 set tracks {
-    -1.25 FB
-    -0.75 VBN
-    -0.25 {FA LA X3}
-     0.4  {LB TAIL X2}
-     1.05 X1
-     1.55 DUMMY
-     2.05 TAILB
-     2.55 {CLK CLKD}
+    -1.25 VBN
+    -0.75 {FB X1}
+    -0.25 {FA LA}
+     0.4  {DUMMY TAIL X2}
+     1.05 {CLK LB}
+     1.55 X3
+     2.05 {CLKD TAILB}
      3.05 CLKB
 }
 

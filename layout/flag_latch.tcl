@@ -56,11 +56,11 @@ foreach {side pname pwidth pleft pright pgate nname nwidth nleft nright ngate} $
 
 # Tracks as height over the top of the NMOS row and the nets on it. The
 # rows lie 0.8 um apart and the tracks run over them as well as between
-# them, so that a line from a PMOS to an NMOS stays short. READY_B and LATE_B
-# lie a track apart with mirrored nets between them, because on adjacent
-# tracks their coupling slowed the resolution of a 20 ps lead from 240 to
-# 609 ps. RDY and CLKD run low, away from both, because a CLKD track beside
-# READY_B slowed the grant to RDY alone.
+# them, so that a line from a PMOS to an NMOS stays short. READY_B and
+# LATE_B lie two tracks apart with the filter and buffer nets between them,
+# because on adjacent tracks their coupling slowed the resolution of a 20 ps
+# lead from 240 to 609 ps. RDY and CLKD run low, away from both, because a
+# CLKD track beside READY_B slowed the grant to RDY alone.
 set tracks {
     -1.25 CLKD
     -0.75 {NR1 NL1}
