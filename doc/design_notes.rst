@@ -298,28 +298,29 @@ now stands over the NMOS that shares its gate, which halves the width, the
 two nodes lie a track apart, and a gate line runs beside a supply strip or a
 strip of its own net, because a drain line beside its own gate line doubles
 their coupling. The tracks run over the rows as well as between them, so
-that the rows stand 0.8 um apart and a PMOS to NMOS line stays short. The
-wiring on each arbiter node fell from 13.9 to 7.0 fF.
+that the rows stand 0.8 um apart and a PMOS to NMOS line stays short, and
+the metal2 tracks are 0.14 um wide away from their vias. The wiring on each
+arbiter node fell from 13.9 to 6.5 fF.
 
 **The CLKD track slowed the grant to RDY alone.** Beside READY_B, CLKD
 coupled 1.4 fF into READY_B and 0.96 fF into LATE_B, while RDY coupled 0.2
 and 0.4 fF, so the later input pushed back on the node that was falling. RDY
-and CLKD now run low, away from both nodes. The grant takes 394 ps at tt,
-521 ps at ss and 321 ps at ff (``flag_latch_grant``, extracted), and 391 ps
-at tt with CLKD leading RDY by 20 ps, so the two halves stay within 3 ps of
-each other. With a lead of 200 ps the grant takes 334 ps against 218 ps on
+and CLKD now run low, away from both nodes. The grant takes 378 ps at tt,
+498 ps at ss and 309 ps at ff (``flag_latch_grant``, extracted), and 376 ps
+at tt with CLKD leading RDY by 20 ps, so the two halves stay within 2 ps of
+each other. With a lead of 200 ps the grant takes 321 ps against 218 ps on
 the schematic at tt, so every comparison cycle of the converter grows by
-about 0.12 ns once the flag latch is put back extracted.
+about 0.1 ns once the flag latch is put back extracted.
 
 **The drawn delay line is slower than its schematic (open).** At code 32 the
-extracted delay line takes 468 ps at tt, 682 ps at ss and 373 ps at ff,
+extracted delay line takes 457 ps at tt, 665 ps at ss and 365 ps at ff,
 against 304, 427 and 246 ps on the schematic (``delay_line_delay``). The
 first layout, with all tracks in a channel between the rows, took 801 ps at
-tt. The wiring puts 1.5 to 4.3 fF on FA, FB, LA, LB and the output inverter
+tt. The wiring puts 1.5 to 4 fF on FA, FB, LA, LB and the output inverter
 nodes, about as much as the small transistors on them, and the starved
 discharge of FA and FB slows in proportion. At ss the same netlist without
-its wiring capacitance gives 395 ps, without that of FA and FB 554 ps and
-without that of LA and LB 584 ps. The reset transistors sit under the PMOS
+its wiring capacitance gives 395 ps, without that of FA and FB 547 ps and
+without that of LA and LB 572 ps. The reset transistors sit under the PMOS
 latch pair, between the input pair and the NMOS latch pair, so that FA and
 FB stay short, and the first output inverter stands beside the NMOS latch
 pair. A layout with shared diffusion and shared gates is needed to come

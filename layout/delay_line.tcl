@@ -142,7 +142,15 @@ proc place {name type width side x left right gate} {
                 [expr {$strip_x + 0.115}] [expr {max($diff_out, $rail_edge)}]
         } else {
             lassign [line_span $type $width strip $net] low high
-            rect metal1 [expr {$strip_x - 0.115}] $low [expr {$strip_x + 0.115}] $high
+            rect metal1 [expr {$strip_x - 0.07}] $low [expr {$strip_x + 0.07}] $high
+
+            # A track close to the diffusion would leave a notch
+            set diff_low [expr {$type eq "p" ? $pmos_bottom : $nmos_top - $width}]
+            set diff_high [expr {$type eq "p" ? $pmos_bottom + $width : $nmos_top}]
+            set gap [expr {max($diff_low - $track_y($net), $track_y($net) - $diff_high) - 0.16}]
+            if {$gap > 0 && $gap < 0.14} {
+                rect metal1 [expr {$strip_x - 0.115}] $low [expr {$strip_x + 0.115}] $high
+            }
             via1 $strip_x $track_y($net)
             lappend columns($net) $strip_x
         }
@@ -216,8 +224,8 @@ lappend columns(CLKD) [expr {$width - 0.16}]
 foreach {height row} $tracks {
     foreach net $row {
         set xs [lsort -real $columns($net)]
-        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.16}] \
-            [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.16}]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.07}] \
+            [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.07}]
     }
 }
 
@@ -248,9 +256,9 @@ proc port_label {net layer x1 y1 x2 y2 index} {
     label $net c $layer
     port make $index
 }
-port_label CLK metal2 0 [expr {$track_y(CLK) - 0.16}] 0.32 [expr {$track_y(CLK) + 0.16}] 1
+port_label CLK metal2 0 [expr {$track_y(CLK) - 0.07}] 0.32 [expr {$track_y(CLK) + 0.07}] 1
 port_label VBN metal3 [expr {$vbn_x - 0.2}] [expr {$top - 0.4}] [expr {$vbn_x + 0.2}] $top 2
-port_label CLKD metal2 [expr {$width - 0.32}] [expr {$track_y(CLKD) - 0.16}] $width [expr {$track_y(CLKD) + 0.16}] 3
+port_label CLKD metal2 [expr {$width - 0.32}] [expr {$track_y(CLKD) - 0.07}] $width [expr {$track_y(CLKD) + 0.07}] 3
 port_label VDD metal1 0 [expr {$vdd_y - 0.24}] 0.5 [expr {$vdd_y + 0.24}] 4
 port_label VSS metal1 0 [expr {$vss_y - 0.24}] 0.5 [expr {$vss_y + 0.24}] 5
 

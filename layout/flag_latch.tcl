@@ -152,7 +152,15 @@ proc place {name type width side x left right gate} {
                 [expr {$strip_x + 0.115}] [expr {max($diff_out, $rail_edge)}]
         } else {
             lassign [line_span $type $width strip $net] low high
-            rect metal1 [expr {$strip_x - 0.115}] $low [expr {$strip_x + 0.115}] $high
+            rect metal1 [expr {$strip_x - 0.07}] $low [expr {$strip_x + 0.07}] $high
+
+            # A track close to the diffusion would leave a notch
+            set diff_low [expr {$type eq "p" ? $pmos_bottom : $nmos_top - $width}]
+            set diff_high [expr {$type eq "p" ? $pmos_bottom + $width : $nmos_top}]
+            set gap [expr {max($diff_low - $track_y($net), $track_y($net) - $diff_high) - 0.16}]
+            if {$gap > 0 && $gap < 0.14} {
+                rect metal1 [expr {$strip_x - 0.115}] $low [expr {$strip_x + 0.115}] $high
+            }
             via1 $strip_x $track_y($net)
             lappend columns($net) $strip_x
         }
@@ -227,8 +235,8 @@ set width [expr {$last_x + 1.2}]
 foreach {height row} $tracks {
     foreach net $row {
         set xs [lsort -real $columns($net)]
-        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.16}] \
-            [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.16}]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.07}] \
+            [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.07}]
     }
 }
 
