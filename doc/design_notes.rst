@@ -313,16 +313,17 @@ the schematic at tt, so every comparison cycle of the converter grows by
 about 0.1 ns once the flag latch is put back extracted.
 
 **The drawn delay line is slower than its schematic (open).** At code 32 the
-extracted delay line takes 457 ps at tt, 665 ps at ss and 365 ps at ff,
+extracted delay line takes 441 ps at tt, 639 ps at ss and 349 ps at ff,
 against 304, 427 and 246 ps on the schematic (``delay_line_delay``). The
 first layout, with all tracks in a channel between the rows, took 801 ps at
-tt. The wiring puts 1.5 to 4 fF on FA, FB, LA, LB and the output inverter
+tt. The wiring puts 1.5 to 4.3 fF on FA, FB, LA, LB and the output inverter
 nodes, about as much as the small transistors on them, and the starved
 discharge of FA and FB slows in proportion. At ss the same netlist without
-its wiring capacitance gives 395 ps, without that of FA and FB 547 ps and
-without that of LA and LB 572 ps. The reset transistors sit under the PMOS
-latch pair, between the input pair and the NMOS latch pair, so that FA and
-FB stay short, and the first output inverter stands beside the NMOS latch
-pair. A layout with shared diffusion and shared gates is needed to come
-nearer the schematic, and the comparator's own extraction moves the
-decision time that the delay has to match.
+its wiring capacitance gives 395 ps, without that of FA and FB 542 ps and
+without that of LA and LB 549 ps. The reset transistors sit under the PMOS
+latch pair, between the input pair and the NMOS latch pair, MINA stands
+nearer its reset transistor than MINB because FA falls first and sets the
+delay, and the first output inverter stands beside the NMOS latch pair. A
+layout with shared diffusion and shared gates is needed to come nearer the
+schematic, and the comparator's own extraction moves the decision time that
+the delay has to match.

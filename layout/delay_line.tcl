@@ -16,7 +16,7 @@ set output build/gds/delay_line.gds
 set pitch 1.36
 set facing_pitch 1.86
 set gate_offset 0.67
-set row_gap 0.8
+set row_gap 0.7
 set nmos_top 2.6
 
 # Columns from the left edge: the side of the gate line, then the PMOS and
@@ -24,17 +24,18 @@ set nmos_top 2.6
 # "-" for none. The input pair and both latch pairs stand between dummies of
 # their own width, tied to the rail of their row. The reset devices sit
 # under the PMOS latch pair, between the input pair and the NMOS latch pair,
-# because the wiring of FA, FB, LA and LB sets the delay. A gate line runs
+# because the wiring of FA, FB, LA and LB sets the delay. MINA, whose FA
+# falls first and sets the delay, stands nearer its reset device. A gate line runs
 # beside a supply strip or a strip of its own net wherever it can, because a
 # drain line beside its own gate line doubles their coupling, and no LA line
 # runs beside an LB line.
 set columns_list {
     -1 MCLKP    0.75 VDD   CLKB  CLK   MCLKN   0.42 VSS  CLKB  CLK
     +1 MTAILB   2.5  VDD   TAILB CLKB  MTAIL   1    VSS  TAIL  CLK
-    +1 -        0    -     -     -     DINL    1    VSS  VSS   VSS
-    +1 MPRESETA 0.42 VDD   FA    CLK   MINA    1    TAIL FA    VBN
+    +1 -        0    -     -     -     DINL    0.42 VSS  VSS   VSS
     +1 MPRESETB 0.42 VDD   FB    CLK   MINB    0.42 TAIL FB    VBN
-    +1 DLATPL   1    VDD   VDD   VDD   DINR    0.42 VSS  VSS   VSS
+    +1 MPRESETA 0.42 VDD   FA    CLK   MINA    1    TAIL FA    VBN
+    +1 DLATPL   1    VDD   VDD   VDD   DINR    1    VSS  VSS   VSS
     -1 MLATPA   1    TAILB LA    LB    MRESETA 0.5  VSS  LA    FA
     -1 MLATPB   1    TAILB LB    LA    MRESETB 0.5  VSS  LB    FB
     -1 DLATPR   1    VDD   VDD   VDD   DLATNL  0.75 VSS  VSS   VSS
@@ -49,18 +50,17 @@ set columns_list {
 }
 
 # Tracks as height over the top of the NMOS row and the nets on it. The
-# rows lie 0.8 um apart and the tracks run over them as well as between
+# rows lie 0.7 um apart and the tracks run over them as well as between
 # them, so that a line from a PMOS to an NMOS stays short. LA and LB lie
 # two tracks apart.
 set tracks {
     -1.25 VBN
-    -0.75 {FB X1}
-    -0.25 {FA LA}
-     0.4  {DUMMY TAIL X2}
-     1.05 {CLK LB}
-     1.55 X3
-     2.05 {CLKD TAILB}
-     3.05 CLKB
+    -0.75 FA
+    -0.25 {LB TAIL X2}
+     0.4  {CLKD FB}
+     1.05 {CLK LA X3}
+     1.55 {CLKB X1}
+     2.05 {DUMMY TAILB}
 }
 
 # Steps after this line are the same in every cell script
@@ -235,7 +235,7 @@ rect psubdiff 0.2 [expr {$vss_y - 0.205}] [expr {$width - 0.2}] [expr {$vss_y + 
 rect psubdiffcont 0.32 [expr {$vss_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_y + 0.085}]
 rect locali 0.24 [expr {$vss_y - 0.085}] [expr {$width - 0.24}] [expr {$vss_y + 0.085}]
 rect viali 0.32 [expr {$vss_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_y + 0.085}]
-rect nwell 0 [expr {$pmos_bottom - 0.4}] $width [expr {$vdd_y + 0.45}]
+rect nwell 0 [expr {$pmos_bottom - 0.31}] $width [expr {$vdd_y + 0.45}]
 rect metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}]
 rect nsubdiff 0.2 [expr {$vdd_y - 0.205}] [expr {$width - 0.2}] [expr {$vdd_y + 0.205}]
 rect nsubdiffcont 0.32 [expr {$vdd_y - 0.085}] [expr {$width - 0.32}] [expr {$vdd_y + 0.085}]
