@@ -58,7 +58,7 @@ test: netlists
 
 # Run every configuration whole. Only a last line of SIGNOFF PASS is a
 # sign-off; SIGNOFF OPEN means that all that failed is in signoff/pending.
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \

@@ -1,17 +1,17 @@
 Flag latch grant time
 
-* RDY leads CLKD by 20 ps, the smallest lead that the window of the delay
-* code search must still resolve in time for the next comparison.
+* RDY leads CLKD by 20 ps, near a tie, where the latch's own regeneration
+* sets the grant time.
 .param lead=20p
 
 * Supplies
 vdd vdd 0 {vdd}
 
 * Inputs through kit buffers, as from the comparator and the delay line
-vready_source ready_source 0 pulse(0 {vdd} 0.5n 50p 50p 2n 6n)
-vlate_source late_source 0 pulse(0 {vdd} {0.5n + lead} 50p 50p 2n 6n)
-xready_buffer ready_source 0 0 vdd vdd rdy sky130_fd_sc_hd__buf_2
-xlate_buffer late_source 0 0 vdd vdd clkd sky130_fd_sc_hd__buf_2
+vrdy_source rdy_source 0 pulse(0 {vdd} 0.5n 50p 50p 2n 6n)
+vclkd_source clkd_source 0 pulse(0 {vdd} {0.5n + lead} 50p 50p 2n 6n)
+xrdy_buffer rdy_source 0 0 vdd vdd rdy sky130_fd_sc_hd__buf_2
+xclkd_buffer clkd_source 0 0 vdd vdd clkd sky130_fd_sc_hd__buf_2
 
 * Flag latch loaded by the SAR logic
 xflag rdy clkd ready late vdd 0 flag_latch

@@ -1,15 +1,12 @@
-"""Layout image
-
-Renders a GDS cell to a PNG with the kit's layer colours. Run it through
-KLayout, for example
-
-    klayout -zz -rd gds=build/gds/flag_latch.gds -rd png=doc/flag_latch.png \
-        -r scripts/layout_image.py
-"""
+"""Layout image"""
 
 import os
 
 import pya
+
+# Run through KLayout, which sets gds and png, for example
+#   klayout -zz -rd gds=build/gds/flag_latch.gds -rd png=doc/flag_latch.png \
+#       -r scripts/layout_image.py
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYER_PROPERTIES = os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp")

@@ -110,6 +110,11 @@ the power bench, with the delay code found by the replica search), run
 
     python3 -m pip install numpy pytest && make sine
 
+To draw the laid-out cells into `build/gds/`, run `make layout`. Each cell
+has its own configuration in `signoff/`, for example
+`signoff run signoff/flag_latch.toml`, which checks its DRC and LVS and
+simulates its extracted netlist in its bench at every corner.
+
 To run the tests, the measurement-code tests and then `signoff run` on every
 configuration in `signoff/`, run
 
@@ -140,6 +145,7 @@ the first place to shrink.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, a schematic and a symbol each |
+| `layout/` | Magic scripts that draw the leaf cells laid out so far, one a cell |
 | `spice/` | `ostra_core`, `ostra_adc` and the window replica of the benches |
 | `bench/` | ngspice decks, one a bench, and the fixture and searches they include |
 | `scripts/` | Measurement code that the benches call |
