@@ -6,10 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout sine cost blocks test signoff check clean
+.PHONY: all netlists layout layout-images sine cost blocks test signoff check clean
 
 all: netlists layout
 
@@ -28,13 +28,20 @@ $(BUILD)/xschem:
 
 layout: $(LAYOUTS)
 
-# Draw each layout cell in Magic without a display and write its GDS.
-$(BUILD)/gds/%.gds: layout/%.tcl | $(BUILD)/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	@test -s $@ || { echo "no layout in $@"; exit 1; }
+# Draw each cell from its Magic script. Magic ends a batch run without an
+# error status when the script fails, so the rule checks that the GDS came.
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/gds
+	@rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-$(BUILD)/gds:
-	mkdir -p $@
+# Render the committed layout images in doc/.
+layout-images: layout
+	@for gds in $(LAYOUTS); do \
+		cell=$$(basename $$gds .gds); \
+		klayout -zz -rd gds=$$gds -rd png=doc/$$cell.png -r scripts/layout_image.py || exit 1; \
+	done
 
 # Convert a -1 dBFS sine at the typical corner and print its codes and power.
 # signoff prints only when the run ends, so the run log is shown while it
@@ -67,7 +74,7 @@ test: netlists
 
 # Run every configuration whole. Only a last line of SIGNOFF PASS is a
 # sign-off; SIGNOFF OPEN means that all that failed is in signoff/pending.
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \

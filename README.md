@@ -147,6 +147,11 @@ the power bench after the searches), run
 It shows the run log while the bench runs, with each search trial and each
 conversion's input and code, and prints the figures when the run ends.
 
+To draw the laid-out cells into `build/gds/`, run `make layout`. Each cell
+has its own configuration in `signoff/`, for example
+`signoff run signoff/flag_latch.toml`, which checks its DRC and LVS and
+simulates its extracted netlist in its bench at every corner.
+
 To run the tests, the measurement-code tests and then `signoff run` on every
 configuration in `signoff/`, run
 
@@ -188,6 +193,7 @@ the first place to shrink.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, a schematic and a symbol each |
+| `layout/` | Magic scripts that draw the leaf cells laid out so far, one a cell |
 | `spice/` | `ostra_core` and `ostra_adc` |
 | `bench/` | ngspice decks, one a bench, and the fixture and the searches that they include |
 | `scripts/` | Measurement code that the benches call |
