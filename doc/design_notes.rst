@@ -147,9 +147,25 @@ they read to -1 before the measure and took any negative value as missing.
 In the first run of the new searches at tt a low DOUT1 read -12 nV, and the
 first trial failed. A level is now missing only below -0.5 V.
 
-**The full-scale codes at ff are 2 LSB high.** At ff the gain error of the
-sampling switch (3.65%, see below) turns an input of +29.875 LSB into code 63
-for 61 (``function`` at ff). It goes with the gain error.
+**Mismatch sample 3 has an asymmetric window (open).** In the run of
+``function`` with the 16-input staircase, sample 3 gave code 35 with FLAG
+low for +2.5 LSB after offset removal, where 34 with FLAG high is exact. Its
+code search kept delay code 33. There, comparison 3 at a residue of -1 LSB
+was still flagged, while comparison 5 at +1 LSB had not been flagged at any
+code from 32 on, so the window reaches further below the threshold than
+above it, and at code 33 the window above is narrower than 0.5 LSB. The
+offset search centres the sign, not the window, and a mismatch in the paths
+that raise RDY for the two signs moves one edge of the window. Each code step
+scales the window by about 1.3, so no code holds both edges between 0.5 and
+1.5 LSB when their ratio is near 3. The conversion is off by 1 LSB, which the
+specification allows, but the bench asks for exact codes and FLAG at those
+four inputs.
+
+**The full-scale codes at ff were 2 LSB high.** At ff the gain error of the
+sampling switch (3.65%, see below) turned an input of +29.875 LSB into code 63
+for 61 (``function`` at ff, first release). The gain trim in the CDAC moved
+the full-scale code error at ff to -0.35 LSB (``cdac_steps``), and
+``function`` at ff now converts both full-scale ends right.
 
 **The replica's window search stopped at ss.** At ss and -20 C the
 ``window_search`` bench tried code 25, where RDY led CLKD by 3.5 ps on the
@@ -469,3 +485,16 @@ comparisons 1 to 4 are flagged and add the hold. The rest of the logic time is s
 the precharge of the completion node, which also charges the shared foot
 until the token latch sets, and in the slow edge of READY under the eight
 READY devices.
+
+**The custom logic leaked 2.5 uA in power-down.** In the first run of the
+whole circuit with the custom SAR logic, ``powerdown`` read 3.54 uA at ff and
+85 C against 2 uA. A copy of the deck with a 0 V source in each block's
+supply gave 2.53 uA in the SAR logic, 0.41 uA in the comparator, 0.36 uA in
+the flag latch and 0.22 uA in the delay line, and the same 3.50 uA with RST_N
+held low, so the state of the logic did not matter. The logic's
+standard-threshold PMOS leaked it, where the kit's cells use high-threshold
+PMOS. With every PMOS of the logic high-threshold, the same copy gave
+0.011 uA in the logic and 1.02 uA in all. The first release's figure of
+1.02 uA came from a fixture that held RST_N low during the whole run. The
+slower pull-ups lengthen the logic time in ``sar_sequence`` at tt from 0.93
+to 1.10 ns and the conversion from CLK to DONE from 8.1 to 9.2 ns.

@@ -245,9 +245,9 @@ arithmetic. RV6 and RV7 come from the first release's own runs.
      - The clock gate swallows the first three CLK falling edges after PD
        falls, so that VBN settles before the first sample.
      - ``sar_sequence`` counts conversions started on the swallowed edges
-       (row ``sar_logic_wake_up``). The ``wakeup`` bench with a power-down
-       long enough for every bias node to settle, and the largest code error
-       after release, are not built yet and stand in ``signoff/pending``.
+       (row ``sar_logic_wake_up``). ``wakeup`` holds PD for 150 to 180 ns,
+       releases it at three CLK phases and prints ``wakeup_ns`` and the
+       largest code error after a release (row ``wakeup_code_error``).
    * - RV4
      - The delay spanned only 1.25 to 1.34 times over the code, the searches
        found codes 40 to 48, and a mismatch sample ran to code 63.
@@ -282,4 +282,4 @@ arithmetic. RV6 and RV7 come from the first release's own runs.
      - ``sar_sequence`` rows on its codes, controls, reset, power-down,
        transistor count and logic time, and ``conversion`` at every corner
        with a tie of RDY and the delayed clock on comparison 5. The logic
-       time of 0.93 ns against 0.7 ns stands in ``signoff/pending``.
+       time of 1.10 ns against 0.7 ns stands in ``signoff/pending``.
