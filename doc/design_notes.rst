@@ -498,3 +498,46 @@ PMOS. With every PMOS of the logic high-threshold, the same copy gave
 1.02 uA came from a fixture that held RST_N low during the whole run. The
 slower pull-ups lengthen the logic time in ``sar_sequence`` at tt from 0.93
 to 1.10 ns and the conversion from CLK to DONE from 8.1 to 9.2 ns.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI, from the schematic, at
+crossings of the specification's ranges that the three locked corners leave
+out: ss at 85 C, ff at -20 C, ff at 1.7 V, ss at 1.9 V, resistors and
+capacitors at their high corner against ff transistors, and at their low
+corner against ss transistors. The runs used a scratch configuration with
+these six corners and ``signoff sim``. The ``delay_step`` bench carries its
+row's two temperatures, so it ran at -20 and 85 C at each crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Bench
+     - Blocks
+     - Result at the crossings
+   * - ``cdac_steps``
+     - Sampling switch, CDAC, reference decoupling
+     - Every figure measured. The full-scale code error from gain stays
+       within -0.36 and +0.35 LSB, the spread of the locked corners, and
+       full-scale tracking takes at most 3.51 ns (ss at 85 C).
+   * - ``delay_step``
+     - Comparator, delay line, bias DAC, flag latch
+     - The row holds, with 0.388 at most (ss at 1.9 V and -20 C). The
+       predicted calibrated code leaves the planned codes 16 to 48: 52.4 and
+       48.7 at ff with 1.7 V (-20 and 85 C), and 7.1 at ss with 1.9 V and
+       -20 C. At ff with 1.7 V and -20 C the delay falls at 6 code steps.
+   * - ``sar_sequence``
+     - SAR logic, with high-threshold PMOS
+     - Every code exact and every check clean at all six crossings. The
+       logic time runs from 1.04 to 1.48 ns and the conversion from 8.6 to
+       11.9 ns.
+
+**The delay code leaves its range when the supply crosses the process.**
+The delay line's bias comes from VREF through a poly divider, while the
+comparator's decision time follows VDD. At ff with 1.7 V the comparator is
+slower than the delay line expects and the calibrated code rises to 52, and
+at ss with 1.9 V it falls to 7. Mismatch can then drive a search or the
+calibration loop to an end of the code. A bias that follows VDD, or a wider
+code span, is needed, and the case stands in ``signoff/pending``.

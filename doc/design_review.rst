@@ -283,3 +283,54 @@ arithmetic. RV6 and RV7 come from the first release's own runs.
        transistor count and logic time, and ``conversion`` at every corner
        with a tie of RDY and the delayed clock on comparison 5. The logic
        time of 1.10 ns against 0.7 ns stands in ``signoff/pending``.
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with low supply and cold, and fast
+devices with high supply and hot. Each block's shortest bench was run once
+outside CI at the crossings that the specification's ranges also allow. The
+runs and their figures are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 14 18 18
+
+   * - Crossing
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss, 85 C
+     - Full-scale tracking takes 3.51 ns, the longest of all corners.
+     - Costs conversion time margin
+     - None needed; the conversion at ss and -20 C sets the row.
+     - ``cdac_steps`` run by hand.
+   * - ff, -20 C
+     - The delay step is 0.261 of the regeneration time constant, as at the
+       locked ff corner.
+     - None
+     - None needed.
+     - ``delay_step`` at ff and -20 C in CI.
+   * - ff, 1.7 V
+     - The calibrated code is predicted at 52 (-20 C) and 49 (85 C), and the
+       delay falls at 6 code steps at -20 C.
+     - Blocks the loop at mismatch
+     - Open: the delay line's bias follows VREF, not VDD.
+     - ``signoff/pending`` (crossed_corner_delay_code).
+   * - ss, 1.9 V
+     - The calibrated code is predicted at 7 at -20 C, and the delay step
+       reaches 0.388 of the regeneration time constant.
+     - Blocks the loop at mismatch
+     - Open, as above.
+     - ``signoff/pending`` (crossed_corner_delay_code).
+   * - ff devices, high R and C
+     - Every figure lies inside the locked corners' spread.
+     - None
+     - None needed.
+     - Runs by hand.
+   * - ss devices, low R and C
+     - Every figure lies inside the locked corners' spread.
+     - None
+     - None needed.
+     - Runs by hand.
