@@ -147,19 +147,20 @@ they read to -1 before the measure and took any negative value as missing.
 In the first run of the new searches at tt a low DOUT1 read -12 nV, and the
 first trial failed. A level is now missing only below -0.5 V.
 
-**Mismatch sample 3 has an asymmetric window (open).** In the run of
-``function`` with the 16-input staircase, sample 3 gave code 35 with FLAG
-low for +2.5 LSB after offset removal, where 34 with FLAG high is exact. Its
-code search kept delay code 33. There, comparison 3 at a residue of -1 LSB
-was still flagged, while comparison 5 at +1 LSB had not been flagged at any
-code from 32 on, so the window reaches further below the threshold than
-above it, and at code 33 the window above is narrower than 0.5 LSB. The
-offset search centres the sign, not the window, and a mismatch in the paths
-that raise RDY for the two signs moves one edge of the window. Each code step
-scales the window by about 1.3, so no code holds both edges between 0.5 and
-1.5 LSB when their ratio is near 3. The conversion is off by 1 LSB, which the
-specification allows, but the bench asks for exact codes and FLAG at those
-four inputs.
+**Mismatch sample 3 has an asymmetric window.** In the run of ``function``
+with the 16-input staircase, before the SAR logic's PMOS became
+high-threshold, sample 3 gave code 35 with FLAG low for +2.5 LSB after offset
+removal, where 34 with FLAG high is exact. Its code search kept delay code
+33. There, comparison 3 at a residue of -1 LSB was still flagged, while
+comparison 5 at +1 LSB had not been flagged at any code from 32 on, so the
+window reaches further below the threshold than above it, and at code 33 the
+window above is narrower than 0.5 LSB. The offset search centres the sign,
+not the window, and a mismatch in the paths that raise RDY for the two signs
+moves one edge of the window. Each code step scales the window by about 1.3,
+so the exact codes hold only at the code where both edges lie between 0.5
+and 1.5 LSB. With the high-threshold PMOS the search kept code 32 in that
+sample, and every conversion was right (clean-clone CI run of commit
+aacf7aa, schematic), so the row is met with one code of margin there.
 
 **The full-scale codes at ff were 2 LSB high.** At ff the gain error of the
 sampling switch (3.65%, see below) turned an input of +29.875 LSB into code 63

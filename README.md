@@ -14,10 +14,14 @@ codes. On any comparison the flag ends the cycle with a defined decision, so a
 metastable comparator can neither stall the loop nor leave the DAC half
 switched, and no sparkle code appears.
 
-This is the first release. Every block is a first-cut transistor design
-simulated from its schematic at every corner. Nothing is drawn yet, and
-the calibration controller, the real-number model and the datasheet come in
-later releases.
+This is the second release, still in progress. The SAR logic is now a custom
+transistor design of 398 devices, the benches find the offset and the delay
+code on the converter itself, the CDAC trims the sampling switch's gain, the
+bias DAC spans about 1.6 times in delay, and the clock gate lets the delay
+bias settle after power-down. The comparator, flag latch and delay line are
+drawn in Magic and signed off on their own, but every whole-circuit row still
+simulates their schematics. The calibration controller, the real-number model
+and the datasheet come in the third release.
 
 ## Block diagram
 
@@ -35,7 +39,8 @@ later releases.
 
 The leaf cells are xschem schematics in `xschem/`. The core (`spice/ostra_core.spice`)
 and the macro with its digital port buffers (`spice/ostra_adc.spice`) are
-hand-written SPICE with estimated wire loads.
+hand-written SPICE with estimated wire loads. The comparator, flag latch and
+delay line are also drawn by one Magic script each in `layout/`.
 
 ## Ports
 
@@ -59,43 +64,62 @@ hand-written SPICE with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the schematic netlists (nothing is drawn or
-extracted yet) in the clean-clone CI run of commit d0dde54, `bash .ci/run`
-with `signoff run signoff/ostra.toml`, unless the row says otherwise. The
-limits are the specification's. Rows that are not met stand in
-`signoff/pending` with their figures.
+Every figure below comes from the clean-clone CI run of commit aacf7aa
+(`bash .ci/run` with an empty HOME, `signoff run` on each configuration in
+`signoff/`), on the schematic netlists of the converter, unless the row says
+otherwise. The limits are the specification's, or the project's own where
+the row says so. Rows that are not met stand in `signoff/pending` with their
+figures.
 
 | Row | Limit | Result | Bench and corners | Status |
 |---|---|---|---|---|
-| function_typical | 0 bad conversions | 0 of 8 bad | `function`, tt | met |
-| function | 0 bad conversions | 0 at tt, 0 at ss, 1 of 8 at ff, where +29.875 LSB gives code 63 for 61 through the sampling switch's gain error | `function`, tt, ss, ff | missed |
-| function_mismatch | 0 bad conversions | 2, 3 and 3 of 8 bad in samples 1, 3 and 4; no staircase in sample 2, whose offset search put the sign of comparison 1 beyond +2 LSB, nor in sample 5, whose delay code search ended at code 63 | `function`, 5 mismatch samples at tt | missed |
-| code_error | 1 LSB | 1 LSB at tt, ss and ff, over 31 conversions each | `code_error`, tt, ss, ff | met |
-| conversion_time | 25 ns | 16.24 and 16.87 at tt, 24.10 and 23.37 at ss, 12.66 and 13.45 at ff (ns, -20 and 85 C) | `conversion`, every corner at -20 and 85 C | met |
-| conversion_time_50msps (stretch) | 20 ns | 24.10 ns at ss, -20 C | `conversion` | missed, gates nothing |
-| delay_step | 0.4 | 0.157 at -20 C, 0.138 at 85 C | `delay_step`, ff | met |
-| wakeup | 200 ns | 65.6 ns at tt, 70.6 ns at ss, 62.9 ns at ff, the worst of three releases at different CLK phases | `wakeup`, tt, ss, ff | met |
-| powerdown_current | 2 uA | 1.02 uA | `powerdown`, ff at 85 C | met |
-| active_power | 0.8 mW | 0.391 mW (198 uA from VDD, 34.8 uA from VREF) over four conversions of a -1 dBFS sine | `power`, tt | met |
-| flag_rate, sndr, sndr_mismatch, model_agreement | | not built | model, later release | pending |
-| logic_bench, logic_reset, flow rows | | not built | controller, later release | pending |
+| function_typical | 0 bad conversions | 0 of 16 | `function`, tt | met |
+| function | 0 bad conversions | 0 of 16 at tt, ss and ff | `function`, tt, ss, ff | met |
+| function_mismatch | 0 bad conversions | 0 of 16 in each of 5 samples | `function`, 5 mismatch samples at tt | met |
+| code_error | 1 LSB | 1 LSB at tt, ss and ff, over 30 conversions each | `code_error`, tt, ss, ff | met |
+| conversion_time | 25 ns | 15.59 and 16.63 at tt, 23.03 and 21.72 at ss, 12.61 and 13.10 at ff (ns, -20 and 85 C); 1.97 ns of margin at ss and -20 C | `conversion`, every corner at -20 and 85 C | met |
+| conversion_time_50msps (stretch) | 20 ns | 23.03 ns at ss, -20 C | `conversion` | missed, gates nothing |
+| delay_step | 0.4 | 0.261 at -20 C, 0.209 at 85 C | `delay_step`, ff | met |
+| wakeup | 200 ns | 105.7 ns at tt, 110.1 ns at ss, 103.8 ns at ff, the worst of three releases at different CLK phases | `wakeup`, tt, ss, ff | met |
+| wakeup_code_error (own) | 1 LSB | 0 LSB at tt, ss and ff, for every conversion after a release | `wakeup`, tt, ss, ff | met |
+| powerdown_current | 2 uA | 1.019 uA | `powerdown`, ff at 85 C | met |
+| active_power | 0.8 mW | 0.349 mW (173.1 uA from VDD, 37.0 uA from VREF) over four conversions of a -1 dBFS sine | `power`, tt | met |
+| sar_logic_codes, _equal_controls, _complements, _reset, _power_down, _bias_order, _wake_up (own) | 0 | 0 each, 32 of 32 codes exact | `sar_sequence`, tt | met |
+| sar_logic_transistors (own) | 400 | 398 | `sar_sequence`, tt | met |
+| sar_logic_cycle (own) | 0.7 ns | 1.096 ns (a 1.476 ns cycle less the stand-in comparator's 0.38 ns) | `sar_sequence`, tt | missed |
+| flag_rate, sndr, sndr_mismatch, model_agreement | | not built | model, third release | pending |
+| logic_bench, logic_reset, flow rows | | not built | controller, third release | pending |
 
-Outside the rows, the same run gives a CLK-to-DONE time of 14.4 to 14.8 ns
-at tt, 19.5 to 19.6 ns at ss and 11.2 to 11.8 ns at ff (`conversion`), and an
-untrimmed offset of -0.001 LSB at every corner (`code_error`). The sign of
-comparison 2 lies 0.37 LSB above its nominal place at tt, 0.17 LSB at ss and
-0.54 LSB at ff, from the gain error of the sampling switch. In that run the
-delay code of the `function` bench still came from a replica of the
-comparator, flag latch, delay line and bias DAC, which chose code 47 at tt,
-40 at ss and 48 at ff. The `function` bench's inputs an eighth of an LSB
-either side of the nominal transitions into codes 1 and 62 do not bracket the first and last transitions at any corner,
-because the sampling switch's gain error moves them, so the bench prints a
-note instead of those two figures. After PD is released, the first one or
-two conversions give wrong codes while the delay bias settles, one of them
-29 LSB off at ff, and every conversion from 71 ns after the release on is
-right (`wakeup`).
+Outside the rows, the same run gives a CLK-to-DONE time of 12.6 to 13.1 ns at
+tt, 17.2 ns at ss and 10.3 to 10.8 ns at ff (`conversion`), and tracking of
+3.4 to 6.5 ns after the slowest inputs. The code searches chose delay codes 33
+to 35 at tt, 19 and 20 at ss and 34 to 36 at ff, and 32 to 44 in the
+mismatch samples, whose untrimmed offsets were -0.6875, +0.1875, -0.1875,
++0.5625 and +0.9375 LSB. The untrimmed offset of the corners is -0.06 LSB
+(searches) and -0.001 LSB (`code_error` bisection). The sign of comparison 2
+lies 0.02 LSB below its nominal place at tt, 0.20 LSB below at ss and 0.16 LSB
+above at ff. Both full-scale ends convert right at every corner, and the
+first and last transitions lie at -31.31 and +31.31 LSB at tt and ss.
 
-The planted fault, crossed controls of the 16 LSB and 8 LSB bits on the P side, makes `function_typical` fail with 5 of 8 conversions bad.
+The planted fault, crossed controls of the 16 LSB and 8 LSB bits on the P
+side, makes `function_typical` fail with 6 of 16 conversions bad.
+
+### Drawn cells
+
+Each drawn cell has a configuration of its own, whose bench simulates the
+cell's extracted netlist (capacitance only) at the three corners. The figures
+come from the same CI run.
+
+| Cell | Configuration | DRC (Magic, KLayout) | LVS | Row, limit | Extracted tt, ss, ff | Verdict |
+|---|---|---|---|---|---|---|
+| comparator | `signoff/comparator.toml` | clean | match | `comparator_decision`, at most 608 ps | 440, 596, 343 ps | PASS |
+| flag_latch | `signoff/flag_latch.toml` | clean | match | `flag_latch_grant`, at most 607 ps | 378, 498, 309 ps | PASS |
+| delay_line | `signoff/delay_line.toml` | clean | match | `delay_line_delay`, 224 to 589 ps | 441, 639, 349 ps | OPEN, missed at ss |
+
+A crossed gate in the comparator layout, planted as a patch on a copy, fails
+its LVS. The drawn cells are about 1.4 to 1.6 times slower than their
+schematics, from wiring capacitance, and the converter's rows do not yet
+simulate them. Images of the three layouts are in `doc/`.
 
 ## Offset and delay code searches
 
@@ -119,25 +143,19 @@ conversion is skipped when it is flagged. The offset is found first, at the
 narrowest window, because the code search counts its residues from the
 offset, while the offset read at DONE holds for any window below 2 LSB.
 A bracket that never saw both sides, a code search that ends at code 0 or 63,
-or a trial whose DONE, code or FLAG is missing fails the bench. The bench then
-applies the code, and `function` and `wakeup` also remove the offset from
-their inputs. Both searches print each trial as they go.
-
-In a `signoff sim` run of `function` at tt on the schematic, the searches
-found an offset of -0.0625 LSB and delay code 44 in 7 and 9 conversions, and
-all 8 conversions of the staircase, the exact codes included, were right. The
-`power`, `wakeup` and `code_error` benches at tt found the same offset and
-code, in 7 and 9 or 10 conversions. With that code, `code_error` gave a
-largest code error of 1 LSB over 30 conversions and `wakeup` gave 65.6 ns,
-and `power` gave 0.391 mW with no bad conversion.
+or a trial whose DONE, code, FLAG or FLAG_EARLY is missing fails the bench.
+The bench then applies the code, and `function`, `wakeup` and `conversion`
+also remove the offset from their inputs. Both searches print each trial as
+they go. In the CI run the two searches took 17 to 19 conversions in each run
+of `function`.
 
 ## Getting started
 
-You need the tools of the chip machine (ngspice, xschem and the sky130A kit
-under `$PDK_ROOT`) and the `signoff` command, which is the project's sign-off
-tool and must be installed on the machine. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`.
+You need the tools of the chip machine (ngspice, xschem, Magic, Netgen,
+KLayout and the sky130A kit under `$PDK_ROOT`) and the `signoff` command,
+which is the project's sign-off tool and must be installed on the machine.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
 To set up and convert a sine at the typical corner (the five conversions of
 the power bench after the searches), run
@@ -157,46 +175,51 @@ configuration in `signoff/`, run
 
     make check
 
-`bash .ci/run` does the same on a new machine and reports the wall time.
+`bash .ci/run` does the same on a new machine and reports the wall time and
+the CPU time.
 
 ## Simulation cost
 
-One conversion of the whole circuit at tt costs 113 s of CPU, against the
-15 s that the plan allowed. That is ngspice's analysis time for one 29 ns
-transient of the converter and its bench fixture, with trtol = 2 and a
-200 ps largest step: 4,176 Newton iterations over 9,053 circuit equations,
-measured with ngspice's `rusage` on this 8-core machine
-while three other runs shared it. Netlist parsing adds about 10 s. With eight
-runs sharing the machine, as in CI, a conversion takes about 2.5 minutes. The
-deck holds about 1,800 transistors, 1,260 of them in the SAR logic, and the
-kit's transistor model gives each about five internal nodes.
+The macro holds 813 transistors: 398 in the SAR logic, 233 in the analog
+blocks of the core and 182 in the kit cells of the port buffers. `make cost`
+converts +0.5 LSB once at tt in a 29 ns transient and prints ngspice's
+resource report. Alone on this 8-core machine, that conversion took 17.2 s of
+analysis (3,652 Newton iterations at 800 time points, 11.5 s of it in device
+evaluation), and the run spent 2.8 s loading, expanding and parsing the
+netlist. The first release took about 72 to 113 s of analysis for one
+conversion.
 
-The searches add 13 to 19 conversions to each run of a whole-circuit bench.
-A search trial converts once from its own operating point and stops at about
-19 ns, and in a plain ngspice run of the `function` deck at tt each trial took
-29 to 36 s of analysis (about 3,950 Newton iterations over 583 time points),
-after 101 s of netlist loading, expansion and parsing, while two other runs
-shared the machine. In the same conditions the whole `function` bench at tt
-took 24 minutes of wall time and 1,440 s of CPU, `make sine` 20 minutes and
-1,180 s, `wakeup` 29 minutes and 1,730 s, and `code_error` 42 minutes and
-2,490 s.
+The plan counts CI as the runs of each bench times the conversions of each
+run, searches included, times the seconds of one conversion, plus one netlist
+expansion a run.
 
-The clean-clone CI run of commit d0dde54, `bash .ci/run` with an empty HOME,
-took 106 minutes of wall time on 8 cores, about 610 CPU minutes against the 150 that
-the plan allowed. That run ended SIGNOFF FAIL only because the pending row
-of the planted fault had gone stale once `function_typical` was met, and
-that row has been removed since. Both misses stand in `signoff/pending`, and the SAR logic is
-the first place to shrink.
+| Bench | Runs | Conversions a run | Conversions |
+|---|---|---|---|
+| `function` | 9 (3 corners, 5 samples, 1 fault rerun) | 32 (16 of searches, 16 of staircase) | 288 |
+| `code_error` | 3 | 46 (16, 24 bisection trials, 6 of ramps) | 138 |
+| `wakeup` | 3 | 25 (16, 8 and the power-down phases) | 75 |
+| `conversion` | 6 (3 corners at 2 temperatures) | 22 (16 and 6) | 132 |
+| `power` | 1 | 21 (16 and 5) | 21 |
+| `powerdown` | 1 | 3 | 3 |
+| In all | 23 | | 657 |
+
+At 17.2 s a conversion and 2.8 s a run, that is about 190 CPU minutes. The
+block benches (`delay_step`, `sar_sequence`) and the three drawn cells add a
+few minutes. The clean-clone CI run of commit aacf7aa took 40 minutes of wall
+time on 8 cores, and its `signoff run` of `signoff/ostra.toml` used 201 CPU
+minutes, because runs that share the machine each run slower than alone. By
+the count, a machine with 2 cores needs about 95 minutes, close to CI's limit
+of 120. That has not been run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, a schematic and a symbol each |
-| `layout/` | Magic scripts that draw the leaf cells laid out so far, one a cell |
+| `layout/` | Magic scripts that draw the comparator, the flag latch and the delay line, one a cell |
 | `spice/` | `ostra_core` and `ostra_adc` |
 | `bench/` | ngspice decks, one a bench, and the fixture and the searches that they include |
 | `scripts/` | Measurement code that the benches call |
 | `tests/` | Tests of the measurement code, and the planted faults |
-| `signoff/` | The configuration, the copy of the locked limits and the pending list |
-| `doc/` | Design review and design notes |
+| `signoff/` | The configurations, the copy of the locked limits and the pending list |
+| `doc/` | Design review, design notes and the layout images |
