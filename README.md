@@ -207,9 +207,12 @@ At 17.2 s a conversion and 2.8 s a run, that is about 190 CPU minutes. The
 block benches (`delay_step`, `sar_sequence`) and the three drawn cells add a
 few minutes. The clean-clone CI run of commit aacf7aa took 40 minutes of wall
 time on 8 cores, and its `signoff run` of `signoff/ostra.toml` used 201 CPU
-minutes, because runs that share the machine each run slower than alone. By
-the count, a machine with 2 cores needs about 95 minutes, close to CI's limit
-of 120. That has not been run.
+minutes, because runs that share the machine each run slower than alone. The
+clean-clone CI run of commit 191b7b8, which changed only documents, the
+pending list and the CPU-time print, gave the same figures in 33 minutes of
+wall time and 200 CPU minutes, with the machine otherwise idle. By the count,
+a machine with 2 cores needs about 95 minutes, close to CI's limit of 120.
+That has not been run.
 
 ## Layout of the repository
 
