@@ -224,9 +224,9 @@ arithmetic. RV6 and RV7 come from the first release's own runs.
      - The bit capacitors are larger than their units by the typical gain,
        taken from the termination, and the switch PMOS is narrowed from 12
        to 10 um.
-     - ``cdac_steps`` prints the full-scale code error from gain at every
-       corner, and ``function`` converts both full-scale ends at every
-       corner. The spread left between corners, 0.70 LSB against the plan's
+     - ``cdac_steps`` prints the full-scale code error from gain. It has no
+       row and was run by hand at tt, ss and ff, and ``function`` converts
+       both full-scale ends at every corner in CI. The spread left between corners, 0.70 LSB against the plan's
        0.44 LSB, stands in ``signoff/pending``.
    * - RV2
      - A flagged comparison 1 drives its bit to the default before the
@@ -254,8 +254,9 @@ arithmetic. RV6 and RV7 come from the first release's own runs.
      - Blocks function_mismatch and the loop at mismatch
      - The bias DAC's divider and unit current were changed so that the
        delay spans about 1.6 times, with tt near code 32.
-     - ``delay_step`` prints the span and the predicted calibrated code at
-       every corner, and every search prints its code.
+     - ``delay_step`` prints the span and the predicted calibrated code. CI
+       runs it at ff, -20 and 85 C, and it was run by hand at tt and ss.
+       Every search prints its code.
    * - RV5
      - The simulation targets did not follow from a count of runs and
        conversions.

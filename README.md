@@ -92,7 +92,7 @@ figures.
 
 Outside the rows, the same run gives a CLK-to-DONE time of 12.6 to 13.1 ns at
 tt, 17.2 ns at ss and 10.3 to 10.8 ns at ff (`conversion`), and tracking of
-3.4 to 6.5 ns after the slowest inputs. The code searches chose delay codes 33
+2.7 to 6.5 ns after the slowest inputs. The code searches chose delay codes 33
 to 35 at tt, 19 and 20 at ss and 34 to 36 at ff, and 32 to 44 in the
 mismatch samples, whose untrimmed offsets were -0.6875, +0.1875, -0.1875,
 +0.5625 and +0.9375 LSB. The untrimmed offset of the corners is -0.06 LSB
