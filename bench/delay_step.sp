@@ -49,15 +49,56 @@ clate_comparator late_comparator 0 15f
 
 .control
 set num_threads=1
-save clk_delay clkd clk_comparator rdy vbn
+save clk_delay clkd clk_comparator rdy vbn outp outn
 let broken = 0
 
-* sweep the comparator input
+* Bisect the comparator's threshold first, because the drawn comparator has
+* an offset of a few hundred microvolts from its wiring, which would hide the
+* slope of the decision time below 1 mV. Twelve halvings of the 4 mV
+* bracket leave it within 1 uV.
+let low = -2e-3
+let high = 2e-3
+let below_seen = 0
+let above_seen = 0
+let halving = 0
+while halving < 12
+  let middle = (low + high) / 2
+  alterparam input = $&middle
+  reset
+  tran 2p 1.9n
+  let positive = -1
+  let negative = -1
+  meas tran positive find v(outp) at=1.8n
+  meas tran negative find v(outn) at=1.8n
+  set measured_positive = "$&positive"
+  set measured_negative = "$&negative"
+  setplot const
+  destroy all
+  if $measured_positive < -0.5 | $measured_negative < -0.5
+    let broken = 1
+  end
+  if $measured_positive > $measured_negative
+    let high = middle
+    let above_seen = 1
+  else
+    let low = middle
+    let below_seen = 1
+  end
+  let halving = halving + 1
+end
+let threshold = (low + high) / 2
+if below_seen = 0 | above_seen = 0
+  echo "error: the comparator's threshold lies outside -2 to +2 mV"
+  let broken = 1
+end
+echo "progress: comparator threshold $&threshold V"
+
+* sweep the comparator input above its threshold
 compose inputs values 1e-6 1e-5 1e-4 1e-3 1e-2 31.25e-3
 let decision = vector(6)
 let i = 0
 while i < 6
-  let value = inputs[i]
+  let value = inputs[i] + threshold
   alterparam input = $&value
   reset
   tran 2p 2n
@@ -177,6 +218,8 @@ else
   let span = delay[63] / delay[0]
   echo "span = $&span"
   echo "predicted_code = $&predicted"
+  let threshold_uv = threshold * 1e6
+  echo "threshold_uv = $&threshold_uv"
 end
 .endc
 .end

@@ -174,8 +174,11 @@ Cases of the second reading
        DAC controls and code bits come from these alone.
      - ``function`` counts bits whose two DAC controls are equal after their
        cycle, with inputs 0.5 LSB either side of the window edge of
-       comparison 1. The tie itself is not bisected in CI, for CI's time, and
-       stands in ``signoff/pending``.
+       comparison 1. ``code_error`` bisects the upper window edges of
+       comparisons 1 and 2 to 61 uV in trials that end after comparison 2,
+       counts the trials whose bit did not get exactly one decision (row
+       ``window_edge_decisions``), and converts whole at both ends of each
+       last bracket.
    * - R5
      - Clocked on the rising edge of CLK, the controller would change the dither
        and the code during comparison 4 or 5 at ss.

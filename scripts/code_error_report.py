@@ -7,11 +7,12 @@ from conversions import decode, ideal_code
 from waves import WaveformError, figure, read_wrdata, report
 
 TRANSITIONS = (32, 16, 34)
+EDGES = {1: 32, 2: 16}
 
 
 def read_records(path):
-    """Bisection conversions and transitions written by the code error bench."""
-    conversions, transitions = [], {}
+    """Conversions, transitions, window-edge trials and window edges written by the bench."""
+    conversions, transitions, trials, edges = [], {}, [], {}
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -27,6 +28,10 @@ def read_records(path):
                 conversions.append((float(fields[1]), int(float(fields[2])), int(float(fields[3]))))
             elif fields[0] == "transition" and len(fields) == 3:
                 transitions[int(float(fields[1]))] = float(fields[2])
+            elif fields[0] == "edge" and len(fields) == 5:
+                trials.append((int(float(fields[1])), float(fields[2]), int(float(fields[3])), int(float(fields[4]))))
+            elif fields[0] == "window_edge" and len(fields) == 3:
+                edges[int(float(fields[1]))] = float(fields[2])
             else:
                 raise ValueError(line)
         except ValueError as error:
@@ -35,7 +40,18 @@ def read_records(path):
     missing = [code for code in TRANSITIONS if code not in transitions]
     if missing:
         raise WaveformError(f"{path} lacks the transitions to codes {missing}")
-    return conversions, transitions
+    missing = [comparison for comparison in EDGES if comparison not in edges]
+    if missing:
+        raise WaveformError(f"{path} lacks the window edges of comparisons {missing}")
+    for comparison in EDGES:
+        if not any(trial[0] == comparison for trial in trials):
+            raise WaveformError(f"{path} holds no window-edge trial of comparison {comparison}")
+    return conversions, transitions, trials, edges
+
+
+def decision_errors(trials):
+    """Window-edge trials whose bit did not receive exactly one decision."""
+    return sum(1 for _, _, _, decisions in trials if decisions != 1)
 
 
 def code_errors(points, offset):
@@ -51,7 +67,7 @@ def largest(errors):
 
 def judge_code_error(arguments):
     print(f"reading {arguments.records}")
-    bisections, transitions = read_records(arguments.records)
+    bisections, transitions, trials, edges = read_records(arguments.records)
     print(f"reading {arguments.data}")
     ramps = decode(read_wrdata(arguments.data), arguments.vdd, controls=False)
     missing = [c.sample_time for c in ramps if c.missing]
@@ -67,6 +83,12 @@ def judge_code_error(arguments):
     figure("offset_lsb", offset)
     for code in TRANSITIONS:
         figure(f"transition{code}_error_lsb", transitions[code] - (code - 32) - offset)
+    for comparison, flagged_input, flagged, decisions in trials:
+        print(f"comparison {comparison} at {flagged_input:+10.5f} LSB, flagged {flagged}, {decisions} decisions")
+    for comparison, below in EDGES.items():
+        figure(f"window_edge{comparison}_lsb", edges[comparison] - transitions[below])
+    figure("edge_trials", len(trials))
+    figure("edge_decision_errors", decision_errors(trials))
     figure("conversions", len(points))
     figure("max_error_lsb", largest(errors))
 
