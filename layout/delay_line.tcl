@@ -1,76 +1,57 @@
 # Delay line layout
 
-# The PMOS row sits under the VDD rail and the NMOS row over the VSS rail.
-# Each column holds a PMOS over an NMOS, or either alone. Their source,
-# drain and gate lines run vertically on metal1 to horizontal metal2 tracks,
-# one for each net other than a supply, which pass over both rows. The
-# lines of the two devices of a column meet where they carry the same net
-# and otherwise end apart. CLK enters on the left, VBN comes down from the
-# top on metal3, and CLKD leaves on the right, so that the cell stands
-# beside the comparator in the same orientation.
+# The NMOS row sits over the VSS rail and the PMOS row under the VDD rail,
+# each drawn as strips of fingers that share their diffusion. The input pair
+# and both latch pairs are interdigitated between dummies. Gate contacts lie
+# on the rail side of each row, in up to three lanes of local interconnect,
+# which also carry FA, FB, LA, LB and the inverter inputs from strip to strip.
+# Source and drain lines of the two rows meet across the gap where they carry
+# the same net, and only CLK, CLKB, TAIL, TAILB and CLKD take metal2 tracks.
+# CLK enters on the left, VBN comes down from the top on metal3, and CLKD
+# leaves on the right, so that the cell stands beside the comparator in the
+# same orientation.
 
-set cell delay_line
 set output build/gds/delay_line.gds
 
+drc off
+snap internal
+cellname create delay_line
+load delay_line -silent
+
 # Geometry in microns
-set pitch 1.36
-set facing_pitch 1.86
-set gate_offset 0.67
-set row_gap 0.7
+set finger_pitch 0.48
+set first_column 0.5
 set nmos_top 2.6
+set row_gap 0.7
+set pmos_bottom [expr {$nmos_top + $row_gap}]
+set vss_y [expr {$nmos_top - 1.99}]
+set vdd_y [expr {$pmos_bottom + 4.02}]
+set lane_pitch 0.34
 
-# Columns from the left edge: the side of the gate line, then the PMOS and
-# the NMOS, each as name, width, left strip, right strip and gate nets, or
-# "-" for none. The input pair and both latch pairs stand between dummies of
-# their own width, tied to the rail of their row. The reset devices sit
-# under the PMOS latch pair, between the input pair and the NMOS latch pair,
-# because the wiring of FA, FB, LA and LB sets the delay. MINA, whose FA
-# falls first and sets the delay, stands nearer its reset device. A gate line runs
-# beside a supply strip or a strip of its own net wherever it can, because a
-# drain line beside its own gate line doubles their coupling, and no LA line
-# runs beside an LB line.
-set columns_list {
-    -1 MCLKP    0.75 VDD   CLKB  CLK   MCLKN   0.42 VSS  CLKB  CLK
-    +1 MTAILB   2.5  VDD   TAILB CLKB  MTAIL   1    VSS  TAIL  CLK
-    +1 -        0    -     -     -     DINL    0.42 VSS  VSS   VSS
-    +1 MPRESETB 0.42 VDD   FB    CLK   MINB    0.42 TAIL FB    VBN
-    +1 MPRESETA 0.42 VDD   FA    CLK   MINA    1    TAIL FA    VBN
-    +1 DLATPL   1    VDD   VDD   VDD   DINR    1    VSS  VSS   VSS
-    -1 MLATPA   1    TAILB LA    LB    MRESETA 0.5  VSS  LA    FA
-    -1 MLATPB   1    TAILB LB    LA    MRESETB 0.5  VSS  LB    FB
-    -1 DLATPR   1    VDD   VDD   VDD   DLATNL  0.75 VSS  VSS   VSS
-    -1 -        0    -     -     -     MLATNA  0.75 VSS  LA    LB
-    -1 -        0    -     -     -     MLATNB  0.75 VSS  LB    LA
-    -1 -        0    -     -     -     DLATNR  0.75 VSS  VSS   VSS
-    -1 MDUMMYP  0.5  VDD   DUMMY LB    MDUMMYN 0.42 VSS  DUMMY LB
-    -1 MOUT1P   0.5  VDD   X1    LA    MOUT1N  0.42 VSS  X1    LA
-    -1 MOUT2P   1.5  VDD   X2    X1    MOUT2N  0.5  VSS  X2    X1
-    -1 MOUT3P   1.5  VDD   X3    X2    MOUT3N  0.6  VSS  X3    X2
-    -1 MOUT4P   3    VDD   CLKD  X3    MOUT4N  0.84 VSS  CLKD  X3
-}
-
-# Tracks as height over the top of the NMOS row and the nets on it. The
-# rows lie 0.7 um apart and the tracks run over them as well as between
-# them, so that a line from a PMOS to an NMOS stays short. LA and LB lie
-# two tracks apart.
-set tracks {
-    -1.25 VBN
-    -0.75 FA
-    -0.25 {LB TAIL X2}
-     0.4  {CLKD FB}
-     1.05 {CLK LA X3}
-     1.55 {CLKB X1}
-     2.05 {DUMMY TAILB}
-}
-
-# Steps after this line are the same in every cell script
 proc um {value} {
     return [format %.3fum $value]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+# Column position of a contact or, at a half step, of a gate
+proc column_x {column} {
+    global finger_pitch first_column
+    return [expr {$first_column + $finger_pitch * $column}]
+}
+
+# Height of a lane over or under a row, counted from the edge of its widest
+# strip
+proc lane_y {row base lane} {
+    global nmos_top pmos_bottom lane_pitch
+    if {$row eq "n"} {
+        return [expr {$nmos_top - $base - 0.275 - $lane_pitch * ($lane - 1)}]
+    }
+    return [expr {$pmos_bottom + $base + 0.32 + $lane_pitch * ($lane - 1)}]
 }
 
 proc via1 {x y} {
@@ -79,157 +60,253 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Lay out the rows and the tracks
-load $cell -silent
-set pmos_bottom [expr {$nmos_top + $row_gap}]
-set vss_y [expr {$nmos_top - 1.99}]
-set vdd_y [expr {$pmos_bottom + 4.02}]
-foreach {height row} $tracks {
-    foreach net $row {
-        set track_y($net) [expr {$nmos_top + $height}]
-    }
+# Contact from local interconnect to metal1
+proc mcon {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
 }
 
-# Lowest and highest points of a device's line to a track
-proc line_span {type width line net} {
-    global nmos_top pmos_bottom track_y
-    if {$type eq "p"} {
-        set low $pmos_bottom
-        set high [expr {$pmos_bottom + $width}]
-        if {$line eq "gate"} {
-            set low [expr {$high + 0.32 - 0.115}]
-            set high [expr {$high + 0.32 + 0.115}]
-        }
-    } else {
-        set low [expr {$nmos_top - $width}]
-        set high $nmos_top
-        if {$line eq "gate"} {
-            set high [expr {$low - 0.275 + 0.115}]
-            set low [expr {$low - 0.275 - 0.115}]
-        }
+# Draw a strip of fingers that share their diffusion. Each finger is given
+# as width, gate net and lane, where lane "c" puts the gate contact in the
+# gap between the rows, "s" runs the gate across the gap to the device of
+# the other row, and a lane with "+" takes that gate to its own contact;
+# the contacts as a list of nets, one more than the fingers. Where two fingers differ in width, the wider diffusion stops
+# 0.075 um short of the narrower gate. A contact on a supply runs to its
+# rail, and a gate on a supply is tied to the contact at its side.
+proc strip {row first base fingers contacts} {
+    global nmos_top pmos_bottom vss_y vdd_y gap_y
+    set count [llength $fingers]
+    if {[llength $contacts] != $count + 1} {
+        error "strip at column $first: [llength $contacts] contacts for $count fingers"
     }
-    return [list [expr {min($low, $track_y($net) - 0.16)}] [expr {max($high, $track_y($net) + 0.16)}]]
-}
-
-# Place a device and run its three lines to the rails or the tracks
-proc place {name type width side x left right gate} {
-    global nmos_top pmos_bottom vss_y vdd_y track_y gate_offset columns
-    set half [expr {$width / 2.0}]
-    if {$type eq "n"} {
-        set y [expr {$nmos_top - $half - 0.155}]
-        box [um [expr {$x - 0.365}]] [um [expr {$y - $half - 0.285}]] [um [expr {$x - 0.365}]] [um [expr {$y - $half - 0.285}]]
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $width l 0.15 nf 1 \
-            guard 0 topc 0 botc 1 full_metal 1 viagate 0
-        set diff_out [expr {$nmos_top - $width}]
-        set gate_y [expr {$diff_out - 0.275}]
+    if {$row eq "n"} {
+        set diffusion ndiffusion
+        set contact ndiffc
         set rail VSS
         set rail_edge [expr {$vss_y + 0.24}]
+        set sign -1
+        set edge $nmos_top
     } else {
-        set y [expr {$pmos_bottom + $half + 0.18}]
-        box [um [expr {$x - 0.545}]] [um [expr {$y - $half - 0.49}]] [um [expr {$x - 0.545}]] [um [expr {$y - $half - 0.49}]]
-        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $width l 0.15 nf 1 \
-            guard 0 topc 1 botc 0 full_metal 1 viagate 0
-        set diff_out [expr {$pmos_bottom + $width}]
-        set gate_y [expr {$diff_out + 0.32}]
+        set diffusion pdiffusion
+        set contact pdiffc
         set rail VDD
         set rail_edge [expr {$vdd_y - 0.24}]
+        set sign 1
+        set edge $pmos_bottom
     }
 
-    # Strips
-    foreach {net strip_x} [list $left [expr {$x - 0.22}] $right [expr {$x + 0.22}]] {
-        if {$net eq $rail} {
-            rect metal1 [expr {$strip_x - 0.115}] [expr {min($diff_out, $rail_edge)}] \
-                [expr {$strip_x + 0.115}] [expr {max($diff_out, $rail_edge)}]
+    # Diffusion
+    set widths {}
+    foreach finger $fingers {
+        lappend widths [lindex $finger 0]
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        set width [lindex $widths $index]
+        set left [expr {[column_x [expr {$first + $index}]] - 0.145}]
+        set right [expr {[column_x [expr {$first + $index + 1}]] + 0.145}]
+        if {$index > 0 && [lindex $widths [expr {$index - 1}]] < $width} {
+            set left [expr {[column_x [expr {$first + $index}]] - 0.09}]
+        }
+        if {$index < $count - 1 && [lindex $widths [expr {$index + 1}]] < $width} {
+            set right [expr {[column_x [expr {$first + $index + 1}]] + 0.09}]
+        }
+        rect $diffusion $left $edge $right [expr {$edge + $sign * $width}]
+    }
+
+    # Contacts, with their lines to the rail
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [column_x [expr {$first + $index}]]
+        set beside {}
+        if {$index > 0} {
+            lappend beside [lindex $widths [expr {$index - 1}]]
+        }
+        if {$index < $count} {
+            lappend beside [lindex $widths $index]
+        }
+        set width [tcl::mathfunc::min {*}$beside]
+        set inner [expr {$edge + $sign * 0.06}]
+        set outer [expr {$edge + $sign * ($width - 0.06)}]
+        rect $contact [expr {$x - 0.085}] $inner [expr {$x + 0.085}] $outer
+        rect locali [expr {$x - 0.085}] [expr {$inner - $sign * 0.08}] [expr {$x + 0.085}] [expr {$outer + $sign * 0.08}]
+        rect viali [expr {$x - 0.085}] $inner [expr {$x + 0.085}] $outer
+        rect metal1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] [expr {$edge + $sign * $width}]
+        if {[lindex $contacts $index] eq $rail} {
+            rect metal1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $rail_edge
+        }
+    }
+
+    # Gates, each to its lane on the rail side or to the gap
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $fingers $index] width net lane
+        set x [column_x [expr {$first + $index + 0.5}]]
+        set far [expr {$edge + $sign * ($width + 0.13)}]
+        if {$lane eq "s"} {
+            rect poly [expr {$x - 0.075}] $far [expr {$x + 0.075}] $gap_y
+            continue
+        }
+        if {$lane eq "c"} {
+            set y $gap_y
+            rect poly [expr {$x - 0.075}] $far [expr {$x + 0.075}] $y
+        } elseif {[string index $lane end] eq "+"} {
+            set y [lane_y $row $base [string range $lane 0 end-1]]
+            rect poly [expr {$x - 0.075}] $gap_y [expr {$x + 0.075}] $y
         } else {
-            lassign [line_span $type $width strip $net] low high
-            rect metal1 [expr {$strip_x - 0.07}] $low [expr {$strip_x + 0.07}] $high
-
-            # A track close to the diffusion would leave a notch
-            set diff_low [expr {$type eq "p" ? $pmos_bottom : $nmos_top - $width}]
-            set diff_high [expr {$type eq "p" ? $pmos_bottom + $width : $nmos_top}]
-            set gap [expr {max($diff_low - $track_y($net), $track_y($net) - $diff_high) - 0.16}]
-            if {$gap > 0 && $gap < 0.14} {
-                rect metal1 [expr {$strip_x - 0.115}] $low [expr {$strip_x + 0.115}] $high
-            }
-            via1 $strip_x $track_y($net)
-            lappend columns($net) $strip_x
+            set y [lane_y $row $base $lane]
+            rect poly [expr {$x - 0.075}] [expr {$edge - $sign * 0.13}] [expr {$x + 0.075}] $y
+        }
+        rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+        rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+        if {$net eq $rail} {
+            set side [expr {[lindex $contacts $index] eq $rail ? $index : $index + 1}]
+            set tie [column_x [expr {$first + $side}]]
+            rect locali $x [expr {$y - 0.085}] $tie [expr {$y + 0.085}]
+            mcon $tie $y
         }
     }
+}
 
-    # Gate contact moved beside the device
-    set gate_x [expr {$x + $side * $gate_offset}]
-    rect locali [expr {min($x - 0.165, $gate_x - 0.165)}] [expr {$gate_y - 0.085}] \
-        [expr {max($x + 0.165, $gate_x + 0.165)}] [expr {$gate_y + 0.085}]
-    rect viali [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
-    rect metal1 [expr {$gate_x - 0.145}] [expr {$gate_y - 0.115}] [expr {$gate_x + 0.145}] [expr {$gate_y + 0.115}]
-    if {$gate eq $rail} {
-        rect metal1 [expr {$gate_x - 0.07}] [expr {min($gate_y, $rail_edge)}] \
-            [expr {$gate_x + 0.07}] [expr {max($gate_y, $rail_edge)}]
+# Join the gates of one lane to each other and to the contact columns given,
+# with a line of local interconnect
+proc lane {row base lane first last columns} {
+    global gap_y
+    if {$lane eq "c"} {
+        set y $gap_y
     } else {
-        lassign [line_span $type $width gate $gate] low high
-        rect metal1 [expr {$gate_x - 0.07}] $low [expr {$gate_x + 0.07}] $high
-
-        # A track close to the gate contact would leave a notch
-        if {abs($track_y($gate) - $gate_y) < 0.6} {
-            rect metal1 [expr {$gate_x - 0.145}] [expr {min($gate_y, $track_y($gate))}] \
-                [expr {$gate_x + 0.145}] [expr {max($gate_y, $track_y($gate))}]
-        }
-        via1 $gate_x $track_y($gate)
-        lappend columns($gate) $gate_x
+        set y [lane_y $row $base $lane]
+    }
+    rect locali [expr {[column_x $first] - 0.165}] [expr {$y - 0.085}] \
+        [expr {[column_x $last] + 0.165}] [expr {$y + 0.085}]
+    foreach column $columns {
+        set x [column_x $column]
+        set end [edge_of $row]
+        rect metal1 [expr {$x - 0.115}] $end [expr {$x + 0.115}] $y
+        mcon $x $y
     }
 }
 
-# Place a PMOS over an NMOS, or either alone where the other is "-". Where
-# the two carry different nets on one line, the PMOS line must end above
-# the NMOS line.
-proc place_column {side x pname pwidth pleft pright pgate nname nwidth nleft nright ngate} {
-    if {$pname ne "-" && $nname ne "-"} {
-        foreach line {strip strip gate} pnet [list $pleft $pright $pgate] nnet [list $nleft $nright $ngate] {
-            if {$pnet eq $nnet || $pnet eq "VDD" || $nnet eq "VSS"} {
-                continue
-            }
-            set low [lindex [line_span p $pwidth $line $pnet] 0]
-            set high [lindex [line_span n $nwidth $line $nnet] 1]
-            if {$low - $high < 0.14} {
-                error "column of $pname and $nname: the line of $pnet must end above that of $nnet"
-            }
-        }
-    }
-    if {$pname ne "-"} {
-        place $pname p $pwidth $side $x $pleft $pright $pgate
-    }
-    if {$nname ne "-"} {
-        place $nname n $nwidth $side $x $nleft $nright $ngate
-    }
+proc edge_of {row} {
+    global nmos_top pmos_bottom
+    return [expr {$row eq "n" ? $nmos_top - 0.1 : $pmos_bottom + 0.1}]
 }
 
-# Place the columns. Columns whose gate lines face each other stand further
-# apart.
-set x 1.2
-set last_side 1
-foreach {side pname pwidth pleft pright pgate nname nwidth nleft nright ngate} $columns_list {
-    if {$side < $last_side} {
-        set x [expr {$x + $facing_pitch - $pitch}]
-    }
-    place_column $side $x $pname $pwidth $pleft $pright $pgate $nname $nwidth $nleft $nright $ngate
-    set last_side $side
-    set last_x $x
-    set x [expr {$x + $pitch}]
+# Run a contact column or a lane's end column to a track
+proc to_track {net column from} {
+    global track_y track_columns
+    set x [column_x $column]
+    rect metal1 [expr {$x - 0.07}] $from [expr {$x + 0.07}] $track_y($net)
+    via1 $x $track_y($net)
+    lappend track_columns($net) $x
 }
-set width [expr {$last_x + 1.2}]
 
-# Tracks, with CLK run to the left edge and CLKD to the right edge
-lappend columns(CLK) 0.16
-lappend columns(CLKD) [expr {$width - 0.16}]
-foreach {height row} $tracks {
-    foreach net $row {
-        set xs [lsort -real $columns($net)]
-        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.07}] \
-            [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.07}]
-    }
+# Join the contacts of one column across the gap between the rows
+proc across {column} {
+    global nmos_top pmos_bottom
+    set x [column_x $column]
+    rect metal1 [expr {$x - 0.115}] [expr {$nmos_top - 0.2}] [expr {$x + 0.115}] [expr {$pmos_bottom + 0.2}]
 }
+
+# Tracks
+set gap_y [expr {$nmos_top + 0.275}]
+set track_y(TAIL) [expr {$nmos_top - 0.25}]
+set track_y(VBN) [expr {$nmos_top - 0.75}]
+set track_y(CLK) [expr {$nmos_top + 0.35}]
+set track_y(CLKD) [expr {$nmos_top + 0.35}]
+set track_y(TAILB) [expr {$pmos_bottom + 0.25}]
+set track_y(LB) [expr {$pmos_bottom + 1.7}]
+
+# NMOS row
+# Fingers are width, gate net and lane. MINA and MINB stand side by side on
+# a shared TAIL, because MINB at 0.42 um cannot be split and MINA in two
+# fingers of 0.5 um is a slower device. FA and FB lie at the outer ends,
+# under the precharge devices, and reach the reset devices beside them
+# through the gap. The latch pair stands ABBA with shared sources. Each
+# dummy shares a supply contact with its neighbour where one has it.
+puts "delay_line: NMOS row"
+strip n 1 1.0 {{0.42 CLK 1} {1 CLK 1}} {CLKB VSS TAIL}
+strip n 5 0.5 {{0.42 LB 1} {0.5 FB c}} {DUMMY VSS LB}
+strip n 9 0.5 {{0.42 VSS 1}} {VSS VSS}
+strip n 12 1.0 {{0.42 VBN 1} {1 VBN 1}} {FB TAIL FA}
+strip n 16 1.0 {{1 VSS 1} {0.5 FA c}} {VSS VSS LA}
+strip n 20 0.5 {{0.42 VSS 2}} {VSS VSS}
+strip n 23 0.5 {{0.42 LB 3} {0.42 LA 1} {0.42 LA 1} {0.42 LB 3}} {LA VSS LB VSS LA}
+strip n 29 0.5 {{0.42 VSS 2} {0.42 LA s}} {VSS VSS X1}
+strip n 33 0.84 {{0.5 X1 c} {0.6 X2 s}} {X2 VSS X3}
+strip n 37 0.84 {{0.84 X3 c}} {VSS CLKD}
+
+# NMOS lanes
+lane n 1.0 1 0 2.5 {}
+lane n 0.5 1 5.5 7 {7}
+lane n 1.0 1 11 13.5 {}
+lane n 0.5 1 18 27 {18 23 27}
+lane n 0.5 3 23.5 26.5 {25}
+
+# PMOS row
+puts "delay_line: PMOS row"
+strip p 1 0.75 {{0.75 CLK 1}} {CLKB VDD}
+strip p 5 0.5 {{0.5 LB 1}} {DUMMY VDD}
+strip p 12 0.5 {{0.42 CLK 1} {0.42 CLK 1}} {FB VDD FA}
+strip p 19 2.5 {{2.5 CLKB 1} {0.5 VDD 2}} {TAILB VDD VDD}
+strip p 23 0.5 {{0.5 LB 3} {0.5 LA 1} {0.5 LA 1} {0.5 LB 3}} {LA TAILB LB TAILB LA}
+strip p 29 0.5 {{0.5 VDD 2} {0.5 LA 1+}} {VDD VDD X1}
+strip p 33 1.5 {{1.5 X1 c} {1.5 X2 1+}} {X2 VDD X3}
+strip p 37 3.0 {{3 X3 c}} {VDD CLKD}
+
+# PMOS lanes
+lane p 0.75 1 0 1.5 {}
+lane p 0.5 1 5.5 7 {}
+lane p 0.5 1 11 13.5 {}
+lane p 2.5 1 1 19.5 {1}
+lane p 0.5 1 23 30.5 {23 27}
+lane p 0.5 3 23.5 26.5 {25}
+lane p 1.5 1 33 34.5 {33}
+
+# Lanes in the gap
+lane n 0 c 6.5 12 {12}
+lane n 0 c 14 17.5 {14}
+lane n 0 c 31 33.5 {31}
+lane n 0 c 35 37.5 {35}
+
+# Columns that cross the gap
+foreach column {1 5 12 14 23 25 27 31 33 35 38} {
+    across $column
+}
+
+# Lane ends and contacts to the tracks
+puts "delay_line: tracks"
+set lane_n [lane_y n 1.0 1]
+set lane_p [lane_y p 0.75 1]
+rect metal1 [expr {[column_x 0] - 0.07}] $lane_n [expr {[column_x 0] + 0.07}] $lane_p
+mcon [column_x 0] $lane_n
+mcon [column_x 0] $lane_p
+via1 [column_x 0] $track_y(CLK)
+set track_columns(CLK) [list 0.16 [column_x 0]]
+set lane_clk [lane_y p 0.5 1]
+mcon [column_x 11] $lane_clk
+to_track CLK 11 $lane_clk
+foreach column {3 13} {
+    to_track TAIL $column $nmos_top
+}
+foreach column {19 24 26} {
+    to_track TAILB $column $pmos_bottom
+}
+to_track CLKD 38 $nmos_top
+
+# LB runs from the latch to MRESETB and the dummy load on a track of its own
+set x [column_x 7]
+rect metal1 [expr {$x - 0.115}] [lane_y n 0.5 1] [expr {$x + 0.115}] [lane_y p 0.5 1]
+mcon $x [lane_y p 0.5 1]
+to_track LB 7 [lane_y p 0.5 1]
+to_track LB 25 [lane_y p 0.5 3]
 
 # Rails with their taps
+set width [expr {[column_x 38] + 0.6}]
+lappend track_columns(CLKD) [expr {$width - 0.16}]
+foreach net [array names track_columns] {
+    set xs [lsort -real $track_columns($net)]
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.07}] \
+        [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.07}]
+}
 rect metal1 0 [expr {$vss_y - 0.24}] $width [expr {$vss_y + 0.24}]
 rect psubdiff 0.2 [expr {$vss_y - 0.205}] [expr {$width - 0.2}] [expr {$vss_y + 0.205}]
 rect psubdiffcont 0.32 [expr {$vss_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_y + 0.085}]
@@ -242,10 +319,13 @@ rect nsubdiffcont 0.32 [expr {$vdd_y - 0.085}] [expr {$width - 0.32}] [expr {$vd
 rect locali 0.24 [expr {$vdd_y - 0.085}] [expr {$width - 0.24}] [expr {$vdd_y + 0.085}]
 rect viali 0.32 [expr {$vdd_y - 0.085}] [expr {$width - 0.32}] [expr {$vdd_y + 0.085}]
 
-# Bring VBN down from the top edge on metal3, between the input gates
-set xs [lsort -real $columns(VBN)]
-set vbn_x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+# Bring VBN down from the top edge on metal3 to the lane of the input gates
+set vbn_x [column_x 11]
 set top [expr {$vdd_y + 0.45}]
+set vbn_lane [lane_y n 1.0 1]
+mcon $vbn_x $vbn_lane
+rect metal1 [expr {$vbn_x - 0.07}] $vbn_lane [expr {$vbn_x + 0.07}] $track_y(VBN)
+via1 $vbn_x $track_y(VBN)
 rect metal2 [expr {$vbn_x - 0.185}] [expr {$track_y(VBN) - 0.16}] [expr {$vbn_x + 0.185}] [expr {$track_y(VBN) + 0.16}]
 rect via2 [expr {$vbn_x - 0.14}] [expr {$track_y(VBN) - 0.14}] [expr {$vbn_x + 0.14}] [expr {$track_y(VBN) + 0.14}]
 rect metal3 [expr {$vbn_x - 0.2}] [expr {$track_y(VBN) - 0.2}] [expr {$vbn_x + 0.2}] $top

@@ -97,15 +97,16 @@ C {lab_pin.sym} 1680 0 0 0 {name=l37 sig_type=std_logic lab=LA}
 C {lab_pin.sym} 1720 -30 0 1 {name=l38 sig_type=std_logic lab=TAILB}
 C {lab_pin.sym} 1720 30 0 1 {name=l39 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1720 0 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=MLATNA W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=MLATNA W=0.84 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {W=0.84 as two fingers of 0.42, the nearest to half the comparator's 1.5 that splits} 1360 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 160 0 0 {name=l41 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1320 130 0 1 {name=l42 sig_type=std_logic lab=LA}
 C {lab_pin.sym} 1320 190 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 160 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 160 0 0 {name=MLATNB W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 160 0 0 {name=MLATNB W=0.84 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
