@@ -209,8 +209,9 @@ proc across {column} {
 # Tracks
 set gap_y [expr {$nmos_top + 0.275}]
 set track_y(TAIL) [expr {$nmos_top - 0.25}]
+set track_y(LA) [expr {$nmos_top - 0.25}]
 set track_y(VBN) [expr {$nmos_top - 0.75}]
-set track_y(CLK) [expr {$nmos_top + 0.35}]
+set track_y(CLK) [expr {$pmos_bottom + 0.25}]
 set track_y(CLKD) [expr {$nmos_top + 0.35}]
 set track_y(TAILB) [expr {$pmos_bottom + 0.25}]
 set track_y(LB) [expr {$pmos_bottom + 1.7}]
@@ -229,17 +230,16 @@ strip n 9 0.5 {{0.42 VSS 1}} {VSS VSS}
 strip n 12 1.0 {{0.42 VBN 1} {1 VBN 1}} {FB TAIL FA}
 strip n 16 1.0 {{1 VSS 1} {0.5 FA c}} {VSS VSS LA}
 strip n 20 0.5 {{0.42 VSS 2}} {VSS VSS}
-strip n 23 0.5 {{0.42 LB 3} {0.42 LA 1} {0.42 LA 1} {0.42 LB 3}} {LA VSS LB VSS LA}
+strip n 23 0.5 {{0.42 LA s} {0.42 LB c} {0.42 LB c} {0.42 LA s}} {LB VSS LA VSS LB}
 strip n 29 0.5 {{0.42 VSS 2} {0.42 LA s}} {VSS VSS X1}
-strip n 33 0.84 {{0.5 X1 c} {0.6 X2 s}} {X2 VSS X3}
-strip n 37 0.84 {{0.84 X3 c}} {VSS CLKD}
+strip n 33 0.84 {{0.5 X1 c}} {VSS X2}
+strip n 36 0.84 {{0.6 X2 s}} {VSS X3}
+strip n 39 0.84 {{0.84 X3 c}} {VSS CLKD}
 
 # NMOS lanes
 lane n 1.0 1 0 2.5 {}
 lane n 0.5 1 5.5 7 {7}
 lane n 1.0 1 11 13.5 {}
-lane n 0.5 1 18 27 {18 23 27}
-lane n 0.5 3 23.5 26.5 {25}
 
 # PMOS row
 puts "delay_line: PMOS row"
@@ -247,28 +247,29 @@ strip p 1 0.75 {{0.75 CLK 1}} {CLKB VDD}
 strip p 5 0.5 {{0.5 LB 1}} {DUMMY VDD}
 strip p 12 0.5 {{0.42 CLK 1} {0.42 CLK 1}} {FB VDD FA}
 strip p 19 2.5 {{2.5 CLKB 1} {0.5 VDD 2}} {TAILB VDD VDD}
-strip p 23 0.5 {{0.5 LB 3} {0.5 LA 1} {0.5 LA 1} {0.5 LB 3}} {LA TAILB LB TAILB LA}
+strip p 23 0.5 {{0.5 LA 1+} {0.5 LB s} {0.5 LB s} {0.5 LA 1+}} {LB TAILB LA TAILB LB}
 strip p 29 0.5 {{0.5 VDD 2} {0.5 LA 1+}} {VDD VDD X1}
-strip p 33 1.5 {{1.5 X1 c} {1.5 X2 1+}} {X2 VDD X3}
-strip p 37 3.0 {{3 X3 c}} {VDD CLKD}
+strip p 33 1.5 {{1.5 X1 c}} {VDD X2}
+strip p 36 1.5 {{1.5 X2 1+}} {VDD X3}
+strip p 39 3.0 {{3 X3 c}} {VDD CLKD}
 
 # PMOS lanes
 lane p 0.75 1 0 1.5 {}
 lane p 0.5 1 5.5 7 {}
 lane p 0.5 1 11 13.5 {}
 lane p 2.5 1 1 19.5 {1}
-lane p 0.5 1 23 30.5 {23 27}
-lane p 0.5 3 23.5 26.5 {25}
-lane p 1.5 1 33 34.5 {33}
+lane p 0.5 1 23.5 30.5 {25}
+lane p 1.5 1 34 36.5 {34}
 
 # Lanes in the gap
 lane n 0 c 6.5 12 {12}
 lane n 0 c 14 17.5 {14}
+lane n 0 c 23 27 {23 27}
 lane n 0 c 31 33.5 {31}
-lane n 0 c 35 37.5 {35}
+lane n 0 c 37 39.5 {37}
 
 # Columns that cross the gap
-foreach column {1 5 12 14 23 25 27 31 33 35 38} {
+foreach column {1 5 12 14 23 25 27 31 34 37 40} {
     across $column
 }
 
@@ -290,17 +291,19 @@ foreach column {3 13} {
 foreach column {19 24 26} {
     to_track TAILB $column $pmos_bottom
 }
-to_track CLKD 38 $nmos_top
+to_track CLKD 40 $nmos_top
+to_track LA 18 $nmos_top
+to_track LA 25 $nmos_top
 
 # LB runs from the latch to MRESETB and the dummy load on a track of its own
 set x [column_x 7]
 rect metal1 [expr {$x - 0.115}] [lane_y n 0.5 1] [expr {$x + 0.115}] [lane_y p 0.5 1]
 mcon $x [lane_y p 0.5 1]
 to_track LB 7 [lane_y p 0.5 1]
-to_track LB 25 [lane_y p 0.5 3]
+to_track LB 23 [edge_of p]
 
 # Rails with their taps
-set width [expr {[column_x 38] + 0.6}]
+set width [expr {[column_x 40] + 0.6}]
 lappend track_columns(CLKD) [expr {$width - 0.16}]
 foreach net [array names track_columns] {
     set xs [lsort -real $track_columns($net)]
