@@ -1,12 +1,12 @@
 # Delay line layout
 
 # The NMOS row sits over the VSS rail and the PMOS row under the VDD rail,
-# each drawn as strips of fingers that share their diffusion. The input pair
-# and both latch pairs are interdigitated between dummies. Gate contacts lie
-# on the rail side of each row, in up to three lanes of local interconnect,
-# which also carry FA, FB, LA, LB and the inverter inputs from strip to strip.
-# Source and drain lines of the two rows meet across the gap where they carry
-# the same net, and only CLK, CLKB, TAIL, TAILB and CLKD take metal2 tracks.
+# each drawn as strips of fingers at a 0.48 um pitch that share their
+# diffusion. Each contact column carries one net, and the columns of the two
+# rows meet across the gap where they carry the same net. Gate contacts lie
+# in lanes of local interconnect on the rail side of a row, or in one lane
+# in the gap, and these lanes carry FA, FB, LB and the inverter inputs from
+# strip to strip. Only CLK, TAIL, TAILB, LA, LB and CLKD take metal2.
 # CLK enters on the left, VBN comes down from the top on metal3, and CLKD
 # leaves on the right, so that the cell stands beside the comparator in the
 # same orientation.
@@ -70,9 +70,10 @@ proc mcon {x y} {
 # as width, gate net and lane, where lane "c" puts the gate contact in the
 # gap between the rows, "s" runs the gate across the gap to the device of
 # the other row, and a lane with "+" takes that gate to its own contact;
-# the contacts as a list of nets, one more than the fingers. Where two fingers differ in width, the wider diffusion stops
-# 0.075 um short of the narrower gate. A contact on a supply runs to its
-# rail, and a gate on a supply is tied to the contact at its side.
+# the contacts as a list of nets, one more than the fingers. Where two
+# fingers differ in width, the wider diffusion stops 0.075 um short of the
+# narrower gate. A contact on a supply runs to its rail, and a gate on a
+# supply is tied to the contact at its side.
 proc strip {row first base fingers contacts} {
     global nmos_top pmos_bottom vss_y vdd_y gap_y
     set count [llength $fingers]
@@ -221,8 +222,10 @@ set track_y(LB) [expr {$pmos_bottom + 1.7}]
 # a shared TAIL, because MINB at 0.42 um cannot be split and MINA in two
 # fingers of 0.5 um is a slower device. FA and FB lie at the outer ends,
 # under the precharge devices, and reach the reset devices beside them
-# through the gap. The latch pair stands ABBA with shared sources. Each
-# dummy shares a supply contact with its neighbour where one has it.
+# through the gap, so that neither runs beside the other or beside VBN.
+# The latch pair stands BAAB with shared sources, so that LA, whose rise
+# sets the delay, has one diffusion in the middle. Each dummy shares a
+# supply contact with its neighbour where one has it.
 puts "delay_line: NMOS row"
 strip n 1 1.0 {{0.42 CLK 1} {1 CLK 1}} {CLKB VSS TAIL}
 strip n 5 0.5 {{0.42 LB 1} {0.5 FB c}} {DUMMY VSS LB}
@@ -242,6 +245,8 @@ lane n 0.5 1 5.5 7 {7}
 lane n 1.0 1 11 13.5 {}
 
 # PMOS row
+# Gates marked "s" in the NMOS row are joined to the PMOS gate above them,
+# which takes them to its lane or to the gap.
 puts "delay_line: PMOS row"
 strip p 1 0.75 {{0.75 CLK 1}} {CLKB VDD}
 strip p 5 0.5 {{0.5 LB 1}} {DUMMY VDD}
@@ -262,6 +267,8 @@ lane p 0.5 1 23.5 30.5 {25}
 lane p 1.5 1 34 36.5 {34}
 
 # Lanes in the gap
+# Each inverter of the output chain takes its input on its own side of the
+# chain, so that no input lane passes under the column of the next output.
 lane n 0 c 6.5 12 {12}
 lane n 0 c 14 17.5 {14}
 lane n 0 c 23 27 {23 27}
@@ -273,7 +280,7 @@ foreach column {1 5 12 14 23 25 27 31 34 37 40} {
     across $column
 }
 
-# Lane ends and contacts to the tracks
+# Lane ends and contacts to the tracks, with CLK run to the left edge
 puts "delay_line: tracks"
 set lane_n [lane_y n 1.0 1]
 set lane_p [lane_y p 0.75 1]
@@ -292,6 +299,9 @@ foreach column {19 24 26} {
     to_track TAILB $column $pmos_bottom
 }
 to_track CLKD 40 $nmos_top
+
+# Bring LA from MRESETA to the latch on metal2, which passes over the VSS
+# columns with less capacitance than a lane under them
 to_track LA 18 $nmos_top
 to_track LA 25 $nmos_top
 
@@ -302,7 +312,7 @@ mcon $x [lane_y p 0.5 1]
 to_track LB 7 [lane_y p 0.5 1]
 to_track LB 23 [edge_of p]
 
-# Rails with their taps
+# Draw the tracks, with CLKD run to the right edge
 set width [expr {[column_x 40] + 0.6}]
 lappend track_columns(CLKD) [expr {$width - 0.16}]
 foreach net [array names track_columns] {
@@ -310,6 +320,8 @@ foreach net [array names track_columns] {
     rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$track_y($net) - 0.07}] \
         [expr {[lindex $xs end] + 0.16}] [expr {$track_y($net) + 0.07}]
 }
+
+# Rails with their taps
 rect metal1 0 [expr {$vss_y - 0.24}] $width [expr {$vss_y + 0.24}]
 rect psubdiff 0.2 [expr {$vss_y - 0.205}] [expr {$width - 0.2}] [expr {$vss_y + 0.205}]
 rect psubdiffcont 0.32 [expr {$vss_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_y + 0.085}]
