@@ -199,6 +199,14 @@ later, and the first offset trial of ``function`` at tt saw no DONE within its
 the converter samples on the first CLK falling edge after reset and swallows
 three edges only after power-down.
 
+**A deck run by hand read a different delay.** Run with ``ngspice -b`` from
+another folder, the deck that ``signoff`` wrote for ``delay_line_delay`` at
+ss gave 562 ps where ``signoff`` gave 570 ps from the same netlists, because
+ngspice then missed the ``.spiceinit`` that ``signoff`` gives it in
+``build/signoff/NAME/spice/``, which sets ``ngbehavior=hsa`` among other
+options. Copy that file beside any deck that you run by hand before you
+compare its figures with those of ``signoff``.
+
 Comparator, flag latch, delay line and bias DAC
 -----------------------------------------------
 
@@ -314,21 +322,48 @@ each other. With a lead of 200 ps the grant takes 321 ps against 218 ps on
 the schematic at tt, so every comparison cycle of the converter grows by
 about 0.1 ns once the flag latch is put back extracted.
 
-**The drawn delay line is slower than its schematic (open).** At code 32 the
-extracted delay line takes 441 ps at tt, 639 ps at ss and 349 ps at ff,
-against 304, 427 and 246 ps on the schematic (``delay_line_delay``). The
-first layout, with all tracks in a channel between the rows, took 801 ps at
-tt. The wiring puts 1.5 to 4.3 fF on FA, FB, LA, LB and the output inverter
-nodes, about as much as the small transistors on them, and the starved
-discharge of FA and FB slows in proportion. At ss the same netlist without
-its wiring capacitance gives 395 ps, without that of FA and FB 542 ps and
-without that of LA and LB 549 ps. The reset transistors sit under the PMOS
-latch pair, between the input pair and the NMOS latch pair, MINA stands
-nearer its reset transistor than MINB because FA falls first and sets the
-delay, and the first output inverter stands beside the NMOS latch pair. A
-layout with shared diffusion and shared gates is needed to come nearer the
-schematic, and the comparator's own extraction moves the decision time that
-the delay has to match.
+**The drawn delay line was slower than its schematic.** At code 32 the first
+drawn delay line took 441 ps at tt, 639 ps at ss and 349 ps at ff, against
+304, 427 and 246 ps on the schematic (``delay_line_delay``, extracted
+layout), and an earlier version with all tracks in a channel between the
+rows had taken 801 ps at tt. Every transistor had a column of its own at a
+1.36 um pitch and
+every net a metal2 track, which put 1.5 to 4.3 fF of wiring on FA, FB, LA, LB
+and the output inverter nodes, about as much as their transistors. The
+delay line is now drawn as strips of fingers at a 0.48 um pitch that share
+their diffusion, with the gate contacts in lanes of local interconnect on
+the rail side of each row or in the gap between the rows. FA and FB lie at
+the outer ends of the input pair under their precharge devices and reach the
+reset transistors beside them through the gap, so that neither runs beside
+the other or beside VBN. The latch pairs stand BAAB between dummies with LA
+in the middle, LB reaches the latch gates through the gap, LA comes from
+MRESETA on metal2, and each output inverter takes its input on its own side.
+The delay at code 32 is now 375 ps at tt, 546 ps at ss and 292 ps at ff
+(``signoff run signoff/delay_line.toml``, extracted layout), with 0.79 fF of
+wiring on FA, 2.46 fF on LA and 0.45 fF between LA and LB. At ss the same
+deck gives 499 ps with the wiring of FA taken out of the extracted netlist,
+501 ps without that of LA and 406 ps without any wiring, so FA, at about
+60 ps a femtofarad, and LA remain the nodes to watch.
+
+**Parallel gate lanes coupled the delay line's nodes.** The first strip
+layout ran every gate connection in rail-side lanes 0.17 um apart. LA ran
+beside LB for about 5 um, and FA beside FB and VBN, which put 1.2 fF between
+LA and LB and 0.44 fF between FA and FB. Together with the split MINA of the
+next note, the extracted delay at ss was 769 ps. FA, FB and LB now use the
+gap or a lane of their own, as described above.
+
+**Splitting MINA slowed the delay line.** For a common centroid, MINA was
+drawn as two fingers of 0.5 um on either side of MINB. The extracted delay
+at ss fell from 769 to 689 ps when the two fingers of the same netlist were
+replaced by one device of 1 um, and on the schematic two 0.5 um devices take
+475 ps at ss against 427 ps for one of 1 um (``delay_line_delay``). The kit's
+model makes the narrow fingers slower near threshold, where the starved
+input pair works, so the split changes the circuit. MINA is one finger
+beside MINB on a shared TAIL, between dummies. MINB at 0.42 um cannot be
+split, so the input pair is not interdigitated. The latch pairs are, and the
+NMOS latch devices are 0.84 um as two fingers of 0.42 um instead of 0.75 um,
+which cannot be split under the kit's 0.42 um minimum. The schematic then
+takes 304, 427 and 247 ps at tt, ss and ff, as before within 1 ps.
 
 Sampling switch, CDAC and reference decoupling
 ----------------------------------------------
