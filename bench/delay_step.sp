@@ -10,7 +10,9 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref}
 
 * Clock and code through kit buffers
-vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 1.6n 4n)
+* The clock stays high for 2.6 ns, because at ss and -20 C the drawn
+* comparator takes over 1.5 ns to decide a few microvolts.
+vclock clock_source 0 pulse(0 {vdd} 0.3n 50p 50p 2.6n 6n)
 xclockdelay clock_source 0 0 vdd vdd clk_delay sky130_fd_sc_hd__buf_2
 xclockcomparator clock_source 0 0 vdd vdd clk_comparator sky130_fd_sc_hd__buf_2
 vcode5 code5_source 0 {vdd*b5}
@@ -65,11 +67,11 @@ while halving < 12
   let middle = (low + high) / 2
   alterparam input = $&middle
   reset
-  tran 2p 1.9n
+  tran 2p 3n
   let positive = -1
   let negative = -1
-  meas tran positive find v(outp) at=1.8n
-  meas tran negative find v(outn) at=1.8n
+  meas tran positive find v(outp) at=2.8n
+  meas tran negative find v(outn) at=2.8n
   set measured_positive = "$&positive"
   set measured_negative = "$&negative"
   setplot const
@@ -101,7 +103,7 @@ while i < 6
   let value = inputs[i] + threshold
   alterparam input = $&value
   reset
-  tran 2p 2n
+  tran 2p 3n
   let td = -1
   meas tran td trig v(clk_comparator) val=0.9 rise=1 targ v(rdy) val=0.9 rise=1
   set measured = "$&td"
@@ -139,7 +141,7 @@ let k = 0
 while k < 64
   alterparam code = $&k
   reset
-  tran 2p 1.2n
+  tran 2p 2n
   let td = -1
   let level = -1
   meas tran td trig v(clk_delay) val=0.9 rise=1 targ v(clkd) val=0.9 rise=1

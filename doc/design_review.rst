@@ -124,8 +124,62 @@ stage, did not follow the comparator over temperature, so it was replaced by a
 half-width replica of the comparator's first stage and latch, biased at its
 input gates from the bias DAC (see the design notes). This changes the
 architecture of the delay and the meaning of the bias DAC's end-current rule.
-The change has not had a review of its own yet, and it stands in
-``signoff/pending`` until it has.
+The replica's netlist was read beside the comparator's, and the cases below
+were worked from it and from the runs they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP1
+     - The replica's input pair sits on VBN, 0.76 to 0.91 V, while the
+       comparator's sits at the 0.9 V input common mode. At high codes the
+       replica runs at less overdrive, so its delay grows faster than the
+       decision time where the threshold voltage is high, and the calibrated
+       code moves with temperature. DELAY_CODE_FIGURES
+     - Costs code range
+     - The bias DAC spans about 1.6 times, so that the code keeps room at
+       both ends, and both drawn cells carry about the same share of wiring.
+     - ``delay_step`` prints the predicted code at every temperature it
+       runs, and every whole-circuit search fails at code 0 or 63.
+   * - RP2
+     - VBN comes from a divider on VREF, so the delay does not follow VDD
+       while the comparator does.
+     - Blocks the loop at crossed supply corners
+     - Open.
+     - ``signoff/pending`` (crossed_corner_delay_code).
+   * - RP3
+     - The replica kicks VBN on every clock edge, so the window of the last
+       comparison is not the window of the first.
+     - Costs window accuracy
+     - The code is searched on the converter, on the last comparison's flag.
+     - RV6.
+   * - RP4
+     - Side A wins by a width ratio of 2.4 to 1. If mismatch let side B win,
+       LA would stay low, CLKD would never rise, and no comparison would be
+       flagged.
+     - Blocks the flag
+     - None needed while every mismatch sample keeps side A the winner.
+     - ``function_mismatch``, whose code searches fail at code 0 or 63 in
+       each of its five samples.
+   * - RP5
+     - The end-current rule of DR2 no longer bounds the delay, because the
+       code changes the replica's current 3.6 to 5 times while the delay
+       changes 1.25 to 1.34 times.
+     - None
+     - The delay step is judged directly.
+     - ``delay_step`` at ff, -20 and 85 C, row ``delay_step``.
+   * - RP6
+     - The replica shares CLKC with the comparator and adds its clock
+       inverter and tail to that net's load.
+     - Costs conversion time
+     - None needed.
+     - ``conversion`` at every corner, with the three cells drawn.
 
 Cases of the second reading
 ---------------------------

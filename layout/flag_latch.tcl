@@ -73,7 +73,7 @@ set tracks {
      3.05 {PR1 PL1}
 }
 
-# Steps after this line are the same in every cell script
+# Units and painting
 proc um {value} {
     return [format %.3fum $value]
 }

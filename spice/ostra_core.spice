@@ -2,8 +2,9 @@
 
 * Wire loads are estimates for a compact floorplan with the two CDAC arrays
 * either side of the comparator and the SAR logic beneath them (0.1 fF/um on
-* metal 2 and 3, plus about 1 fF a via stack). They move to extraction once
-* the blocks are drawn.
+* metal 2 and 3, plus about 1 fF a via stack). They stand for the routing
+* between blocks, which is not drawn yet. The wiring inside the drawn
+* comparator, flag latch and delay line comes from their extraction.
 
 .subckt ostra_core VDD VSS VREF INP INN CLK PD RST_N DITHER DITHER_EN
 + DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0

@@ -19,9 +19,9 @@ transistor design of 398 devices, the benches find the offset and the delay
 code on the converter itself, the CDAC trims the sampling switch's gain, the
 bias DAC spans about 1.6 times in delay, and the clock gate lets the delay
 bias settle after power-down. The comparator, flag latch and delay line are
-drawn in Magic and signed off on their own, but every whole-circuit row still
-simulates their schematics. The calibration controller, the real-number model
-and the datasheet come in the third release.
+drawn in Magic, signed off on their own, and simulated from their extracted
+layouts in every whole-circuit row. The calibration controller, the
+real-number model and the datasheet come in the third release.
 
 ## Block diagram
 
@@ -39,8 +39,11 @@ and the datasheet come in the third release.
 
 The leaf cells are xschem schematics in `xschem/`. The core (`spice/ostra_core.spice`)
 and the macro with its digital port buffers (`spice/ostra_adc.spice`) are
-hand-written SPICE with estimated wire loads. The comparator, flag latch and
-delay line are also drawn by one Magic script each in `layout/`.
+hand-written SPICE with estimated wire loads between the blocks. The
+comparator, flag latch and delay line are also drawn by one Magic script each
+in `layout/`, and `signoff/ostra.toml` simulates them from their layouts,
+extracted with capacitance only. The wire loads between blocks stay, because
+the core's top level is not drawn yet.
 
 ## Ports
 
