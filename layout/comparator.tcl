@@ -1,15 +1,17 @@
 # Comparator layout
 
-# The NMOS row sits on VSS and the PMOS devices hang from VDD, with gate
-# contacts and signal drains facing one routing channel between them. Wires
-# run vertically on metal1 and horizontally on metal2, so they cross freely.
-# Each PMOS sits just above the highest track that its column needs, and the
-# tracks above it pass over it, which keeps the latch and inverter columns
-# short.
-# Gates leave their contacts sideways on local interconnect and rise on the
-# supply side, away from the drain column, to reach metal1 at their track. An
-# NMOS and a PMOS in one column with the same gate share one gate strip, and
-# their drains on the same net share one metal1 column.
+# The NMOS row sits over the VSS rail and the PMOS row under the VDD rail,
+# each drawn as strips of fingers at a 0.48 um pitch that share their
+# diffusion. A contact column carries one net, and the columns of the two
+# rows meet across the gap where they carry the same net. Gate contacts lie
+# in lanes of local interconnect, on the rail side of a row or in one of two
+# lanes in the gap, and these lanes carry FN, FP, LP, LN, XP, XN, OUTP, OUTN
+# and NOR from strip to strip.
+# From left to right stand the clock inverter, the first stage, the latch,
+# the skew and output inverters, the NOR and the RDY inverter. CLK enters on
+# the left on metal2, INP and INN come down from the top on metal3, and OUTP,
+# OUTN and RDY leave on the right on metal2, so that the cell stands beside
+# the delay line in the same orientation.
 
 set output build/gds/comparator.gds
 
@@ -18,350 +20,415 @@ snap internal
 cellname create comparator
 load comparator -silent
 
-proc internal {value} {
-    return [expr {round($value * 200)}]
+# Geometry in microns
+set finger_pitch 0.48
+set first_column 0.5
+set vss_y 0.24
+set nmos_top [expr {$vss_y + 2.5}]
+set row_gap 1.15
+set pmos_bottom [expr {$nmos_top + $row_gap}]
+set vdd_y [expr {$pmos_bottom + 3.2}]
+set lane_pitch 0.34
+set gap_y(a) [expr {$nmos_top + 0.275}]
+set gap_y(b) [expr {$nmos_top + 0.615}]
+set clock_y [expr {$pmos_bottom + 2.6}]
+
+proc um {value} {
+    return [format %.3fum $value]
 }
 
-proc rect {layer x0 y0 x1 y1} {
-    box [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-# Heights and edges
-set vss_top 0.8
-set nmos_pad 3.4
-set clearance 0.3
-set track_base [expr {$nmos_pad + $clearance}]
-set pitch 0.5
-set vdd_bottom 12.7
-set vdd_top 13.5
-set left_edge -0.8
-set right_edge 26.9
-
-proc track_y {net} {
-    global track track_base pitch
-    return [expr {$track_base + $pitch * $track($net)}]
+# Position of a contact column or, at a half step, of a gate
+proc column_x {column} {
+    global finger_pitch first_column
+    return [expr {$first_column + $finger_pitch * $column}]
 }
 
-# Tracks from the NMOS row up
-# A gate whose device has signals on both sides takes a track above those of
-# its source and drain, and TAILB runs above the latch gates, whose contacts
-# sit under the TAILB columns. LP and LN run three tracks apart.
-array set track {
-    TAIL 0 LP 0 FOOT 0
-    FN 1 XP 1 NOR 1
-    FP 2 XN 2 RDY 2
-    INP 3 LN 3 OUTP 3
-    INN 4 TAILB 4 OUTN 4
-    CLK 5
-    CLKB 6
+# Height of a lane on the rail side of a row, the first one 0.275 um beyond
+# a 0.5 um NMOS finger and 0.32 um beyond a 0.5 um PMOS finger
+proc lane_y {row lane} {
+    global nmos_top pmos_bottom lane_pitch
+    if {$row eq "n"} {
+        return [expr {$nmos_top - 0.775 - $lane_pitch * ($lane - 1)}]
+    }
+    return [expr {$pmos_bottom + 0.82 + $lane_pitch * ($lane - 1)}]
 }
 
-# Devices: row, name, x, gate, left, right, width, length
-# The input pair and the NMOS and PMOS latch pairs are split in two halves
-# each, placed ABBA between dummies. Each NMOS latch half sits under the PMOS
-# half with the same gate, as do the inverters. The halves face each other so
-# that columns of the same latch node stand side by side. The clock inverter
-# sits beside the latch tail switch that it drives. The NOR's precharge device
-# stands over its clocked foot, mirrored so that its NOR column meets the
-# FOOT column end to end, which lets NOR take a low track.
-set devices {
-    n MTAIL     0.00 CLK  VSS  TAIL 2    0.15
-    n DUMMY     1.05 VSS  VSS  VSS  1    0.15
-    n MINP_A    2.10 INP  FN   TAIL 1    0.15
-    n MINN_A    3.15 INN  TAIL FP   1    0.15
-    n MINN_B    4.20 INN  FP   TAIL 1    0.15
-    n MINP_B    5.25 INP  TAIL FN   1    0.15
-    n DUMMY     6.30 VSS  VSS  VSS  1    0.15
-    n MCLKN     7.35 CLK  VSS  CLKB 0.84 0.15
-    n MRESETP   8.40 FN   VSS  LP   1    0.15
-    n MRESETN   9.45 FP   VSS  LN   1    0.15
-    n DUMMY    10.50 VSS  VSS  VSS  0.75 0.15
-    n MLATNP_A 11.55 LN   VSS  LP   0.75 0.15
-    n MLATNN_A 12.60 LP   VSS  LN   0.75 0.15
-    n MLATNN_B 13.65 LP   LN   VSS  0.75 0.15
-    n MLATNP_B 14.70 LN   LP   VSS  0.75 0.15
-    n DUMMY    15.75 VSS  VSS  VSS  0.75 0.15
-    n MSKEWPN  16.80 LP   VSS  XP   0.7  0.15
-    n MSKEWNN  17.85 LN   VSS  XN   0.7  0.15
-    n MOUTPN   18.90 XP   VSS  OUTP 1    0.15
-    n MOUTNN   19.95 XN   VSS  OUTN 1    0.15
-    n MNORP    21.00 OUTP FOOT NOR  2    0.15
-    n MNORN    22.05 OUTN NOR  FOOT 2    0.15
-    n MNORFOOT 23.10 CLK  FOOT VSS  2    0.15
-    n MRDYN    24.15 NOR  VSS  RDY  0.84 0.15
-    p MPRESETP  1.05 CLK  VDD  FN   0.84 0.15
-    p MPRESETN  6.30 CLK  VDD  FP   0.84 0.15
-    p MCLKP     7.35 CLK  VDD  CLKB 1.5  0.15
-    p MTAILB    9.45 CLKB VDD  TAILB 5   0.15
-    p DUMMY    10.50 VDD  VDD  VDD  1    0.15
-    p MLATPP_A 11.55 LN   TAILB LP  1    0.15
-    p MLATPN_A 12.60 LP   TAILB LN  1    0.15
-    p MLATPN_B 13.65 LP   LN   TAILB 1   0.15
-    p MLATPP_B 14.70 LN   LP   TAILB 1   0.15
-    p DUMMY    15.75 VDD  VDD  VDD  1    0.15
-    p MSKEWPP  16.80 LP   VDD  XP   1    0.15
-    p MSKEWNP  17.85 LN   VDD  XN   1    0.15
-    p MOUTPP   18.90 XP   VDD  OUTP 3    0.15
-    p MOUTNP   19.95 XN   VDD  OUTN 3    0.15
-    p MNORPRE  23.10 CLK  NOR  VDD  0.84 0.15
-    p MRDYP    24.15 NOR  VDD  RDY  3    0.15
-    p MNORKEEP 25.60 RDY  VDD  NOR  0.42 1
-}
-
-# Ports entering from the edges
-set left_ports {CLK}
-set right_ports {OUTP OUTN RDY}
-set top_ports {INP 2.625 INN 3.675}
-
-# Draw a via from metal1 to metal2
 proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Draw a vertical strip of metal1 or local interconnect
-proc column {layer half x y0 y1} {
-    if {$y0 > $y1} {
-        set swap $y0
-        set y0 $y1
-        set y1 $swap
-    }
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# Join a net to its track
-proc tap {net x} {
-    global pins
-    lappend pins($net) $x
-    via1 $x [track_y $net]
-}
-
-# Bring a gate strip to metal1 at its track
-proc gate_contact {net x} {
-    set y [track_y $net]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    tap $net $x
-}
-
-# Lead a gate contact sideways on local interconnect
-proc jog {x0 x1 y} {
-    rect li [expr {min($x0, $x1) - 0.085}] [expr {$y - 0.085}] [expr {max($x0, $x1) + 0.085}] [expr {$y + 0.085}]
-}
-
-# Generate each device once
-proc device_cell {row width length dummy} {
-    global device_cells
-    set key $row,$width,$length,$dummy
-    if {[info exists device_cells($key)]} {
-        return $device_cells($key)
-    }
-    if {$row eq "n"} {
-        set type sky130::sky130_fd_pr__nfet_01v8
-        set top [expr {!$dummy}]
+# Contact from local interconnect to metal1, long across a vertical line
+# of metal1 and, where another metal1 edge lies close above or below, long
+# along the lane
+proc mcon {x y {along 0}} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    if {$along} {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
     } else {
-        set type sky130::sky130_fd_pr__pfet_01v8
-        set top $dummy
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
     }
-    box 0 0 0 0
-    magic::gencell $type generated w $width l $length nf 1 guard 0 \
-        topc $top botc [expr {!$top}] full_metal 1 viagate [expr {$dummy ? 100 : 0}]
-    set cell [instance list celldef generated]
-    select cell generated
-    delete
-    set device_cells($key) $cell
-    return $cell
 }
 
-# Paint rails and substrate and well taps
-puts "comparator: rails and taps"
-rect m1 $left_edge 0 $right_edge $vss_top
-set tap_left [expr {$left_edge + 0.2}]
-set tap_right [expr {$right_edge - 0.2}]
-proc tap_strip {diffusion contact bottom top} {
-    global tap_left tap_right
-    rect $diffusion $tap_left [expr {$bottom + 0.12}] $tap_right [expr {$top - 0.12}]
-    rect li [expr {$tap_left + 0.1}] [expr {$bottom + 0.235}] [expr {$tap_right - 0.1}] [expr {$top - 0.235}]
-    rect $contact [expr {$tap_left + 0.2}] [expr {$bottom + 0.315}] [expr {$tap_right - 0.2}] [expr {$top - 0.315}]
-    rect mcon [expr {$tap_left + 0.2}] [expr {$bottom + 0.315}] [expr {$tap_right - 0.2}] [expr {$top - 0.315}]
+# Gate contact on a lane
+proc gate_pad {x y half} {
+    set half [expr {max($half, 0.135)}]
+    rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
 }
-tap_strip psd psc 0 $vss_top
-rect m1 $left_edge $vdd_bottom $right_edge $vdd_top
-tap_strip nsd nsc $vdd_bottom $vdd_top
 
-# Find the NMOS gates that a PMOS above can share, and the highest track
-# that each column needs
-foreach {row name x gate left right width length} $devices {
-    if {$name eq "DUMMY"} {
-        continue
+# Draw a strip of fingers that share their diffusion. Each finger is given
+# as width, gate net, gate contact and, for a long one, its length; the
+# contacts as a list of nets, one more than the fingers. A gate contact is
+# nK or pK for lane K on the rail side of the NMOS or PMOS row, a or b for
+# a lane in the gap, or j for an NMOS gate that joins the PMOS gate above
+# it, which carries the contact. An NMOS gate with a pK contact runs up
+# through a column that the PMOS row leaves free. Where two fingers differ
+# in width, the wider diffusion stops 0.075 um short of the narrower gate.
+# A contact on a supply runs to its rail, and a gate on a supply is tied to
+# the contact at its side.
+proc strip {row first fingers contacts} {
+    global nmos_top pmos_bottom vss_y vdd_y gap_y
+    set count [llength $fingers]
+    if {[llength $contacts] != $count + 1} {
+        error "strip at column $first: [llength $contacts] contacts for $count fingers"
     }
     if {$row eq "n"} {
-        set nmos_gate($x) $gate
+        set diffusion ndiffusion
+        set contact ndiffc
+        set rail VSS
+        set rail_edge [expr {$vss_y + 0.24}]
+        set sign -1
+        set edge $nmos_top
+    } else {
+        set diffusion pdiffusion
+        set contact pdiffc
+        set rail VDD
+        set rail_edge [expr {$vdd_y - 0.24}]
+        set sign 1
+        set edge $pmos_bottom
     }
-    foreach net [list $gate $left $right] {
-        if {[info exists track($net)]} {
-            set top [expr {[info exists highest($x)] ? max($highest($x), $track($net)) : $track($net)}]
-            set highest($x) $top
+
+    # Contact positions and widths
+    set xs [list [column_x $first]]
+    set widths {}
+    set lengths {}
+    foreach finger $fingers {
+        set length [expr {[llength $finger] > 3 ? [lindex $finger 3] : 0.15}]
+        lappend widths [lindex $finger 0]
+        lappend lengths $length
+        lappend xs [expr {[lindex $xs end] + $length + 0.33}]
+    }
+
+    # Diffusion
+    for {set index 0} {$index < $count} {incr index} {
+        set width [lindex $widths $index]
+        set left [expr {[lindex $xs $index] - 0.145}]
+        set right [expr {[lindex $xs [expr {$index + 1}]] + 0.145}]
+        if {$index > 0 && [lindex $widths [expr {$index - 1}]] < $width} {
+            set left [expr {[lindex $xs $index] - 0.09}]
+        }
+        if {$index < $count - 1 && [lindex $widths [expr {$index + 1}]] < $width} {
+            set right [expr {[lindex $xs [expr {$index + 1}]] + 0.09}]
+        }
+        rect $diffusion $left $edge $right [expr {$edge + $sign * $width}]
+    }
+
+    # Contacts, with their lines to the rail
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [lindex $xs $index]
+        set beside {}
+        if {$index > 0} {
+            lappend beside [lindex $widths [expr {$index - 1}]]
+        }
+        if {$index < $count} {
+            lappend beside [lindex $widths $index]
+        }
+        set width [tcl::mathfunc::min {*}$beside]
+        set inner [expr {$edge + $sign * 0.06}]
+        set outer [expr {$edge + $sign * ($width - 0.06)}]
+        rect $contact [expr {$x - 0.085}] $inner [expr {$x + 0.085}] $outer
+        rect locali [expr {$x - 0.085}] [expr {$inner - $sign * 0.08}] [expr {$x + 0.085}] [expr {$outer + $sign * 0.08}]
+        rect viali [expr {$x - 0.085}] $inner [expr {$x + 0.085}] $outer
+        rect metal1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] [expr {$edge + $sign * $width}]
+        if {[lindex $contacts $index] eq $rail} {
+            rect metal1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $rail_edge
         }
     }
-}
 
-# Place and connect the devices
-puts "comparator: devices"
-set vss_reach [expr {$vss_top - 0.4}]
-set well_bottom $vdd_bottom
-set vdd_reach [expr {$vdd_bottom + 0.4}]
-set index 0
-foreach {row name x gate left right width length} $devices {
-    set dummy [expr {$name eq "DUMMY"}]
-    set cell [device_cell $row $width $length $dummy]
-    set half [expr {$width / 2.0}]
-    set offset [expr {$length / 2.0 + 0.145}]
-    if {$row eq "p"} {
-        if {$dummy} {
-            set pmos_pad [expr {[track_y TAILB] + $clearance}]
+    # Gates, each with its poly to its contact
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $fingers $index] width net where
+        set half [expr {[lindex $lengths $index] / 2.0}]
+        set x [expr {([lindex $xs $index] + [lindex $xs [expr {$index + 1}]]) / 2.0}]
+        set near [expr {$edge - $sign * 0.13}]
+        set far [expr {$edge + $sign * ($width + 0.13)}]
+        rect poly [expr {$x - $half}] $near [expr {$x + $half}] $far
+        set kind [string index $where 0]
+        if {$kind eq "j"} {
+            rect poly [expr {$x - $half}] $nmos_top [expr {$x + $half}] $pmos_bottom
+            continue
+        }
+        if {$kind in {a b}} {
+            set y $gap_y($kind)
+            rect poly [expr {$x - $half}] $edge [expr {$x + $half}] $y
+        } elseif {$kind ne $row} {
+            set y [lane_y $kind [string range $where 1 end]]
+            rect poly [expr {$x - $half}] $nmos_top [expr {$x + $half}] $y
         } else {
-            set pmos_pad [expr {$track_base + $pitch * $highest($x) + $clearance}]
+            set y [lane_y $row [string range $where 1 end]]
+            rect poly [expr {$x - $half}] [expr {$edge + $sign * $width}] [expr {$x + $half}] $y
         }
-        set well_bottom [expr {min($well_bottom, $pmos_pad - 0.25)}]
-    }
-
-    # Place the device
-    if {$row eq "n" && !$dummy} {
-        set origin [expr {$nmos_pad - $half - 0.12}]
-    } elseif {$row eq "n"} {
-        set origin [expr {$nmos_pad - 0.43 - $half}]
-    } elseif {!$dummy} {
-        set origin [expr {$pmos_pad + $half + 0.14}]
-    } else {
-        set origin [expr {$pmos_pad + 0.5 + $half}]
-    }
-    set instance [getcell $cell child 0 0 parent [internal $x] [internal $origin]]
-    select cell $instance
-    identify [string tolower $name]_$index
-    incr index
-
-    # Tie a dummy to its rail
-    if {$dummy && $row eq "n"} {
-        rect m1 [expr {$x - 0.335}] $vss_reach [expr {$x + 0.335}] [expr {$origin + $half}]
-        continue
-    }
-    if {$dummy} {
-        rect m1 [expr {$x - 0.335}] [expr {$origin - $half}] [expr {$x + 0.335}] $vdd_reach
-        continue
-    }
-
-    # Run source and drain to their rail or track
-    foreach net [list $left $right] side {-1 1} {
-        set xs [expr {$x + $side * $offset}]
-        if {$row eq "n"} {
-            set end [expr {$nmos_pad - 0.375}]
-            if {$net eq "VSS"} {
-                column m1 0.085 $xs $vss_reach [expr {$end - $width + 0.2}]
-            } else {
-                column m1 0.085 $xs $end [expr {[track_y $net] + 0.16}]
-                tap $net $xs
-            }
-        } else {
-            set end [expr {$pmos_pad + 0.42}]
-            if {$net eq "VDD"} {
-                column m1 0.085 $xs [expr {$end + $width - 0.2}] $vdd_reach
-            } else {
-                column m1 0.085 $xs $end [expr {[track_y $net] - 0.16}]
-                tap $net $xs
-            }
+        gate_pad $x $y $half
+        if {$net eq $rail} {
+            set side [expr {[lindex $contacts $index] eq $rail ? $index : $index + 1}]
+            set tie [lindex $xs $side]
+            rect locali $x [expr {$y - 0.085}] $tie [expr {$y + 0.085}]
+            mcon $tie $y
         }
     }
-
-    # Find the supply side, where the gate strip rises clear of the drain
-    if {$left in {VSS VDD}} {
-        set xg [expr {$x - $offset}]
-    } elseif {$right in {VSS VDD}} {
-        set xg [expr {$x + $offset}]
-    } else {
-        set xg $x
-    }
-    if {$row eq "n"} {
-        set gate_side($x) $xg
-    }
-
-    # Share the gate strip of the NMOS below
-    if {$row eq "p" && [info exists nmos_gate($x)] && $nmos_gate($x) eq $gate} {
-        set xg $gate_side($x)
-        jog $x $xg $pmos_pad
-        column li 0.085 $xg $pmos_pad $nmos_pad
-        continue
-    }
-
-    # Run the gate strip to its track, and to metal1
-    if {$row eq "n"} {
-        jog $x $xg $nmos_pad
-        column li 0.085 $xg $nmos_pad [track_y $gate]
-    } else {
-        jog $x $xg $pmos_pad
-        column li 0.085 $xg $pmos_pad [track_y $gate]
-    }
-    gate_contact $gate $xg
 }
 
-# Cover the PMOS devices and the well taps with one well
-rect nwell [expr {$left_edge - 0.2}] $well_bottom [expr {$right_edge + 0.2}] [expr {$vdd_top + 0.25}]
-
-# Bring the inputs down from the top on metal3
-puts "comparator: inputs"
-foreach {net x} $top_ports {
-    set y [track_y $net]
-    lappend pins($net) $x
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $vdd_top
-    box [internal [expr {$x - 0.2}]] [internal [expr {$vdd_top - 0.4}]] [internal [expr {$x + 0.2}]] [internal $vdd_top]
-    label $net n m3
-    port make
+# Draw a lane of local interconnect between two columns
+proc lane {y first last} {
+    rect locali [expr {[column_x $first] - 0.085}] [expr {$y - 0.085}] \
+        [expr {[column_x $last] + 0.085}] [expr {$y + 0.085}]
 }
 
-# Extend the side ports to the edges
-foreach net $left_ports {
-    lappend pins($net) [expr {$left_edge + 0.16}]
-}
-foreach net $right_ports {
-    lappend pins($net) [expr {$right_edge - 0.16}]
+# Run a contact column on metal1 from its row to a lane and contact it
+proc stub {row column y} {
+    global nmos_top pmos_bottom
+    set x [column_x $column]
+    set from [expr {$row eq "n" ? $nmos_top - 0.1 : $pmos_bottom + 0.1}]
+    rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
+    mcon $x $y
 }
 
-# Draw the tracks
+# Join the contacts of one column across the gap between the rows
+proc across {column} {
+    global nmos_top pmos_bottom
+    set x [column_x $column]
+    rect metal1 [expr {$x - 0.115}] [expr {$nmos_top - 0.2}] [expr {$x + 0.115}] [expr {$pmos_bottom + 0.2}]
+}
+
+# Contact a gap lane from a column that crosses the gap
+proc tap_gap {column lane} {
+    global gap_y
+    mcon [column_x $column] $gap_y($lane)
+}
+
+# Join contact columns on a metal2 track
+proc track {y columns {to_x ""}} {
+    set xs {}
+    foreach column $columns {
+        set x [column_x $column]
+        via1 $x $y
+        lappend xs $x
+    }
+    if {$to_x ne ""} {
+        lappend xs $to_x
+    }
+    set xs [lsort -real $xs]
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.07}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.07}]
+}
+
+# NMOS row
+# The clock inverter's NMOS stays one finger of 0.84 um, because two
+# fingers of 0.42 um delayed CLKB by 4 ps on the schematic. The first stage
+# holds the input pair as ABBA halves of two 0.5 um fingers each, so that FN
+# and FP each have two contacts shared by two fingers. The tail switch
+# stands at both ends of the pair, between it and the dummies, and its gates
+# run up to the clock lane over the PMOS row. The latch strip holds the
+# NMOS latch pair ABBA with the reset devices beside it and in its middle,
+# so that every strip is mirror-symmetric about its centre.
+puts "comparator: NMOS row"
+strip n 0 {{0.84 CLK j}} {CLKB VSS}
+strip n 4 {
+    {0.5 VSS n3} {1 CLK p2} {0.5 INP n3} {0.5 INP n3} {0.5 INN n1} {0.5 INN n1}
+    {0.5 INN n1} {0.5 INN n1} {0.5 INP n3} {0.5 INP n3} {1 CLK p2} {0.5 VSS n3}
+} {VSS VSS TAIL FN TAIL FP TAIL FP TAIL FN TAIL VSS VSS}
+strip n 20 {
+    {0.75 VSS n3} {0.5 FN n2} {0.75 LN j} {0.75 LP j} {0.5 FP n4}
+    {0.5 FP n4} {0.75 LP j} {0.75 LN j} {0.5 FN n2} {0.75 VSS n3}
+} {VSS VSS LP VSS LN VSS LN VSS LP VSS VSS}
+strip n 32 {{0.7 LP j} {0.7 LN j}} {XP VSS XN}
+strip n 38 {{1 XP j} {1 XN j}} {OUTP VSS OUTN}
+strip n 43 {{2 OUTP a} {2 OUTN b} {2 CLK a}} {FOOT NOR FOOT VSS}
+strip n 48 {{0.84 NOR j}} {RDY VSS}
+
+# PMOS row
+# The precharge devices stand over the first stage as two mirrored strips,
+# with their drains over the FN and FP columns. The latch tail switch
+# shares its TAILB contacts with the PMOS latch pair, whose halves are two
+# 0.5 um fingers each, AABBBBAA. The keeper, at L = 1 um, ends the row.
+puts "comparator: PMOS row"
+strip p 0 {{0.75 CLK p2} {0.75 CLK p2}} {CLKB VDD CLKB}
+strip p 7 {{0.42 CLK p2} {0.42 CLK p2}} {FN VDD FP}
+strip p 11 {{0.42 CLK p2} {0.42 CLK p2}} {FP VDD FN}
+strip p 16 {
+    {1 CLKB p4} {1 CLKB p4} {1 CLKB p4} {1 CLKB p4} {1 CLKB p4}
+    {0.5 LN b} {0.5 LN b} {0.5 LP p2} {0.5 LP p2}
+    {0.5 LP p2} {0.5 LP p2} {0.5 LN b} {0.5 LN b}
+} {VDD TAILB VDD TAILB VDD TAILB LP TAILB LN TAILB LN TAILB LP TAILB}
+strip p 31 {{0.5 LP p2} {0.5 LP p2} {0.5 LN b} {0.5 LN b}} {VDD XP VDD XN VDD}
+strip p 37 {{1.5 XP p4} {1.5 XP p4} {1.5 XN p5} {1.5 XN p5}} {VDD OUTP VDD OUTN VDD}
+strip p 43 {{0.42 CLK p1} {0.42 CLK p1}} {VDD NOR VDD}
+strip p 48 {{1.5 NOR p4} {1.5 NOR p4}} {RDY VDD RDY}
+strip p 52 {{0.42 RDY p1 1}} {NOR VDD}
+set keeper_gate [expr {[column_x 52] + 0.665}]
+set keeper_drain [column_x 52]
+
+# Columns that cross the gap
+foreach column {0 7 9 11 13 22 24 26 28 32 34 38 40 44 48} {
+    across $column
+}
+
+# Lanes in the gap
+# FN and FP run from the first stage to the reset gates in the two gap
+# lanes, where each crosses one tail gate and the same latch columns. FP
+# runs on past its last gate to the length of FN, so that both carry the
+# same wiring. OUTP and OUTN take the same two lanes to the NOR inputs.
+puts "comparator: lanes"
+lane $gap_y(b) 21.5 34.5
+tap_gap 24 b
+tap_gap 26 b
+lane $gap_y(a) 38 43.5
+tap_gap 38 a
+lane $gap_y(b) 40 44.5
+tap_gap 40 b
+
+# Lanes under the first stage
+lane [lane_y n 1] 8.5 11.5
+lane [lane_y n 3] 6.5 13.5
+lane [lane_y n 2] 7 28.5
+stub n 7 [lane_y n 2]
+stub n 13 [lane_y n 2]
+lane [lane_y n 4] 9 25.5
+stub n 9 [lane_y n 4]
+stub n 11 [lane_y n 4]
+lane [lane_y n 3] 15.5 29.5
+
+# Lanes over the PMOS row
+# LP and LN cross-couple the latch in the first two lanes and run on to the
+# skew inverters. CLK reaches the clock inverter, the precharge devices and
+# the tail gates in the second lane, and CLKB the tail switch in the fourth.
+lane [lane_y p 2] 0.5 14.5
+lane [lane_y p 4] 0 20.5
+stub p 0 [lane_y p 4]
+stub p 2 [lane_y p 4]
+lane [lane_y p 2] 22 32.5
+stub p 22 [lane_y p 2]
+stub p 28 [lane_y p 2]
+lane [lane_y p 4] 32 38.5
+stub p 32 [lane_y p 4]
+lane [lane_y p 5] 34 40.5
+stub p 34 [lane_y p 5]
+
+# NOR, RDY and keeper
+# NOR runs from its contact over the RDY inverter to the keeper's drain in
+# the fourth lane, and RDY from the inverter to the keeper's gate in the
+# first.
+lane [lane_y p 4] 44 52
+stub p 44 [lane_y p 4]
+stub p 52 [lane_y p 4]
+rect locali [expr {[column_x 50] - 0.085}] [expr {[lane_y p 1] - 0.085}] \
+    [expr {$keeper_gate + 0.165}] [expr {[lane_y p 1] + 0.085}]
+mcon [column_x 50] [lane_y p 1]
+
+# Clock to the NOR
+# CLK comes down a free column from its metal2 track to the precharge
+# gates in the first PMOS lane and to the foot gate in the lower gap lane.
+set x [column_x 47]
+lane [lane_y p 1] 43.5 47
+rect metal1 [expr {$x - 0.115}] [expr {$gap_y(a)}] [expr {$x + 0.115}] $clock_y
+mcon $x [lane_y p 1]
+mcon $x $gap_y(a) 1
+lane $gap_y(a) 45.5 47
+
+# Tracks
 puts "comparator: tracks"
-foreach net [lsort [array names pins]] {
-    set xs [lsort -real $pins($net)]
-    set y [track_y $net]
-    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.07}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.07}]
+track [expr {$nmos_top - 0.25}] {6 8 10 12 14}
+track [expr {$pmos_bottom + 0.25}] {17 19 21 23 25 27 29}
+track [expr {$nmos_top - 1.0}] {43 45}
+
+# Clock track from the left edge, down to the clock lane at column 3
+set x [column_x 3]
+rect metal1 [expr {$x - 0.115}] [lane_y p 2] [expr {$x + 0.115}] $clock_y
+mcon $x [lane_y p 2]
+set width [expr {$keeper_drain + 1.33 + 0.6}]
+track $clock_y {3 47} 0
+
+# Outputs to the right edge
+track [expr {$nmos_top - 0.25}] {38} $width
+track [expr {$pmos_bottom + 0.25}] {40} $width
+track [expr {$pmos_bottom + 0.75}] {48 50} $width
+
+# Rails with their taps
+rect metal1 0 [expr {$vss_y - 0.24}] $width [expr {$vss_y + 0.24}]
+rect psubdiff 0.2 [expr {$vss_y - 0.205}] [expr {$width - 0.2}] [expr {$vss_y + 0.205}]
+rect psubdiffcont 0.32 [expr {$vss_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_y + 0.085}]
+rect locali 0.24 [expr {$vss_y - 0.085}] [expr {$width - 0.24}] [expr {$vss_y + 0.085}]
+rect viali 0.32 [expr {$vss_y - 0.085}] [expr {$width - 0.32}] [expr {$vss_y + 0.085}]
+rect nwell 0 [expr {$pmos_bottom - 0.31}] $width [expr {$vdd_y + 0.45}]
+rect metal1 0 [expr {$vdd_y - 0.24}] $width [expr {$vdd_y + 0.24}]
+rect nsubdiff 0.2 [expr {$vdd_y - 0.205}] [expr {$width - 0.2}] [expr {$vdd_y + 0.205}]
+rect nsubdiffcont 0.32 [expr {$vdd_y - 0.085}] [expr {$width - 0.32}] [expr {$vdd_y + 0.085}]
+rect locali 0.24 [expr {$vdd_y - 0.085}] [expr {$width - 0.24}] [expr {$vdd_y + 0.085}]
+rect viali 0.32 [expr {$vdd_y - 0.085}] [expr {$width - 0.32}] [expr {$vdd_y + 0.085}]
+
+# Bring INP and INN down from the top edge on metal3 to their lanes under
+# the first stage, between the TAIL contacts and the rail
+puts "comparator: inputs"
+set top [expr {$vdd_y + 0.45}]
+set input_y [lane_y n 3]
+foreach {net column lane} {INP 8 3 INN 10 1} {
+    set x [column_x $column]
+    set y [lane_y n $lane]
+    mcon $x $y 1
+    rect metal1 [expr {$x - 0.115}] $input_y [expr {$x + 0.115}] $y
+    via1 $x $input_y
+    via2 $x $input_y
+    rect metal3 [expr {$x - 0.2}] $input_y [expr {$x + 0.2}] $top
+    set input_x($net) $x
 }
 
-# Label the ports in the schematic's order
-puts "comparator: labels"
-foreach net $left_ports {
-    set y [track_y $net]
-    box [internal $left_edge] [internal [expr {$y - 0.07}]] [internal [expr {$left_edge + 0.4}]] [internal [expr {$y + 0.07}]]
-    label $net w m2
-    port make
+# Label the ports
+proc port_label {net layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make $index
 }
-foreach net $right_ports {
-    set y [track_y $net]
-    box [internal [expr {$right_edge - 0.4}]] [internal [expr {$y - 0.07}]] [internal $right_edge] [internal [expr {$y + 0.07}]]
-    label $net e m2
-    port make
+foreach {net index} {INP 1 INN 2} {
+    set x $input_x($net)
+    port_label $net metal3 [expr {$x - 0.2}] [expr {$top - 0.4}] [expr {$x + 0.2}] $top $index
 }
-box [internal $left_edge] [internal $vdd_bottom] [internal [expr {$left_edge + 1}]] [internal $vdd_top]
-label VDD w m1
-port make
-box [internal $left_edge] 0 [internal [expr {$left_edge + 1}]] [internal $vss_top]
-label VSS w m1
-port make
+port_label CLK metal2 0 [expr {$clock_y - 0.07}] 0.32 [expr {$clock_y + 0.07}] 3
+foreach {net y index} [list OUTP [expr {$nmos_top - 0.25}] 4 OUTN [expr {$pmos_bottom + 0.25}] 5 \
+        RDY [expr {$pmos_bottom + 0.75}] 6] {
+    port_label $net metal2 [expr {$width - 0.32}] [expr {$y - 0.07}] $width [expr {$y + 0.07}] $index
+}
+port_label VDD metal1 0 [expr {$vdd_y - 0.24}] 0.5 [expr {$vdd_y + 0.24}] 7
+port_label VSS metal1 0 [expr {$vss_y - 0.24}] 0.5 [expr {$vss_y + 0.24}] 8
 
-# Write the layout
-puts "comparator: writing $output"
+# Write the GDS
 select top cell
+puts "comparator: [format %.2f $width] um wide"
 file mkdir [file dirname $output]
 gds write $output
+puts "comparator: wrote $output"
 quit -noprompt
