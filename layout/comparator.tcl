@@ -268,7 +268,7 @@ strip n 20 {
 } {VSS VSS LP VSS LN VSS LN VSS LP VSS VSS}
 strip n 32 {{0.7 LP j} {0.7 LN j}} {XP VSS XN}
 strip n 38 {{1 XP j} {1 XN j}} {OUTP VSS OUTN}
-strip n 43 {{2 OUTP a} {2 OUTN b} {2 CLK a}} {FOOT NOR FOOT VSS}
+strip n 43 {{2 OUTP a} {2 OUTN b} {2 CLK j}} {FOOT NOR FOOT VSS}
 strip n 48 {{0.84 NOR j}} {RDY VSS}
 
 # PMOS row
@@ -286,8 +286,8 @@ strip p 16 {
     {0.5 LP p2} {0.5 LP p2} {0.5 LN b} {0.5 LN b}
 } {VDD TAILB VDD TAILB VDD TAILB LP TAILB LN TAILB LN TAILB LP TAILB}
 strip p 31 {{0.5 LP p2} {0.5 LP p2} {0.5 LN b} {0.5 LN b}} {VDD XP VDD XN VDD}
-strip p 37 {{1.5 XP p4} {1.5 XP p4} {1.5 XN p5} {1.5 XN p5}} {VDD OUTP VDD OUTN VDD}
-strip p 43 {{0.42 CLK p1} {0.42 CLK p1}} {VDD NOR VDD}
+strip p 37 {{1.5 XP a} {1.5 XP a} {1.5 XN p4} {1.5 XN p4}} {VDD OUTP VDD OUTN VDD}
+strip p 44 {{0.42 CLK p1} {0.42 CLK p1}} {NOR VDD NOR}
 strip p 48 {{1.5 NOR p4} {1.5 NOR p4}} {RDY VDD RDY}
 strip p 52 {{0.42 RDY p1 1}} {NOR VDD}
 set keeper_gate [expr {[column_x 52] + 0.665}]
@@ -307,10 +307,8 @@ puts "comparator: lanes"
 lane $gap_y(b) 21.5 34.5
 tap_gap 24 b
 tap_gap 26 b
-lane $gap_y(a) 38 43.5
-tap_gap 38 a
-lane $gap_y(b) 40 44.5
-tap_gap 40 b
+lane $gap_y(a) 32 38.5
+tap_gap 32 a
 
 # Lanes under the first stage
 lane [lane_y n 1] 8.5 11.5
@@ -334,10 +332,8 @@ stub p 2 [lane_y p 4]
 lane [lane_y p 2] 22 32.5
 stub p 22 [lane_y p 2]
 stub p 28 [lane_y p 2]
-lane [lane_y p 4] 32 38.5
-stub p 32 [lane_y p 4]
-lane [lane_y p 5] 34 40.5
-stub p 34 [lane_y p 5]
+lane [lane_y p 4] 34 40.5
+stub p 34 [lane_y p 4]
 
 # NOR, RDY and keeper
 # NOR runs from its contact over the RDY inverter to the keeper's drain in
@@ -345,6 +341,7 @@ stub p 34 [lane_y p 5]
 # first.
 lane [lane_y p 4] 44 52
 stub p 44 [lane_y p 4]
+stub p 46 [lane_y p 4]
 stub p 52 [lane_y p 4]
 rect locali [expr {[column_x 50] - 0.085}] [expr {[lane_y p 1] - 0.085}] \
     [expr {$keeper_gate + 0.165}] [expr {[lane_y p 1] + 0.085}]
@@ -354,11 +351,9 @@ mcon [column_x 50] [lane_y p 1]
 # CLK comes down a free column from its metal2 track to the precharge
 # gates in the first PMOS lane and to the foot gate in the lower gap lane.
 set x [column_x 47]
-lane [lane_y p 1] 43.5 47
-rect metal1 [expr {$x - 0.115}] [expr {$gap_y(a)}] [expr {$x + 0.115}] $clock_y
+lane [lane_y p 1] 44.5 47
+rect metal1 [expr {$x - 0.115}] [lane_y p 1] [expr {$x + 0.115}] $clock_y
 mcon $x [lane_y p 1]
-mcon $x $gap_y(a) 1
-lane $gap_y(a) 45.5 47
 
 # Tracks
 puts "comparator: tracks"
@@ -374,8 +369,16 @@ set width [expr {$keeper_drain + 1.33 + 0.6}]
 track $clock_y {3 47} 0
 
 # Outputs to the right edge
-track [expr {$nmos_top - 0.25}] {38} $width
-track [expr {$pmos_bottom + 0.25}] {40} $width
+track [expr {$nmos_top - 0.25}] {38 41} $width
+track [expr {$pmos_bottom + 0.25}] {40 42} $width
+set x [column_x 41]
+rect metal1 [expr {$x - 0.115}] [expr {$nmos_top - 0.25}] [expr {$x + 0.115}] $gap_y(a)
+mcon $x $gap_y(a) 1
+lane $gap_y(a) 41 43.5
+set x [column_x 42]
+rect metal1 [expr {$x - 0.115}] $gap_y(b) [expr {$x + 0.115}] [expr {$pmos_bottom + 0.25}]
+mcon $x $gap_y(b) 1
+lane $gap_y(b) 42 44.5
 track [expr {$pmos_bottom + 0.75}] {48 50} $width
 
 # Rails with their taps
