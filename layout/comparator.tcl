@@ -31,7 +31,7 @@ set vdd_y [expr {$pmos_bottom + 3.2}]
 set lane_pitch 0.34
 set gap_y(a) [expr {$nmos_top + 0.275}]
 set gap_y(b) [expr {$nmos_top + 0.615}]
-set clock_y [expr {$pmos_bottom + 2.6}]
+set clock_y [expr {$pmos_bottom + 2.3}]
 
 proc um {value} {
     return [format %.3fum $value]
