@@ -282,10 +282,10 @@ strip p 7 {{0.42 CLK p2} {0.42 CLK p2}} {FN VDD FP}
 strip p 11 {{0.42 CLK p2} {0.42 CLK p2}} {FP VDD FN}
 strip p 16 {
     {1 CLKB p4} {1 CLKB p4} {1 CLKB p4} {1 CLKB p4} {1 CLKB p4}
-    {0.5 LN b} {0.5 LN b} {0.5 LP p2} {0.5 LP p2}
-    {0.5 LP p2} {0.5 LP p2} {0.5 LN b} {0.5 LN b}
+    {0.5 LN b} {0.5 LN b} {0.5 LP p1} {0.5 LP p1}
+    {0.5 LP p1} {0.5 LP p1} {0.5 LN b} {0.5 LN b}
 } {VDD TAILB VDD TAILB VDD TAILB LP TAILB LN TAILB LN TAILB LP TAILB}
-strip p 31 {{0.5 LP p2} {0.5 LP p2} {0.5 LN b} {0.5 LN b}} {VDD XP VDD XN VDD}
+strip p 31 {{0.5 LP p1} {0.5 LP p1} {0.5 LN b} {0.5 LN b}} {VDD XP VDD XN VDD}
 strip p 37 {{1.5 XP a} {1.5 XP a} {1.5 XN p4} {1.5 XN p4}} {VDD OUTP VDD OUTN VDD}
 strip p 44 {{0.42 CLK p1} {0.42 CLK p1}} {NOR VDD NOR}
 strip p 48 {{1.5 NOR p4} {1.5 NOR p4}} {RDY VDD RDY}
@@ -329,9 +329,9 @@ lane [lane_y p 2] 0.5 14.5
 lane [lane_y p 4] 0 20.5
 stub p 0 [lane_y p 4]
 stub p 2 [lane_y p 4]
-lane [lane_y p 2] 22 32.5
-stub p 22 [lane_y p 2]
-stub p 28 [lane_y p 2]
+lane [lane_y p 1] 22 32.5
+stub p 22 [lane_y p 1]
+stub p 28 [lane_y p 1]
 lane [lane_y p 4] 34 40.5
 stub p 34 [lane_y p 4]
 
