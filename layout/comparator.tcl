@@ -269,7 +269,9 @@ strip n 20 {
 strip n 32 {{0.7 LP j} {0.7 LN j}} {XP VSS XN}
 strip n 38 {{1 XP j} {1 XN j}} {OUTP VSS OUTN}
 strip n 43 {{2 OUTP a} {2 OUTN b} {2 CLK j}} {FOOT NOR FOOT VSS}
-strip n 48 {{0.84 NOR j}} {RDY VSS}
+set keeper_end [expr {46 + 1.33 / $finger_pitch}]
+set rdy_column [expr {$keeper_end + 1}]
+strip n $rdy_column {{0.84 NOR j}} {RDY VSS}
 
 # PMOS row
 # The precharge devices stand over the first stage as two mirrored strips,
@@ -287,14 +289,12 @@ strip p 16 {
 } {VDD TAILB VDD TAILB VDD TAILB LP TAILB LN TAILB LN TAILB LP TAILB}
 strip p 31 {{0.5 LP p1} {0.5 LP p1} {0.5 LN b} {0.5 LN b}} {VDD XP VDD XN VDD}
 strip p 37 {{1.5 XP a} {1.5 XP a} {1.5 XN p4} {1.5 XN p4}} {VDD OUTP VDD OUTN VDD}
-strip p 44 {{0.42 CLK p1} {0.42 CLK p1}} {NOR VDD NOR}
-strip p 48 {{1.5 NOR p4} {1.5 NOR p4}} {RDY VDD RDY}
-strip p 52 {{0.42 RDY p1 1}} {NOR VDD}
-set keeper_gate [expr {[column_x 52] + 0.665}]
-set keeper_drain [column_x 52]
+strip p 44 {
+    {0.42 CLK p1} {0.42 CLK p1} {0.42 RDY b 1} {1.5 NOR p4} {1.5 NOR p4}
+} {NOR VDD NOR VDD RDY VDD}
 
 # Columns that cross the gap
-foreach column {0 7 9 11 13 22 24 26 28 32 34 38 40 44 48} {
+foreach column [list 0 7 9 11 13 22 24 26 28 32 34 38 40 44 $rdy_column] {
     across $column
 }
 
@@ -339,19 +339,17 @@ stub p 34 [lane_y p 4]
 # NOR runs from its contact over the RDY inverter to the keeper's drain in
 # the fourth lane, and RDY from the inverter to the keeper's gate in the
 # first.
-lane [lane_y p 4] 44 52
+lane [lane_y p 4] 44 [expr {$rdy_column + 0.5}]
 stub p 44 [lane_y p 4]
 stub p 46 [lane_y p 4]
-stub p 52 [lane_y p 4]
-rect locali [expr {[column_x 50] - 0.085}] [expr {[lane_y p 1] - 0.085}] \
-    [expr {$keeper_gate + 0.165}] [expr {[lane_y p 1] + 0.085}]
-mcon [column_x 50] [lane_y p 1]
+lane $gap_y(b) [expr {46 + 0.665 / $finger_pitch}] $rdy_column
+tap_gap $rdy_column b
 
 # Clock to the NOR
 # CLK comes down a free column from its metal2 track to the precharge
 # gates in the first PMOS lane and to the foot gate in the lower gap lane.
-set x [column_x 47]
-lane [lane_y p 1] 44.5 47
+set x [column_x 43]
+lane [lane_y p 1] 43 45.5
 rect metal1 [expr {$x - 0.115}] [lane_y p 1] [expr {$x + 0.115}] $clock_y
 mcon $x [lane_y p 1]
 
@@ -365,8 +363,8 @@ track [expr {$nmos_top - 1.0}] {43 45}
 set x [column_x 3]
 rect metal1 [expr {$x - 0.115}] [lane_y p 2] [expr {$x + 0.115}] $clock_y
 mcon $x [lane_y p 2]
-set width [expr {$keeper_drain + 1.33 + 0.6}]
-track $clock_y {3 47} 0
+set width [expr {[column_x [expr {$rdy_column + 1}]] + 0.6}]
+track $clock_y {3 43} 0
 
 # Outputs to the right edge
 track [expr {$nmos_top - 0.25}] {38 41} $width
@@ -379,7 +377,7 @@ set x [column_x 42]
 rect metal1 [expr {$x - 0.115}] $gap_y(b) [expr {$x + 0.115}] [expr {$pmos_bottom + 0.25}]
 mcon $x $gap_y(b) 1
 lane $gap_y(b) 42 44.5
-track [expr {$pmos_bottom + 0.75}] {48 50} $width
+track [expr {$pmos_bottom + 0.75}] [list $rdy_column] $width
 
 # Rails with their taps
 rect metal1 0 [expr {$vss_y - 0.24}] $width [expr {$vss_y + 0.24}]
