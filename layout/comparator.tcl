@@ -6,7 +6,8 @@
 # rows meet across the gap where they carry the same net. Gate contacts lie
 # in lanes of local interconnect, on the rail side of a row or in one of two
 # lanes in the gap, and these lanes carry FN, FP, LP, LN, XP, XN, OUTP, OUTN
-# and NOR from strip to strip.
+# and NOR from strip to strip. Only TAIL, TAILB, FOOT, CLK and the outputs
+# take metal2.
 # From left to right stand the clock inverter, the first stage, the latch,
 # the skew and output inverters, the NOR and the RDY inverter. CLK enters on
 # the left on metal2, INP and INN come down from the top on metal3, and OUTP,
@@ -249,13 +250,15 @@ proc track {y columns {to_x ""}} {
 
 # NMOS row
 # The clock inverter's NMOS stays one finger of 0.84 um, because two
-# fingers of 0.42 um delayed CLKB by 4 ps on the schematic. The first stage
+# fingers of 0.42 um took 4 ps longer in comparator_decision at tt on the
+# schematic. The first stage
 # holds the input pair as ABBA halves of two 0.5 um fingers each, so that FN
 # and FP each have two contacts shared by two fingers. The tail switch
 # stands at both ends of the pair, between it and the dummies, and its gates
 # run up to the clock lane over the PMOS row. The latch strip holds the
 # NMOS latch pair ABBA with the reset devices beside it and in its middle,
-# so that every strip is mirror-symmetric about its centre.
+# so that every strip is mirror-symmetric about its centre. The NOR's foot
+# shares its gate with a precharge finger above it.
 puts "comparator: NMOS row"
 strip n 0 {{0.84 CLK j}} {CLKB VSS}
 strip n 4 {
@@ -277,7 +280,8 @@ strip n $rdy_column {{0.84 NOR j}} {RDY VSS}
 # The precharge devices stand over the first stage as two mirrored strips,
 # with their drains over the FN and FP columns. The latch tail switch
 # shares its TAILB contacts with the PMOS latch pair, whose halves are two
-# 0.5 um fingers each, AABBBBAA. The keeper, at L = 1 um, ends the row.
+# 0.5 um fingers each, AABBBBAA. The keeper, at L = 1 um, shares its drain
+# with the NOR precharge device and its supply with the RDY inverter.
 puts "comparator: PMOS row"
 strip p 0 {{0.75 CLK p2} {0.75 CLK p2}} {CLKB VDD CLKB}
 strip p 7 {{0.42 CLK p2} {0.42 CLK p2}} {FN VDD FP}
@@ -299,10 +303,9 @@ foreach column [list 0 7 9 11 13 22 24 26 28 32 34 38 40 44 $rdy_column] {
 }
 
 # Lanes in the gap
-# FN and FP run from the first stage to the reset gates in the two gap
-# lanes, where each crosses one tail gate and the same latch columns. FP
-# runs on past its last gate to the length of FN, so that both carry the
-# same wiring. OUTP and OUTN take the same two lanes to the NOR inputs.
+# LN joins its latch gates and contacts in the upper lane and runs on to its
+# skew inverter, away from LP, which takes the first lane over the PMOS row.
+# XP reaches its output inverter in the lower lane.
 puts "comparator: lanes"
 lane $gap_y(b) 21.5 34.5
 tap_gap 24 b
@@ -310,7 +313,10 @@ tap_gap 26 b
 lane $gap_y(a) 32 38.5
 tap_gap 32 a
 
-# Lanes under the first stage
+# Lanes under the NMOS row
+# FN and FP run from the first stage to the reset gates on either side of
+# the VSS lane that ties the dummies. In the gap they would run side by
+# side, which put 1 fF between them.
 lane [lane_y n 1] 8.5 11.5
 lane [lane_y n 3] 6.5 13.5
 lane [lane_y n 2] 7 28.5
@@ -322,9 +328,10 @@ stub n 11 [lane_y n 4]
 lane [lane_y n 3] 15.5 29.5
 
 # Lanes over the PMOS row
-# LP and LN cross-couple the latch in the first two lanes and run on to the
-# skew inverters. CLK reaches the clock inverter, the precharge devices and
-# the tail gates in the second lane, and CLKB the tail switch in the fourth.
+# LP cross-couples the latch in the first lane and runs on to its skew
+# inverter. CLK reaches the clock inverter, the precharge devices and the
+# tail gates in the second lane, CLKB the tail switch in the fourth, and XN
+# its output inverter in the fourth.
 lane [lane_y p 2] 0.5 14.5
 lane [lane_y p 4] 0 20.5
 stub p 0 [lane_y p 4]
@@ -336,9 +343,8 @@ lane [lane_y p 4] 34 40.5
 stub p 34 [lane_y p 4]
 
 # NOR, RDY and keeper
-# NOR runs from its contact over the RDY inverter to the keeper's drain in
-# the fourth lane, and RDY from the inverter to the keeper's gate in the
-# first.
+# NOR joins its two precharge contacts and the RDY inverter's gates in the
+# fourth lane, and RDY reaches the keeper's gate in the upper gap lane.
 lane [lane_y p 4] 44 [expr {$rdy_column + 0.5}]
 stub p 44 [lane_y p 4]
 stub p 46 [lane_y p 4]
@@ -347,7 +353,7 @@ tap_gap $rdy_column b
 
 # Clock to the NOR
 # CLK comes down a free column from its metal2 track to the precharge
-# gates in the first PMOS lane and to the foot gate in the lower gap lane.
+# gates, one of which carries the foot gate.
 set x [column_x 43]
 lane [lane_y p 1] 43 45.5
 rect metal1 [expr {$x - 0.115}] [lane_y p 1] [expr {$x + 0.115}] $clock_y
@@ -366,7 +372,8 @@ mcon $x [lane_y p 2]
 set width [expr {[column_x [expr {$rdy_column + 1}]] + 0.6}]
 track $clock_y {3 43} 0
 
-# Outputs to the right edge
+# Outputs to the right edge, and down free columns to the NOR inputs in the
+# gap lanes
 track [expr {$nmos_top - 0.25}] {38 41} $width
 track [expr {$pmos_bottom + 0.25}] {40 42} $width
 set x [column_x 41]
