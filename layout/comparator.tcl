@@ -316,13 +316,15 @@ tap_gap 32 a
 # Lanes under the NMOS row
 # FN and FP run from the first stage to the reset gates on either side of
 # the VSS lane that ties the dummies. In the gap they would run side by
-# side, which put 1 fF between them.
+# side, which put 1 fF between them. FP runs on past its last gate to the
+# same capacitance as FN, because 0.1 fF between them moves the threshold
+# by about 2 mV.
 lane [lane_y n 1] 8.5 11.5
 lane [lane_y n 3] 6.5 13.5
 lane [lane_y n 2] 7 28.5
 stub n 7 [lane_y n 2]
 stub n 13 [lane_y n 2]
-lane [lane_y n 4] 9 25.5
+lane [lane_y n 4] 9 27.1
 stub n 9 [lane_y n 4]
 stub n 11 [lane_y n 4]
 lane [lane_y n 3] 15.5 29.5
