@@ -311,6 +311,81 @@ gate contact sits in its middle column, and the NOR column coming down from
 MNORPRE passed within 0.14 um of it. MNORPRE now stands over MNORFOOT,
 mirrored so that its NOR column ends above the FOOT column of MNORFOOT.
 
+**The drawn comparator lagged the delay line that tracks it.** The channel
+layout of the notes above took 441, 596 and 343 ps at tt, ss and ff, 1.37 to
+1.39 times its schematic, while the redrawn delay line, its replica, took 1.2
+to 1.3 times its own, so the converter needed a higher delay code to keep the
+window. Each transistor still had a column of its own and every net a metal2
+track in the channel, which left 5.4 fF of wiring on LP and 5.6 fF on LN. The
+comparator is now drawn like the delay line, as strips of fingers at a
+0.48 um pitch that share their diffusion, with the gate contacts in lanes of
+local interconnect. The first stage is one strip with the input pair ABBA in
+halves of two 0.5 um fingers, so that FN and FP each have two contacts
+shared by two fingers, and the precharge devices stand over it with their
+drains over the FN and FP columns. The NMOS latch pair stands ABBA with the
+reset devices beside it and in its middle, and the PMOS latch pair,
+AABBBBAA, shares its TAILB contacts with the tail switch. LN joins its gates
+in the upper gap lane, LP in the first lane over the PMOS row, FN and FP run
+under the NMOS row, and the keeper shares its drain with the NOR precharge
+device and its supply with the RDY inverter. The decision now takes 399, 566
+and 307 ps (``signoff run signoff/comparator.toml``, extracted layout), 1.24,
+1.32 and 1.20 times the 321, 428 and 256 ps of the schematic, with 3.1 fF of
+wiring on LP and on LN, in a cell of 25.5 by 7.5 um. Without its wiring
+capacitors, the extracted netlist of the first strip layout took 293 ps at
+tt (``comparator_decision`` run by hand).
+
+**The drawn comparator stays 1.32 times slower than its schematic at ss
+(open).** With the wiring capacitors of some nets taken out of the extracted
+netlist at ss (the deck of ``signoff sim signoff/comparator.toml
+comparator_decision --corner ss``, run by hand), the decision fell by 41 ps
+without those of LP and LN (6.2 fF), by 32 ps without those of CLK
+(6.2 fF), by 17 ps without FN and FP, and by 15 and 17 ps without XP or XN
+alone. About 2.3 fF of CLK is the metal2 track that carries CLK across the
+cell to the NOR (extraction of a copy without it), and moving it to metal3
+saved only 0.2 fF. These nets are the ones to shorten next, for example by
+drawing the skew and output inverters in one strip.
+
+**FN and FP side by side in the gap coupled 1 fF.** The first strip layout
+ran FN and FP to the reset gates in two adjacent lanes in the gap between the
+rows, and LP and LN in two adjacent lanes over the PMOS row. That put
+1.04 fF between FN and FP and 1.22 fF between LP and LN, and the decision
+took 432 ps at tt and 596 ps at ss, 16 ps longer for one sign than for the
+other at tt (``signoff sim signoff/comparator.toml comparator_decision``,
+extracted layout). FN and FP now run under the NMOS row with the VSS lane of
+the dummies between them, and LN takes the gap, away from LP. The coupling
+fell to 0.27 and 0.69 fF and the decision to 409 ps at tt and 578 ps at ss.
+
+**A gate contact beside a taller finger broke the contact spacing.** With the
+tail switch as four fingers of 1.25 um, the gate contact of the next latch
+finger, 0.5 um tall, came within 0.165 um of the taller diffusion, under the
+0.19 um of licon.14 in Magic's full rules. The tail switch is now five
+fingers of 1 um. In the same way the contacts of the 1 um dummies of the
+first stage came within 0.01 um of the FN lane (li.3). The dummies are now
+0.5 um, so that only the tail switch's diffusion, which has no contact
+there, reaches over the lane.
+
+**Equal wiring still left a threshold of 2 mV.** With 0.15 fF more wiring on
+FN than on FP, the drawn comparator's threshold lay at +1.95 mV at ff, and
+0.23 fF added to FP moved it to -2.38 mV (a deck that bisects the input of
+``comparator_decision`` to 2 uV with the clock of ``delay_step``, run by
+hand on the extracted layout). The threshold thus moves by about 19 mV for
+each femtofarad between the two nodes. FP's lane now runs on past its last
+gate until the two nodes carry the same capacitance. The threshold is then
+-3, +190 and -269 uV at tt, ss and ff in that deck, against -3, -528 and
++860 uV for the channel layout.
+``delay_step`` with the three drawn cells at ff puts the threshold at -40 uV
+at -20 C and -257 uV at 85 C, with a regeneration time constant of 22.7 and
+21.0 ps, a delay step of 0.241 of it at most, and a predicted delay code of
+34.4 and 33.6 (``signoff sim signoff/ostra.toml delay_step --corner ff
+--samples 0``).
+
+**Two fingers of 0.42 um slowed the clock inverter.** With MCLKN split into
+two fingers of 0.42 um, the schematic took 4 ps longer at tt
+(``comparator_decision`` with the split devices, run by hand), so MCLKN stays
+one finger of 0.84 um. Split as drawn, with MCLKN in two fingers, all the
+devices together took 10 ps longer on the schematic, where each finger has
+contacts of its own, while the drawn strips share them.
+
 **The drawn flag latch resolved a 20 ps lead in twice the time.** In the
 first layout every transistor had a column of its own, all tracks ran in a
 channel between the PMOS and NMOS rows, and READY_B and LATE_B ran on

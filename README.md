@@ -108,18 +108,19 @@ side, makes `function_typical` fail with 6 of 16 conversions bad.
 
 Each drawn cell has a configuration of its own, whose bench simulates the
 cell's extracted netlist (capacitance only) at the three corners. The figures
-come from the same CI run, except those of the redrawn delay line, which come
-from `signoff run signoff/delay_line.toml` run by hand.
+come from the same CI run, except those of the redrawn delay line and
+comparator, which come from `signoff run signoff/delay_line.toml` and
+`signoff run signoff/comparator.toml` run by hand.
 
 | Cell | Configuration | DRC (Magic, KLayout) | LVS | Row, limit | Extracted tt, ss, ff | Verdict |
 |---|---|---|---|---|---|---|
-| comparator | `signoff/comparator.toml` | clean | match | `comparator_decision`, at most 608 ps | 440, 596, 343 ps | PASS |
+| comparator | `signoff/comparator.toml` | clean | match | `comparator_decision`, at most 608 ps | 399, 566, 307 ps | PASS |
 | flag_latch | `signoff/flag_latch.toml` | clean | match | `flag_latch_grant`, at most 607 ps | 378, 498, 309 ps | PASS |
 | delay_line | `signoff/delay_line.toml` | clean | match | `delay_line_delay`, 224 to 589 ps | 375, 546, 292 ps | PASS |
 
 A crossed gate in the comparator layout, planted as a patch on a copy, fails
-its LVS. The drawn comparator and flag latch are about 1.4 to 1.6 times
-slower than their schematics and the delay line 1.2 to 1.3 times, from wiring
+its LVS. The drawn flag latch is about 1.6 times slower than its schematic,
+and the comparator and the delay line 1.2 to 1.3 times, from wiring
 capacitance, and the converter's rows do not yet simulate them. Images of
 the three layouts are in `doc/`.
 
