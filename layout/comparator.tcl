@@ -251,14 +251,14 @@ proc track {y columns {to_x ""}} {
 # NMOS row
 # The clock inverter's NMOS stays one finger of 0.84 um, because two
 # fingers of 0.42 um took 4 ps longer in comparator_decision at tt on the
-# schematic. The first stage
-# holds the input pair as ABBA halves of two 0.5 um fingers each, so that FN
-# and FP each have two contacts shared by two fingers. The tail switch
-# stands at both ends of the pair, between it and the dummies, and its gates
-# run up to the clock lane over the PMOS row. The latch strip holds the
-# NMOS latch pair ABBA with the reset devices beside it and in its middle,
-# so that every strip is mirror-symmetric about its centre. The NOR's foot
-# shares its gate with a precharge finger above it.
+# schematic. The first stage holds the input pair as ABBA halves of two
+# 0.5 um fingers each, so that FN and FP each have two contacts shared by
+# two fingers. The tail switch stands at both ends of the pair, between it
+# and the dummies, and its gates run up to the clock lane over the PMOS row.
+# The latch strip holds the NMOS latch pair ABBA with the reset devices
+# beside it and in its middle, so that every strip is mirror-symmetric
+# about its centre. The NOR's foot shares its gate with a precharge finger
+# above it, and the RDY inverter stands past the keeper's long finger.
 puts "comparator: NMOS row"
 strip n 0 {{0.84 CLK j}} {CLKB VSS}
 strip n 4 {
