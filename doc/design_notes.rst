@@ -377,7 +377,10 @@ gate until the two nodes carry the same capacitance. The threshold is then
 at -20 C and -257 uV at 85 C, with a regeneration time constant of 22.7 and
 21.0 ps, a delay step of 0.241 of it at most, and a predicted delay code of
 34.4 and 33.6 (``signoff sim signoff/ostra.toml delay_step --corner ff
---samples 0``).
+--samples 0``). The same bench predicts codes 29.5 and 34.9 at tt, and 36.0
+at ss and 85 C. At ss and -20 C it measures no delay above code 57, whose
+delay runs past the end of its transient, and the delays that it prints
+cross the decision time of 536 ps between codes 27 and 28.
 
 **Two fingers of 0.42 um slowed the clock inverter.** With MCLKN split into
 two fingers of 0.42 um, the schematic took 4 ps longer at tt
