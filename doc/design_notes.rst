@@ -199,6 +199,20 @@ later, and the first offset trial of ``function`` at tt saw no DONE within its
 the converter samples on the first CLK falling edge after reset and swallows
 three edges only after power-down.
 
+**The drawn cells moved the calibrated delay code.** With the first
+drawings of the comparator, flag latch and delay line in the converter's
+configuration, the code search of ``conversion`` ended at code 5 at ss and
+-20 C and 20 at ss and 85 C, against 19 and 20 on the schematic, because the
+drawn delay line was 1.5 times slower than its schematic and the drawn
+comparator 1.4 times. The redrawn delay line, 1.2 to 1.3 times its
+schematic, then overtook the comparator: ``function`` found codes 45 at tt,
+32 at ss and 51 at ff, above the 48 that the bias DAC is designed for. The
+comparator was redrawn in the delay line's style of shared diffusion, so that
+both carry about the same share of wiring, and ``delay_step`` then predicts
+codes between 27 and 36 at every corner and temperature (runs by hand with
+the three drawn cells). The replica tracks the comparator only as far as
+their layouts match, so the two are drawn alike.
+
 **A deck run by hand read a different delay.** Run with ``ngspice -b`` from
 another folder, the deck that ``signoff`` wrote for ``delay_line_delay`` at
 ss gave 562 ps where ``signoff`` gave 570 ps from the same netlists, because
