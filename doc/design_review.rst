@@ -141,7 +141,9 @@ were worked from it and from the runs they name.
        comparator's sits at the 0.9 V input common mode. At high codes the
        replica runs at less overdrive, so its delay grows faster than the
        decision time where the threshold voltage is high, and the calibrated
-       code moves with temperature. DELAY_CODE_FIGURES
+       code moves with temperature. With the three cells drawn the predicted
+       code goes from 27.4 at -20 C to 36.0 at 85 C at ss, and from 29.5 to
+       34.9 at tt (``delay_step``, runs by hand).
      - Costs code range
      - The bias DAC spans about 1.6 times, so that the code keeps room at
        both ends, and both drawn cells carry about the same share of wiring.

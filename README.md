@@ -67,42 +67,52 @@ the core's top level is not drawn yet.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit aacf7aa
+Every figure below comes from the clean-clone CI run of commit e9662da
 (`bash .ci/run` with an empty HOME, `signoff run` on each configuration in
-`signoff/`), on the schematic netlists of the converter, unless the row says
-otherwise. The limits are the specification's, or the project's own where
-the row says so. Rows that are not met stand in `signoff/pending` with their
-figures.
+`signoff/`). The whole-circuit rows simulate the comparator, flag latch and
+delay line from their extracted layouts (capacitance only) and the other
+blocks from their schematics; `signoff` labels such a figure "on the
+schematic" because not every cell is drawn. The `sar_sequence` rows run the
+SAR logic's schematic alone. The limits are the specification's, or the
+project's own where the row says so. Rows that are not met stand in
+`signoff/pending` with their figures.
 
 | Row | Limit | Result | Bench and corners | Status |
 |---|---|---|---|---|
 | function_typical | 0 bad conversions | 0 of 16 | `function`, tt | met |
 | function | 0 bad conversions | 0 of 16 at tt, ss and ff | `function`, tt, ss, ff | met |
 | function_mismatch | 0 bad conversions | 0 of 16 in each of 5 samples | `function`, 5 mismatch samples at tt | met |
-| code_error | 1 LSB | 1 LSB at tt, ss and ff, over 30 conversions each | `code_error`, tt, ss, ff | met |
-| conversion_time | 25 ns | 15.59 and 16.63 at tt, 23.03 and 21.72 at ss, 12.61 and 13.10 at ff (ns, -20 and 85 C); 1.97 ns of margin at ss and -20 C | `conversion`, every corner at -20 and 85 C | met |
-| conversion_time_50msps (stretch) | 20 ns | 23.03 ns at ss, -20 C | `conversion` | missed, gates nothing |
-| delay_step | 0.4 | 0.261 at -20 C, 0.209 at 85 C | `delay_step`, ff | met |
-| wakeup | 200 ns | 105.7 ns at tt, 110.1 ns at ss, 103.8 ns at ff, the worst of three releases at different CLK phases | `wakeup`, tt, ss, ff | met |
+| code_error | 1 LSB | 1 LSB at tt, ss and ff, over 34 conversions each | `code_error`, tt, ss, ff | met |
+| window_edge_decisions (own) | 0 | 0 of 20 window-edge trials at tt, ss and ff | `code_error`, tt, ss, ff | met |
+| conversion_time | 25 ns | 17.37 and 17.94 at tt, 24.55 and 24.11 at ss, 13.97 and 14.59 at ff (ns, -20 and 85 C); 0.45 ns of margin at ss and -20 C | `conversion`, every corner at -20 and 85 C | met |
+| conversion_time_50msps (stretch) | 20 ns | 24.55 ns at ss, -20 C | `conversion` | missed, gates nothing |
+| delay_step | 0.4 | 0.241 at -20 C, 0.194 at 85 C | `delay_step`, ff | met |
+| wakeup | 200 ns | 107.6 ns at tt, 112.9 ns at ss, 105.4 ns at ff, the worst of three releases at different CLK phases | `wakeup`, tt, ss, ff | met |
 | wakeup_code_error (own) | 1 LSB | 0 LSB at tt, ss and ff, for every conversion after a release | `wakeup`, tt, ss, ff | met |
-| powerdown_current | 2 uA | 1.019 uA | `powerdown`, ff at 85 C | met |
-| active_power | 0.8 mW | 0.349 mW (173.1 uA from VDD, 37.0 uA from VREF) over four conversions of a -1 dBFS sine | `power`, tt | met |
-| sar_logic_codes, _equal_controls, _complements, _reset, _power_down, _bias_order, _wake_up (own) | 0 | 0 each, 32 of 32 codes exact | `sar_sequence`, tt | met |
+| powerdown_current | 2 uA | 1.094 uA | `powerdown`, ff at 85 C | met |
+| active_power | 0.8 mW | 0.397 mW (200 uA from VDD, 36.8 uA from VREF) over five conversions of a -1 dBFS sine | `power`, tt | met |
+| sar_logic_codes, _equal_controls, _complements, _reset, _power_down, _bias_order, _wake_up (own) | 0 | 0 each | `sar_sequence`, tt, schematic | met |
 | sar_logic_transistors (own) | 400 | 398 | `sar_sequence`, tt | met |
-| sar_logic_cycle (own) | 0.7 ns | 1.096 ns (a 1.476 ns cycle less the stand-in comparator's 0.38 ns) | `sar_sequence`, tt | missed |
+| sar_logic_cycle (own) | 0.7 ns | 1.096 ns (a 1.476 ns cycle less the stand-in comparator's 0.38 ns) | `sar_sequence`, tt, schematic | missed |
 | flag_rate, sndr, sndr_mismatch, model_agreement | | not built | model, third release | pending |
 | logic_bench, logic_reset, flow rows | | not built | controller, third release | pending |
 
-Outside the rows, the same run gives a CLK-to-DONE time of 12.6 to 13.1 ns at
-tt, 17.2 ns at ss and 10.3 to 10.8 ns at ff (`conversion`), and tracking of
-2.7 to 6.5 ns after the slowest inputs. The code searches chose delay codes 33
-to 35 at tt, 19 and 20 at ss and 34 to 36 at ff, and 32 to 44 in the
-mismatch samples, whose untrimmed offsets were -0.6875, +0.1875, -0.1875,
-+0.5625 and +0.9375 LSB. The untrimmed offset of the corners is -0.06 LSB
-(searches) and -0.001 LSB (`code_error` bisection). The sign of comparison 2
-lies 0.02 LSB below its nominal place at tt, 0.20 LSB below at ss and 0.16 LSB
-above at ff. Both full-scale ends convert right at every corner, and the
-first and last transitions lie at -31.31 and +31.31 LSB at tt and ss.
+Outside the rows, the same run gives a CLK-to-DONE time of 14.3 to 14.7 ns at
+tt, 19.8 to 20.2 ns at ss and 11.8 to 12.2 ns at ff (`conversion`), and
+tracking of 2.5 to 5.5 ns after the slowest inputs. With the three cells
+drawn, conversion_time at ss and -20 C is 1.5 ns longer than on the
+schematic (23.03 ns in the CI run of commit aacf7aa), about 0.3 ns a
+comparison. The code searches chose delay codes 29 to 33 at tt, 26 to 30 at
+ss and 31 to 35 at ff, and 30 to 41 in the mismatch samples, whose untrimmed
+offsets were +0.3125, +0.0625, +1.8125, +0.5625 and -0.8125 LSB. The
+untrimmed offset of the corners is within 0.0625 LSB (searches) and 0.009 LSB
+(`code_error` bisection). `code_error` also bisects the upper window edges of
+comparisons 1 and 2 in trials that end after comparison 2. They lie 0.63 and
+0.80 LSB above their signs at tt, 0.71 and 0.81 LSB at ss and 0.39 and 0.47
+LSB at ff, and at each the two whole conversions at the ends of the last
+bracket of 61 uV gave codes within 1 LSB. The sign of comparison 2 lies 0.06
+LSB above its nominal place at tt, 0.14 LSB below at ss and 0.25 LSB above
+at ff. Both full-scale ends convert right at every corner.
 
 The planted fault, crossed controls of the 16 LSB and 8 LSB bits on the P
 side, makes `function_typical` fail with 6 of 16 conversions bad.
@@ -111,9 +121,7 @@ side, makes `function_typical` fail with 6 of 16 conversions bad.
 
 Each drawn cell has a configuration of its own, whose bench simulates the
 cell's extracted netlist (capacitance only) at the three corners. The figures
-come from the same CI run, except those of the redrawn delay line and
-comparator, which come from `signoff run signoff/delay_line.toml` and
-`signoff run signoff/comparator.toml` run by hand.
+come from the same CI run.
 
 | Cell | Configuration | DRC (Magic, KLayout) | LVS | Row, limit | Extracted tt, ss, ff | Verdict |
 |---|---|---|---|---|---|---|
@@ -124,8 +132,11 @@ comparator, which come from `signoff run signoff/delay_line.toml` and
 A crossed gate in the comparator layout, planted as a patch on a copy, fails
 its LVS. The drawn flag latch is about 1.6 times slower than its schematic,
 and the comparator and the delay line 1.2 to 1.3 times, from wiring
-capacitance, and the converter's rows do not yet simulate them. Images of
-the three layouts are in `doc/`.
+capacitance. The comparator and the delay line are drawn alike, with shared
+diffusion, because the delay line is a replica that must track the
+comparator. The delay line's latch pairs are interdigitated, but its unequal
+input pair is not (see `signoff/pending`). Images of the three layouts are
+in `doc/`.
 
 ## Offset and delay code searches
 
@@ -152,7 +163,7 @@ A bracket that never saw both sides, a code search that ends at code 0 or 63,
 or a trial whose DONE, code, FLAG or FLAG_EARLY is missing fails the bench.
 The bench then applies the code, and `function`, `wakeup` and `conversion`
 also remove the offset from their inputs. Both searches print each trial as
-they go. In the CI run the two searches took 17 to 19 conversions in each run
+they go. In the CI run the two searches took 15 to 19 conversions in each run
 of `function`.
 
 ## Getting started
@@ -186,13 +197,18 @@ the CPU time.
 
 ## Simulation cost
 
-The macro holds 813 transistors: 398 in the SAR logic, 233 in the analog
-blocks of the core and 182 in the kit cells of the port buffers. `make cost`
-converts +0.5 LSB once at tt in a 29 ns transient and prints ngspice's
-resource report. Alone on this 8-core machine, that conversion took 17.2 s of
-analysis (3,652 Newton iterations at 800 time points, 11.5 s of it in device
-evaluation), and the run spent 2.8 s loading, expanding and parsing the
-netlist. The first release took about 72 to 113 s of analysis for one
+The macro holds 857 transistors as simulated: 398 in the SAR logic, 277 in
+the analog blocks of the core and 182 in the kit cells of the port buffers.
+On the schematic the analog blocks hold 233. The drawn comparator, flag latch
+and delay line split their devices into fingers and add dummies, so their
+extracted netlists hold 63, 28 and 34 transistors, with 103, 105 and 73
+wiring capacitors. `make cost` converts +0.5 LSB once at tt in a 29 ns
+transient and prints ngspice's resource report. Alone on this 8-core machine,
+with the three cells extracted, that conversion took 23.2 s of analysis
+(3,466 Newton iterations at 755 time points, 14.3 s of it in device
+evaluation), and the run spent 3.9 s loading, expanding and parsing the
+netlist. With every cell from its schematic the same conversion took 17.2 s
+and 2.8 s. The first release took about 72 to 113 s of analysis for one
 conversion.
 
 The plan counts CI as the runs of each bench times the conversions of each
@@ -202,23 +218,21 @@ expansion a run.
 | Bench | Runs | Conversions a run | Conversions |
 |---|---|---|---|
 | `function` | 9 (3 corners, 5 samples, 1 fault rerun) | 32 (16 of searches, 16 of staircase) | 288 |
-| `code_error` | 3 | 46 (16, 24 bisection trials, 6 of ramps) | 138 |
+| `code_error` | 3 | 60 (16, 24 bisection trials of the signs, 20 window-edge trials that end after comparison 2 and count as 10, 4 conversions at the window edges, 6 of ramps) | 180 |
 | `wakeup` | 3 | 25 (16, 8 and the power-down phases) | 75 |
 | `conversion` | 6 (3 corners at 2 temperatures) | 22 (16 and 6) | 132 |
 | `power` | 1 | 21 (16 and 5) | 21 |
 | `powerdown` | 1 | 3 | 3 |
-| In all | 23 | | 657 |
+| In all | 23 | | 699 |
 
-At 17.2 s a conversion and 2.8 s a run, that is about 190 CPU minutes. The
+At 23.2 s a conversion and 3.9 s a run, that is about 270 CPU minutes. The
 block benches (`delay_step`, `sar_sequence`) and the three drawn cells add a
-few minutes. The clean-clone CI run of commit aacf7aa took 40 minutes of wall
-time on 8 cores, and its `signoff run` of `signoff/ostra.toml` used 201 CPU
-minutes, because runs that share the machine each run slower than alone. The
-clean-clone CI run of commit 191b7b8, which changed only documents, the
-pending list and the CPU-time print, gave the same figures in 33 minutes of
-wall time and 200 CPU minutes, with the machine otherwise idle. By the count,
-a machine with 2 cores needs about 95 minutes, close to CI's limit of 120.
-That has not been run.
+few minutes. The clean-clone CI run of commit e9662da took 50 minutes of wall
+time on 8 cores, against the aim of 45, and 303 CPU minutes in all, because
+runs that share the machine each run slower than alone. By the count, a
+machine with 2 cores needs about 140 minutes, over CI's limit of 120. That
+has not been run. Both stand in `signoff/pending`. The longest runs are those of
+`code_error`, 25 to 31 minutes each, which set the wall time on 8 cores.
 
 ## Layout of the repository
 
