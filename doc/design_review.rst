@@ -315,7 +315,9 @@ arithmetic. RV6 and RV7 come from the first release's own runs.
        delay spans about 1.6 times, with tt near code 32.
      - ``delay_step`` prints the span and the predicted calibrated code. CI
        runs it at ff, -20 and 85 C, and it was run by hand at tt and ss.
-       Every search prints its code.
+       Every search prints its code. With the three cells drawn, the
+       searches of the CI run of commit e9662da chose codes 26 to 35 at the
+       corners and 30 to 41 in the mismatch samples.
    * - RV5
      - The simulation targets did not follow from a count of runs and
        conversions.
