@@ -213,6 +213,14 @@ codes between 27 and 36 at every corner and temperature (runs by hand with
 the three drawn cells). The replica tracks the comparator only as far as
 their layouts match, so the two are drawn alike.
 
+**The delay_step bench ended before the slowest decision at ss.** With the
+drawn comparator at ss and -20 C, a few microvolts took more than 1.5 ns to
+decide and the delay at codes 58 to 63 ran past the 1.2 ns transient, so the
+bench stopped with a missing measure. Its clock now stays high for 2.6 ns,
+and its transients run 3 ns for decisions and 2 ns for delays. The bench
+then predicts code 27.4 at ss and -20 C (run by hand with the three cells
+drawn), and takes about 60% longer at ff in CI.
+
 **A deck run by hand read a different delay.** Run with ``ngspice -b`` from
 another folder, the deck that ``signoff`` wrote for ``delay_line_delay`` at
 ss gave 562 ps where ``signoff`` gave 570 ps from the same netlists, because
