@@ -62,8 +62,9 @@ vdither dither_source 0 0
 
 * edge trial end
 * A window-edge trial stops once comparison 3 has taken the token, about
-* 0.6 ns after TOKEN3 rises, and is read at 0.3 ns, when the decision
-* latches and the early flag of comparisons 1 and 2 have settled.
+* 0.6 ns after TOKEN3 rises. It is read when EDGE_END passes 0.3 V, about
+* 0.2 ns after TOKEN3 rises, once the decision latches and the early flag of
+* comparisons 1 and 2 have settled.
 vedge edge 0 0
 bedge_done edge_done 0 v = v(edge) * (time > 7e-9 ? v(xadc.xcore.xlogic.token3) : 0)
 redge_done edge_done edge_end 1k

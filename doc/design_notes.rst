@@ -232,17 +232,20 @@ compare its figures with those of ``signoff``.
 Comparator, flag latch, delay line and bias DAC
 -----------------------------------------------
 
-**The drawn comparator's offset hid its regeneration.** With the three drawn
-cells in the converter's configuration, ``delay_step`` at tt gave a
+**The drawn comparator's offset hid its regeneration.** With the first
+drawings of the three cells in the converter's configuration, ``delay_step``
+at tt (run by hand) gave a
 regeneration time constant of 11.4 ps at 85 C against 22.9 ps on the
 schematic, and a delay step of 0.56 of it. The decision time of the extracted
 comparator stayed near 0.75 ns from 1 uV to 100 uV, because its wiring gives
 it an offset of about 0.8 mV (the clock couples 0.30 fF into FP and 0.18 fF
 into FN), so the fit over 1 uV to 1 mV read a flat line. The bench now
 bisects the comparator's threshold to 1 uV first and sweeps the input above
-it. At ff the extracted comparator then gives 28.6 ps at -20 C and 29.6 ps at
-85 C, and a delay step of 0.250 of it at most. The offset is 0.03 LSB and is
-removed with the rest of the converter's offset.
+it. At ff that first drawing then gave 28.6 ps at -20 C and 29.6 ps at 85 C,
+and a delay step of 0.250 of it at most (run by hand). The redrawn comparator
+gives 22.7 ps and 21.0 ps, a delay step of 0.241 at most, and a threshold of
+-40 and -257 uV (CI run of commit e9662da, extracted). An offset of this size
+is under 0.03 LSB and is removed with the rest of the converter's offset.
 
 **The bias enable switch starved the delay at ss.** A minimum NMOS with its
 source near 0.7 V dropped 0.2 V at ss and -20 C and tripled the starved delay.
