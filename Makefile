@@ -9,9 +9,9 @@ NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout layout-images sine cost blocks test signoff check clean
+.PHONY: all netlists layout cosim layout-images sine cost blocks test signoff check clean
 
-all: netlists layout
+all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,23 @@ $(BUILD)/xschem:
 	mkdir -p $@
 
 layout: $(LAYOUTS)
+
+cosim: $(BUILD)/cosim/ostra_cal.so
+
+# Compile the calibration controller for d_cosim. vlnggen names its library
+# after the first source that ends in .v, so the wrapper is linked under that
+# name in a fresh folder, where no header of an earlier failed run can
+# interfere.
+COSIM_SOURCES := rtl/ostra_cal_cosim.sv rtl/ostra_cal.sv
+
+$(BUILD)/cosim/ostra_cal.so: $(COSIM_SOURCES)
+	@rm -rf $(BUILD)/cosim
+	@mkdir -p $(BUILD)/cosim
+	ln -s ../../rtl/ostra_cal_cosim.sv $(BUILD)/cosim/ostra_cal.v
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ostra_cal_cosim \
+		ostra_cal.v ../../rtl/ostra_cal.sv > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # Draw each cell from its Magic script. Magic ends a batch run without an
 # error status when the script fails, so the rule checks that the GDS came.
@@ -74,7 +91,7 @@ test: netlists
 
 # Run every configuration whole. Only a last line of SIGNOFF PASS is a
 # sign-off; SIGNOFF OPEN means that all that failed is in signoff/pending.
-signoff: netlists layout
+signoff: netlists layout cosim
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \

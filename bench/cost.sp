@@ -18,7 +18,6 @@ vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
 vpd pd_source 0 0
 vcal_en cal_en_source 0 0
 vdither_en dither_en_source 0 0
-vdither dither_source 0 0
 
 .control
 set num_threads=1

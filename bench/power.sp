@@ -1,7 +1,7 @@
 OSTRA active power on a sine
 
 * A -1 dBFS sine at 5 MHz gives 8 distinct samples at 40 MS/s, with the
-* dither on and its bit changed in some periods and held in others. Power is
+* dither on and its bit taken from the controller's LFSR. Power is
 * averaged over the 4 conversions from the second sampling edge, half a
 * period of the sine.
 
@@ -19,7 +19,6 @@ vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
 vpd pd_source 0 0
 vcal_en cal_en_source 0 0
 vdither_en dither_en_source 0 {vdd}
-vdither dither_source 0 pwl(0 0 31n 0 31.1n {vdd} 56n {vdd} 56.1n 0 81n 0 81.1n {vdd})
 
 .control
 set num_threads=1

@@ -19,7 +19,6 @@ vreset reset_source 0 pwl(0 0 1n 0 1.1n {vdd})
 vpd pd_source 0 pwl(0 0 58n 0 58.1n {vdd})
 vcal_en cal_en_source 0 0
 vdither_en dither_en_source 0 0
-vdither dither_source 0 0
 
 .control
 set num_threads=1

@@ -28,7 +28,6 @@ vpd pd_source 0 pwl(0 0 33n 0 33.1n {vdd} 203n {vdd} 203.1n 0
 + 333n 0 333.1n {vdd} 486n {vdd} 486.1n 0 608n 0 608.1n {vdd} 791n {vdd} 791.1n 0)
 vcal_en cal_en_source 0 0
 vdither_en dither_en_source 0 0
-vdither dither_source 0 0
 
 .control
 set num_threads=1

@@ -229,6 +229,31 @@ ngspice then missed the ``.spiceinit`` that ``signoff`` gives it in
 options. Copy that file beside any deck that you run by hand before you
 compare its figures with those of ``signoff``.
 
+**Icarus could not run a second transient through d_cosim.** With the
+controller compiled by Icarus (``simulation="ivlng"``), the second ``tran``
+of a deck stopped with "This VVP simulation has already run and can not be
+reused", and every search runs one transient a trial. The macro now loads the
+controller compiled by Verilator through ngspice's ``vlnggen``
+(``make cosim``), which starts again from time zero at each analysis. Verilator
+orders the ports by its own rule, so a wrapper packs them into one input and
+one output vector, and the first node of each list in ``spice/ostra_adc.spice``
+is the most significant bit.
+
+**The loaded code came too late for the first sampling edge.** d_cosim sets
+its outputs to 0 and does not evaluate at the operating point, so a run that
+started with LOAD high began at code 0 and switched to the loaded code a few
+picoseconds later. VBN moves about 2.7 mV a code and needs about 40 ns to
+settle to a tenth of a code, while the first sampling edge comes at 4 ns.
+The macro repeats the controller's load multiplexer in kit cells at the
+controller's outputs, so the operating point already holds the loaded code.
+
+**ngspice lowered the truncation error tolerance.** With any XSPICE device
+in the circuit, ngspice sets trtol to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"), which costs about 37% more Newton iterations than the trtol of 2
+that the benches are set for. ``signoff/ostra.toml`` sets ``xtrtol`` to 2 in
+the simulator's start-up lines, and ``scripts/agreement.py`` sets it in its own
+deck.
+
 Comparator, flag latch, delay line and bias DAC
 -----------------------------------------------
 

@@ -1,11 +1,7 @@
 * OSTRA macro
 
-* The delay code and the dither bit enter through ports in this release. The
-* calibration controller will drive them from inside the macro, and CODE then
-* reads its code back. CAL_EN is buffered and loaded but not yet used.
-
-.subckt ostra_adc VDD VSS VREF INP INN CLK PD RST_N CAL_EN DITHER_EN DITHER
-+ DELAY_CODE5 DELAY_CODE4 DELAY_CODE3 DELAY_CODE2 DELAY_CODE1 DELAY_CODE0
+.subckt ostra_adc VDD VSS VREF INP INN CLK PD RST_N CAL_EN DITHER_EN
++ LOAD LOAD_CODE5 LOAD_CODE4 LOAD_CODE3 LOAD_CODE2 LOAD_CODE1 LOAD_CODE0
 + DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE FLAG FLAG_EARLY
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 
@@ -25,13 +21,42 @@ xin_clk_drive CLK_GATED VSS VSS VDD VDD CLK_CORE sky130_fd_sc_hd__buf_4
 xin_rst_n RST_N VSS VSS VDD VDD RST_N_CORE sky130_fd_sc_hd__buf_2
 xin_cal_en CAL_EN VSS VSS VDD VDD CAL_EN_CORE sky130_fd_sc_hd__buf_2
 xin_dither_en DITHER_EN VSS VSS VDD VDD DITHER_EN_CORE sky130_fd_sc_hd__buf_2
-xin_dither DITHER VSS VSS VDD VDD DITHER_CORE sky130_fd_sc_hd__buf_2
-xin_code5 DELAY_CODE5 VSS VSS VDD VDD DCODE5 sky130_fd_sc_hd__buf_2
-xin_code4 DELAY_CODE4 VSS VSS VDD VDD DCODE4 sky130_fd_sc_hd__buf_2
-xin_code3 DELAY_CODE3 VSS VSS VDD VDD DCODE3 sky130_fd_sc_hd__buf_2
-xin_code2 DELAY_CODE2 VSS VSS VDD VDD DCODE2 sky130_fd_sc_hd__buf_2
-xin_code1 DELAY_CODE1 VSS VSS VDD VDD DCODE1 sky130_fd_sc_hd__buf_2
-xin_code0 DELAY_CODE0 VSS VSS VDD VDD DCODE0 sky130_fd_sc_hd__buf_2
+xin_load LOAD VSS VSS VDD VDD LOAD_CORE sky130_fd_sc_hd__buf_2
+
+* calibration controller
+* The controller runs as Verilator code through d_cosim, clocked from DONE
+* delayed past the output register. Its inputs enter through bridges with
+* 1 ps delays, and its outputs leave through bridges with 100 ps edges into
+* kit cells.
+xcal_clock DONE_CORE VSS VSS VDD VDD CAL_CLOCK sky130_fd_sc_hd__dlygate4sd3_1
+acal_inputs [CAL_CLOCK RST_N_CORE PD_CORE CAL_EN_CORE LOAD_CORE
++ LOAD_CODE5 LOAD_CODE4 LOAD_CODE3 LOAD_CODE2 LOAD_CODE1 LOAD_CODE0
++ DOUT5_CORE DOUT4_CORE DOUT3_CORE DOUT2_CORE DOUT1_CORE DOUT0_CORE FLAG_CORE FLAG_EARLY_CORE]
++ [cal_clock cal_rst_n cal_pd cal_cal_en cal_load
++ cal_load5 cal_load4 cal_load3 cal_load2 cal_load1 cal_load0
++ cal_dout5 cal_dout4 cal_dout3 cal_dout2 cal_dout1 cal_dout0 cal_flag cal_flag_early]
++ ostra_cal_input
+acal [cal_clock cal_rst_n cal_pd cal_cal_en cal_load
++ cal_load5 cal_load4 cal_load3 cal_load2 cal_load1 cal_load0
++ cal_dout5 cal_dout4 cal_dout3 cal_dout2 cal_dout1 cal_dout0 cal_flag cal_flag_early]
++ [cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_dither] ostra_cal_logic
+acal_outputs [cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_dither]
++ [CAL_CODE5 CAL_CODE4 CAL_CODE3 CAL_CODE2 CAL_CODE1 CAL_CODE0 CAL_DITHER] ostra_cal_output
+.model ostra_cal_input adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
+.model ostra_cal_logic d_cosim(simulation="$ROOT/build/cosim/ostra_cal.so" delay=1p)
+.model ostra_cal_output dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+* Repeat the controller's load multiplexer in kit cells. d_cosim starts its
+* outputs at 0 and does not evaluate at the operating point, so a run that
+* starts with LOAD high would otherwise begin at code 0 and need about 40 ns
+* for VBN to settle to the loaded code.
+xcal_mux5 CAL_CODE5 LOAD_CODE5 LOAD_CORE VSS VSS VDD VDD DCODE5 sky130_fd_sc_hd__mux2_1
+xcal_mux4 CAL_CODE4 LOAD_CODE4 LOAD_CORE VSS VSS VDD VDD DCODE4 sky130_fd_sc_hd__mux2_1
+xcal_mux3 CAL_CODE3 LOAD_CODE3 LOAD_CORE VSS VSS VDD VDD DCODE3 sky130_fd_sc_hd__mux2_1
+xcal_mux2 CAL_CODE2 LOAD_CODE2 LOAD_CORE VSS VSS VDD VDD DCODE2 sky130_fd_sc_hd__mux2_1
+xcal_mux1 CAL_CODE1 LOAD_CODE1 LOAD_CORE VSS VSS VDD VDD DCODE1 sky130_fd_sc_hd__mux2_1
+xcal_mux0 CAL_CODE0 LOAD_CODE0 LOAD_CORE VSS VSS VDD VDD DCODE0 sky130_fd_sc_hd__mux2_1
+xcal_dither CAL_DITHER VSS VSS VDD VDD DITHER_CORE sky130_fd_sc_hd__buf_2
 
 * output buffers
 xout_dout5 DOUT5_CORE VSS VSS VDD VDD DOUT5 sky130_fd_sc_hd__buf_2
@@ -57,6 +82,7 @@ cw_clk CLK_CORE VSS 15f
 cw_pd PD_CORE VSS 10f
 cw_rst_n RST_N_CORE VSS 10f
 cw_cal_en CAL_EN_CORE VSS 10f
+cw_load LOAD_CORE VSS 10f
 cw_dither_en DITHER_EN_CORE VSS 10f
 cw_dither DITHER_CORE VSS 10f
 

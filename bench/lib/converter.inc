@@ -1,8 +1,10 @@
 * Converter fixture
 
 * The including deck defines the sources stair (input in LSB), offset (LSB
-* added to it), clock_source, reset_source, pd_source, cal_en_source,
-* dither_en_source and dither_source. Stimulus buffers run from vdd_bench,
+* added to it), clock_source, reset_source, pd_source, cal_en_source and
+* dither_en_source. LOAD stays high, so the delay code is the one that the
+* code sources load, and the controller's LFSR gives the dither bit.
+* Stimulus buffers run from vdd_bench,
 * so the macro's VDD pin carries the macro's current alone. While the source
 * searching is high, the input comes from the source search (in LSB) instead
 * of the staircase, and PD and dither are held off.
@@ -31,25 +33,26 @@ xreset reset_source vss vss vdd_bench vdd_bench rst_n sky130_fd_sc_hd__buf_2
 xpd searching pd_source vss vss vdd_bench vdd_bench pd sky130_fd_sc_hd__and2b_2
 xcal_en cal_en_source vss vss vdd_bench vdd_bench cal_en sky130_fd_sc_hd__buf_2
 xdither_en searching dither_en_source vss vss vdd_bench vdd_bench dither_en sky130_fd_sc_hd__and2b_2
-xdither dither_source vss vss vdd_bench vdd_bench dither sky130_fd_sc_hd__buf_2
 
-* delay code, set by the search
+* delay code, set by the search and loaded
+vload load_source 0 {vdd}
+xload load_source vss vss vdd_bench vdd_bench load sky130_fd_sc_hd__buf_2
 vcode5 code_source5 0 0
 vcode4 code_source4 0 0
 vcode3 code_source3 0 0
 vcode2 code_source2 0 0
 vcode1 code_source1 0 0
 vcode0 code_source0 0 0
-xcode5 code_source5 vss vss vdd_bench vdd_bench delay_code5 sky130_fd_sc_hd__buf_2
-xcode4 code_source4 vss vss vdd_bench vdd_bench delay_code4 sky130_fd_sc_hd__buf_2
-xcode3 code_source3 vss vss vdd_bench vdd_bench delay_code3 sky130_fd_sc_hd__buf_2
-xcode2 code_source2 vss vss vdd_bench vdd_bench delay_code2 sky130_fd_sc_hd__buf_2
-xcode1 code_source1 vss vss vdd_bench vdd_bench delay_code1 sky130_fd_sc_hd__buf_2
-xcode0 code_source0 vss vss vdd_bench vdd_bench delay_code0 sky130_fd_sc_hd__buf_2
+xcode5 code_source5 vss vss vdd_bench vdd_bench load_code5 sky130_fd_sc_hd__buf_2
+xcode4 code_source4 vss vss vdd_bench vdd_bench load_code4 sky130_fd_sc_hd__buf_2
+xcode3 code_source3 vss vss vdd_bench vdd_bench load_code3 sky130_fd_sc_hd__buf_2
+xcode2 code_source2 vss vss vdd_bench vdd_bench load_code2 sky130_fd_sc_hd__buf_2
+xcode1 code_source1 vss vss vdd_bench vdd_bench load_code1 sky130_fd_sc_hd__buf_2
+xcode0 code_source0 vss vss vdd_bench vdd_bench load_code0 sky130_fd_sc_hd__buf_2
 
 * converter
-xadc vdd vss vref inp inn clk pd rst_n cal_en dither_en dither
-+ delay_code5 delay_code4 delay_code3 delay_code2 delay_code1 delay_code0
+xadc vdd vss vref inp inn clk pd rst_n cal_en dither_en
++ load load_code5 load_code4 load_code3 load_code2 load_code1 load_code0
 + dout5 dout4 dout3 dout2 dout1 dout0 done flag flag_early code5 code4 code3 code2 code1 code0
 + ostra_adc
 
