@@ -10,8 +10,8 @@ TRANSITIONS = (32, 16, 34)
 EDGES = {1: 32, 2: 16}
 
 
-def read_records(path):
-    """Conversions, transitions, window-edge trials and window edges written by the bench."""
+def parse_records(path):
+    """Conversions, transitions, window-edge trials and window edges, as far as the file holds them."""
     conversions, transitions, trials, edges = [], {}, [], {}
     try:
         with open(path) as handle:
@@ -36,7 +36,12 @@ def read_records(path):
                 raise ValueError(line)
         except ValueError as error:
             raise WaveformError(f"{path} line {number} is not a record: {line!r}") from error
+    return conversions, transitions, trials, edges
 
+
+def read_records(path):
+    """Conversions, transitions, window-edge trials and window edges written by the bench."""
+    conversions, transitions, trials, edges = parse_records(path)
     missing = [code for code in TRANSITIONS if code not in transitions]
     if missing:
         raise WaveformError(f"{path} lacks the transitions to codes {missing}")
