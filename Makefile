@@ -85,3 +85,12 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Draw the datasheet's plots into doc/ from a signoff run folder of
+# configuration ostra, for example
+# make datasheet-plots RUN=build/signoff/ostra LABEL=e9662da
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "usage: make datasheet-plots RUN=folder LABEL=commit"; exit 1; }
+	python3 scripts/datasheet_plots.py $(RUN) --run $(LABEL) --output doc
