@@ -23,6 +23,7 @@ DPI = 100
 CORNER_ORDER = ("tt", "ss", "ff")
 DELAY_LINE = re.compile(r"^code (\d+), delay (\S+) s, VBN (\S+) V$")
 DECISION_LINE = re.compile(r"^decision_1lsb_ps = (\S+)$")
+DRAWN_CELLS = ("comparator", "flag_latch", "delay_line")
 
 
 def corner_folders(run, bench):
@@ -84,6 +85,37 @@ def required(path):
     return path
 
 
+def extracted_cells(path):
+    """Drawn cells whose subcircuit in a run's cells.spice carries extracted wiring capacitors."""
+    extracted, cell = set(), None
+    with open(required(path)) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt" and len(fields) > 1:
+                cell = fields[1]
+            elif keyword == ".ends":
+                cell = None
+            elif cell in DRAWN_CELLS and keyword.startswith("c"):
+                extracted.add(cell)
+    return tuple(name for name in DRAWN_CELLS if name in extracted)
+
+
+def netlist_source(folders):
+    """Words that say which netlists the runs of a bench simulated."""
+    sources = {extracted_cells(folder / "cells.spice") for folder in folders}
+    if len(sources) > 1:
+        raise WaveformError(f"the corners of {folders[0].parent} simulated different netlists")
+    extracted = sources.pop()
+    if not extracted:
+        return "every cell from its schematic"
+    names = [name.replace("_", " ") for name in extracted]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"{listed} extracted, other cells from schematics"
+
+
 def read_delays(path):
     """Delay of every code and the decision time at 1 LSB, from a delay_step log."""
     delays, decision = {}, None
@@ -126,7 +158,7 @@ def code_error_points(records, waves, vdd):
 
 def output_timing(waves, vdd):
     """Least and greatest delay from CLK falling to DONE falling, and the least time
-    from the last DOUT change to DONE rising."""
+    from the last change of DOUT or FLAG to DONE rising."""
     clock_falls = edges(waves, "v(clk)", vdd, -1)
     done_falls = edges(waves, "v(done)", vdd, -1)
     done_rises = edges(waves, "v(done)", vdd, +1)
@@ -138,8 +170,9 @@ def output_timing(waves, vdd):
     if not falls:
         raise WaveformError("DONE never falls after CLK falls")
 
-    changes = np.concatenate([edges(waves, f"v(dout{bit})", vdd, direction)
-                              for bit in range(6) for direction in (+1, -1)])
+    outputs = [f"v(dout{bit})" for bit in range(6)] + ["v(flag)"]
+    changes = np.concatenate([edges(waves, name, vdd, direction)
+                              for name in outputs for direction in (+1, -1)])
     settled = []
     for rise in done_rises:
         earlier = done_falls[done_falls < rise]
@@ -149,7 +182,7 @@ def output_timing(waves, vdd):
         if len(before):
             settled.append(rise - before.max())
     if not settled:
-        raise WaveformError("no DOUT change lies between DONE falling and DONE rising")
+        raise WaveformError("no DOUT or FLAG change lies between DONE falling and DONE rising")
     return min(falls), max(falls), min(settled)
 
 
@@ -197,7 +230,9 @@ def plot_delays(run, label, output):
     axes.set_xlim(0, CODES - 1)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
-    axes.set_title(f"delay_step, {', '.join(names)}, run {label}", fontsize=9)
+    source = netlist_source(folders)
+    print(f"delay_step: {source}")
+    axes.set_title(f"delay_step, {', '.join(names)}, run {label}\n{source}", fontsize=9)
     figure.tight_layout()
     save(figure, output / "delay_step.png")
 
@@ -236,8 +271,10 @@ def plot_code_error(run, label, output, corners):
 
         timing = output_timing(waves, vdd)
         print(f"code_error {name}: DONE falls {timing[0] * 1e9:.3f} to {timing[1] * 1e9:.3f} ns after CLK,"
-              f" DOUT settles {timing[2] * 1e9:.3f} ns or more before DONE rises")
-    figure.suptitle(f"code_error, {', '.join(names)}, run {label}", fontsize=9)
+              f" DOUT and FLAG settle {timing[2] * 1e9:.3f} ns or more before DONE rises")
+    source = netlist_source(folders)
+    print(f"code_error: {source}")
+    figure.suptitle(f"code_error, {', '.join(names)}, run {label}\n{source}", fontsize=9)
     figure.tight_layout()
     save(figure, output / "code_error.png")
 
@@ -286,7 +323,9 @@ def plot_wakeup(run, label, output, corners, corner):
     axes.set_xlim(start * 1e9, stop * 1e9)
     axes.text(start * 1e9, 1.2, "DOUT ", ha="right", va="center", fontsize=8)
     axes.set_xlabel("time (ns)")
-    axes.set_title(f"wakeup, {corner_label(corner)}, run {label}", fontsize=9)
+    source = netlist_source([folder])
+    print(f"wakeup: {source}")
+    axes.set_title(f"wakeup, {corner_label(corner)}, run {label}\n{source}", fontsize=9)
     figure.tight_layout()
     save(figure, output / "wakeup.png")
 

@@ -4,8 +4,8 @@ import re
 import pytest
 
 import datasheet_plots
-from datasheet_plots import (code_error_points, corner_label, corner_vdd, output_timing, read_delays,
-                             wakeup_trace)
+from datasheet_plots import (code_error_points, corner_label, corner_vdd, netlist_source, output_timing,
+                             read_delays, wakeup_trace)
 from waves import WaveformError, read_wrdata
 import synthetic
 
@@ -21,6 +21,33 @@ def delay_log(path, codes=range(64), decision=True):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+SCHEMATIC_CELLS = """* cells
+.subckt comparator INP INN CLK OUTP OUTN RDY VDD VSS
+XMINP FN INP TAIL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2
+.ends
+.subckt cdac TOP VSS
+XC1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+C1 TOP VSS 1f
+.ends
+"""
+
+EXTRACTED_CELLS = SCHEMATIC_CELLS + """.subckt delay_line CLK VBN CLKD VDD VSS
+X0 FA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+C0 FA VSS 0.79f
+.ends
+.subckt flag_latch RDY CLKD READY LATE VDD VSS
+X0 LA RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+c5 LA VSS 0.3f
+.ends
+"""
+
+
+def cells(folder, text=EXTRACTED_CELLS):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(text)
+    return folder
 
 
 def code_error_records(path, offset):
@@ -74,6 +101,17 @@ def test_corner_folder_names():
         corner_label("ff_temp")
 
 
+def test_netlist_source(tmp_path):
+    extracted = [cells(tmp_path / corner) for corner in ("tt", "ss")]
+    assert netlist_source(extracted) == "flag latch and delay line extracted, other cells from schematics"
+    schematic = cells(tmp_path / "ff", SCHEMATIC_CELLS)
+    assert netlist_source([schematic]) == "every cell from its schematic"
+    with pytest.raises(WaveformError):
+        netlist_source(extracted + [schematic])
+    with pytest.raises(WaveformError):
+        netlist_source([tmp_path / "absent"])
+
+
 def test_code_errors_after_offset_removal(tmp_path):
     records = code_error_records(tmp_path / "code_error.txt", 0.5)
     inputs, errors = code_error_points(records, synthetic.converter(ramp()), synthetic.VDD)
@@ -107,13 +145,12 @@ def test_wakeup_from_the_release():
 def run_folder(tmp_path):
     run = tmp_path / "ostra"
     for corner in ("ff_temp_-20", "ff_temp_85"):
-        delay_log(run / "spec" / "delay_step" / corner / "run.log")
+        delay_log(cells(run / "spec" / "delay_step" / corner) / "run.log")
     for corner in ("tt", "ff"):
-        folder = run / "spec" / "code_error" / corner
+        folder = cells(run / "spec" / "code_error" / corner)
         code_error_records(folder / "code_error.txt", 0.0)
         synthetic.write(folder / "code_error.dat", synthetic.converter(ramp()))
-    folder = run / "spec" / "wakeup" / "tt"
-    folder.mkdir(parents=True)
+    folder = cells(run / "spec" / "wakeup" / "tt")
     synthetic.write(folder / "wakeup.dat", wakeup_waves()[0])
     output = tmp_path / "doc"
     output.mkdir()
@@ -134,10 +171,11 @@ def test_plots_of_a_run(tmp_path, capsys):
     wakeup = re.search(r"first good code after (\S+) ns", printed)
     assert float(wakeup[1]) == pytest.approx(84.0, abs=0.02)
     assert "largest error 2 LSB" in printed
+    assert "wakeup: flag latch and delay line extracted" in printed
 
 
 @pytest.mark.parametrize("missing", ["spec/code_error/ff/code_error.dat", "spec/wakeup/tt/wakeup.dat",
-                                     "spec/delay_step/ff_temp_85/run.log"])
+                                     "spec/delay_step/ff_temp_85/run.log", "spec/code_error/tt/cells.spice"])
 def test_missing_file_fails(tmp_path, capsys, missing):
     run, output = run_folder(tmp_path)
     (run / missing).unlink()
