@@ -1,0 +1,735 @@
+OSTRA datasheet
+===============
+
+Design
+------
+
+OSTRA is a 6-bit asynchronous successive-approximation ADC, built as a hard
+macro on SKY130 for the I and Q baseband of a low-IF receiver at 40 MS/s. It
+runs from a supply of 1.7 to 1.9 V over -20 to 85 C, takes a 1.0 V
+reference, and converts a differential input of 2 Vpp around a common mode
+of 0.9 V.
+
+The input is sampled on the top plates of a capacitor DAC, and five
+comparisons give the five upper bits. Each comparison starts when the one
+before it has ended, so the conversion runs at the comparator's own pace and
+not on a fast clock. The sixth bit comes from the comparator's decision
+time. A delay line, a half-width replica of the comparator's first stage and
+latch, starts with each comparison and races the comparator's ready signal
+in a flag latch. When the delayed clock wins, the comparison is flagged,
+which marks a residue within about 1 LSB of its threshold. On the last
+comparison the flag and the sign together split the residue into four codes.
+A flag on an earlier comparison ends that comparison with a defined
+decision, so a slow comparator can neither stall the conversion nor leave a
+sparkle code.
+
+The delay sets the width of the window in which a comparison is flagged. It
+comes from a 6-bit delay code through a bias DAC, and a higher code gives a
+longer delay and a narrower window. A calibration controller inside the
+macro counts the flags of the last comparison and steps the code until about
+half of the last decisions are flagged, which holds the window near 1 LSB
+over process, supply and temperature. A dither of half an LSB from the
+controller keeps a slowly moving input from biasing that count.
+
+The comparator, flag latch and delay line are drawn in Magic, and every
+whole-circuit bench simulates them from their extracted layouts. The
+calibration controller is synthesised and routed with the OpenROAD flow. The
+other analog blocks and the SAR logic are simulated from their schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V, ground
+   * - VREF
+     - analog in
+     - 1.0 V reference, decoupled inside the macro
+   * - INP, INN
+     - analog in
+     - Input, 0.9 V common mode, 2 Vpp differential
+   * - CLK
+     - in
+     - Sampling clock, 40 MHz. The converter samples on the falling edge.
+   * - PD
+     - in
+     - Power-down, active high. Gates CLK inside the macro. The first three
+       CLK falling edges after PD falls start no conversion.
+   * - RST_N
+     - in
+     - Reset, active low. Resets the SAR logic into tracking, sets the delay
+       code to 63, returns the dither LFSR to its seed and clears the
+       calibration window.
+   * - CAL_EN
+     - in
+     - Calibration enable. Low holds the delay code.
+   * - DITHER_EN
+     - in
+     - Dither enable
+   * - LOAD
+     - in
+     - Code load. While high, the delay code follows LOAD_CODE.
+   * - LOAD_CODE[5:0]
+     - in
+     - Delay code to load
+   * - DOUT[5:0]
+     - out
+     - Code, offset binary, valid at DONE rising
+   * - DONE
+     - out
+     - End of conversion. High while the converter tracks.
+   * - FLAG
+     - out
+     - Flag of the last comparison
+   * - FLAG_EARLY
+     - out
+     - High when any of comparisons 1 to 4 was flagged
+   * - CODE[5:0]
+     - out
+     - Delay code read back
+
+The delay code and the dither bit are not ports. The controller drives them
+inside the macro.
+
+Operation
+---------
+
+Conversion
+~~~~~~~~~~
+
+Drive CLK at 40 MHz. The benches use a duty cycle of 50%. The converter
+tracks the input while DONE is high and samples it on the falling edge of
+CLK. DONE then falls, the five comparisons run, and DONE rises once the code
+stands in the output register. The time from the sampling edge to DONE
+varies with the corner, and it grows a little when a comparison is flagged,
+because a flagged comparison holds the comparator for a short time before
+its sign is stored. The next sample needs a short tracking time after DONE
+rises. The conversion and this tracking must fit in one CLK period, and the
+``conversion_time`` row bounds their sum at 25 ns. The high phase of CLK does
+not shorten the conversion, because tracking lasts from DONE rising to the
+next falling edge of CLK.
+
+Output timing and code format
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Read DOUT[5:0], FLAG and FLAG_EARLY on the rising edge of DONE. They settle
+before DONE rises and hold until the output register loads the next code,
+just before the next rising edge of DONE. DONE is not synchronous with CLK,
+so if your logic runs on CLK, take the outputs on the next falling edge of
+CLK instead. The code then arrives one CLK period after its sample.
+
+The code is offset binary. With x = V(INP) - V(INN) and an LSB of 2 VREF/64,
+which is 31.25 mV at VREF = 1.0 V, the code is floor(x / LSB) + 32, held
+within 0 and 63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Differential input x
+     - Code
+     - DOUT[5:0]
+   * - Below -0.96875 V
+     - 0
+     - 000000
+   * - -31.25 mV up to 0 V
+     - 31
+     - 011111
+   * - 0 V up to 31.25 mV
+     - 32
+     - 100000
+   * - 0.96875 V or more
+     - 63
+     - 111111
+
+The converter has no offset trim. The benches find the offset of each run
+and remove it from their inputs before they judge a code. In the five
+mismatch samples of the CI run of commit e9662da the offset lay between
+-0.81 and +1.81 LSB, while at the three corners it was within 0.0625 LSB.
+
+FLAG is high when the last comparison was flagged, that is when its residue
+lay within the window of its threshold. FLAG_EARLY is high when any of the
+first four comparisons was flagged. The controller counts both, and you need
+them only to watch the calibration.
+
+Calibration with dither
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Hold CAL_EN and DITHER_EN high in normal use. The controller is clocked by
+DONE, delayed past the output register, so it changes the delay code and the
+dither bit only while the converter tracks.
+
+The controller counts the conversions of a window. A conversion with FLAG
+high counts as one flag, and as two when FLAG_EARLY is also high, because an
+early flag moves the last residue and hides a wide window. Conversions whose
+DOUT[5:2] are all zeros or all ones are not counted, because a large tone
+fills the outer codes unevenly. At the end of a window the code steps up by
+one when more than half of the counted conversions were flagged, and down by
+one when fewer were. It stops at 0 and at 63. A window in which DOUT[5:2]
+took fewer than eight distinct values does not step, so a DC or idle input
+leaves the code where it is. CODE[5:0] reads the code back at any time.
+
+The dither bit comes from an LFSR in the controller, which advances on every
+controller clock while PD is low. With DITHER_EN high, the SAR logic applies
+the bit at the next sampling edge, and a set bit shifts that conversion's
+residue by half an LSB. The shift spreads the residues over the flag band, so
+that the flag rate does not depend on where a slowly moving input sits. The
+shift stays in the code, and the SNDR rows are given with the dither on.
+
+With CAL_EN low the code holds, and LOAD still works.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+Raise PD to stop converting. A conversion under way finishes and DONE rises,
+the bias then turns off, the clock stops at the pin, and the DAC drivers
+rest at defined levels. While PD is high, DONE stays high and DOUT keeps the
+last code. You may leave CLK running, as the ``powerdown_current`` row
+does. The controller neither counts, steps nor shifts
+in power-down, so the delay code survives it.
+
+Lower PD to wake the converter. The first three falling edges of CLK after PD
+falls start no conversion, so that the delay bias settles, and the fourth
+samples. The ``wakeup`` row bounds the time from PD falling to the first
+valid code, and ``wakeup_code_error`` checks every code after the release.
+You need no reset and no code load after a power-down.
+
+Code load after a supply cycle and reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay code lives in registers, so a supply cycle loses it. Hold RST_N
+low while the supply comes up, then release it. The converter samples on the
+first falling edge of CLK after RST_N rises. Reset sets the delay code to
+63, the longest delay and the narrowest window, because a middle code could
+leave the window several LSB wide at ss and the first codes off by 2 LSB.
+From code 63 the controller steps down by one code a window until the flag
+count balances.
+
+To start at the calibrated code instead, read CODE[5:0] before the supply
+goes down and keep it outside the macro. After the reset, drive LOAD_CODE
+with it and hold LOAD high for at least two conversions. While LOAD is high
+the delay code follows LOAD_CODE at once, and the code register takes it on
+every controller clock, which follows each rising edge of DONE. The register
+keeps the code only if one such clock came before LOAD fell, hence the
+second conversion. Lower LOAD, and the controller goes on from the loaded
+code. The calibrated code moves with temperature by several codes between
+-20 and 85 C, so a stored code is a starting point, and CAL_EN should stay
+high.
+
+A low RST_N during operation forces tracking at once, clears the output
+register and restarts the calibration from code 63, so use it only to
+restart the converter.
+
+Timing
+------
+
+The measured relations below are filled from the final CI run. Each names the
+bench figure or the plot run that gives it. The conversion bench runs every
+corner at -20 and 85 C, and its cells give the worse of the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Relation
+     - Limit
+     - tt
+     - ss
+     - ff
+     - From
+   * - CLK falling to DONE falling
+     -
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - ``make datasheet-plots``, from ``code_error``
+   * - CLK falling to DONE rising
+     -
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - ``conversion.clk_to_done_ns``
+   * - Tracking needed after DONE rising
+     -
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - ``conversion.tracking_ns``
+   * - CLK falling to the end of tracking
+     - at most 25 ns
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - ``conversion.conv_time_ns``
+   * - DOUT and FLAG settled before DONE rising
+     -
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - ``make datasheet-plots``, from ``code_error``
+   * - PD falling to the first valid code
+     - at most 200 ns
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - ``wakeup.wakeup_ns``
+
+The sequencing rules hold by design and are checked by the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Relation
+     - Rule
+   * - DOUT, FLAG and FLAG_EARLY after DONE rising
+     - Held until the next conversion loads the output register, before its
+       DONE rises
+   * - Delay code, CODE[5:0] and dither bit
+     - Change after DONE rises, while the converter tracks
+   * - PD falling to the first sample
+     - The fourth falling edge of CLK (``sar_logic_wake_up``)
+   * - PD rising during a conversion
+     - The conversion finishes, and the bias turns off after DONE rises
+       (``sar_logic_bias_order``)
+   * - RST_N rising to the first sample
+     - The first falling edge of CLK
+   * - LOAD high
+     - Over at least two rising edges of DONE, so that a controller clock
+       comes before LOAD falls
+
+Results
+-------
+
+Every row of the sign-off configuration is listed with its figure and its
+limit. The cells are filled from the final CI run, and a corner that a row
+does not run reads "not run". Margin is the distance of the worst corner
+from the limit.
+
+The conversion rows are simulated on transistors, with the drawn cells
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 14 9 9 9 11
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+   * - conversion_time at -20 C
+     - ``conversion.conv_time_ns``
+     - at most 25 ns
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - conversion_time at 85 C
+     - ``conversion.conv_time_ns``
+     - at most 25 ns
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - conversion_time_50msps at -20 C (stretch)
+     - ``conversion.conv_time_ns``
+     - at most 20 ns
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - conversion_time_50msps at 85 C (stretch)
+     - ``conversion.conv_time_ns``
+     - at most 20 ns
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - code_error
+     - ``code_error.max_error_lsb``
+     - at most 1 LSB
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - window_edge_decisions
+     - ``code_error.edge_decision_errors``
+     - 0
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - function_typical
+     - ``function.bad_conversions``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - function
+     - ``function.bad_conversions``
+     - 0
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - function_mismatch, worst of 5 samples
+     - ``function.bad_conversions``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - delay_step at -20 C
+     - ``delay_step.step_per_tau``
+     - at most 0.4
+     - not run
+     - not run
+     - (CI run)
+     - (CI run)
+   * - delay_step at 85 C
+     - ``delay_step.step_per_tau``
+     - at most 0.4
+     - not run
+     - not run
+     - (CI run)
+     - (CI run)
+
+The calibration and dynamic performance rows run the real-number model with
+each corner's block parameters, and ``model_agreement`` compares the model's
+codes with those of the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 14 9 9 9 11
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+   * - flag_rate at -20 C
+     - ``model.flag_rate_pct``
+     - 40 to 60%
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - flag_rate at 85 C
+     - ``model.flag_rate_pct``
+     - 40 to 60%
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - sndr at -20 C
+     - ``model.sndr_db``
+     - at least 32 dB
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - sndr at 85 C
+     - ``model.sndr_db``
+     - at least 32 dB
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - sndr_mismatch, worst of 5 samples
+     - ``model.sndr_db``
+     - at least 32 dB
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sndr_stretch at -20 C (stretch)
+     - ``model.sndr_db``
+     - at least 34 dB
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - sndr_stretch at 85 C (stretch)
+     - ``model.sndr_db``
+     - at least 34 dB
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - model_agreement
+     - ``agreement.max_code_difference_lsb``
+     - at most 1 LSB
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+
+The power-down and power rows are simulated on transistors, with the drawn
+cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 14 9 9 9 11
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+   * - wakeup
+     - ``wakeup.wakeup_ns``
+     - at most 200 ns
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - wakeup_code_error
+     - ``wakeup.error_after_release_lsb``
+     - at most 1 LSB
+     - (CI run)
+     - (CI run)
+     - (CI run)
+     - (CI run)
+   * - powerdown_current
+     - ``powerdown.pd_current_ua``
+     - at most 2 uA
+     - not run
+     - not run
+     - (CI run)
+     - (CI run)
+   * - active_power
+     - ``power.active_power_mw``
+     - at most 0.8 mW
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+
+The calibration controller's rows come from logic simulation and from the
+OpenROAD flow. They have no analog corner, and the flow reports its own slow
+and fast corners, so their figures stand under tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 14 9 9 9 11
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+   * - logic_bench
+     - ``logic.failures``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - logic_reset
+     - ``logic.unknown_outputs_after_reset``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - flow_violations
+     - ``flow.route_violations``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - flow_setup_slow
+     - ``flow.setup_slack_slow_ns``
+     - at least 0 ns
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - flow_hold_slow
+     - ``flow.hold_slack_slow_ns``
+     - at least 0 ns
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - flow_setup_fast
+     - ``flow.setup_slack_fast_ns``
+     - at least 0 ns
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - flow_hold_fast
+     - ``flow.hold_slack_fast_ns``
+     - at least 0 ns
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+
+The SAR logic's own rows simulate its schematic alone, driven by a stand-in
+comparator timed for the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 14 9 9 9 11
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+   * - sar_logic_codes
+     - ``sar_sequence.wrong_codes``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sar_logic_equal_controls
+     - ``sar_sequence.equal_controls``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sar_logic_complements
+     - ``sar_sequence.complement_errors``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sar_logic_reset
+     - ``sar_sequence.reset_errors``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sar_logic_power_down
+     - ``sar_sequence.powerdown_conversions``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sar_logic_bias_order
+     - ``sar_sequence.pd_bias_early``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sar_logic_wake_up
+     - ``sar_sequence.swallowed_conversions``
+     - 0
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sar_logic_cycle
+     - ``sar_sequence.logic_ns``
+     - at most 0.7 ns
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+   * - sar_logic_transistors
+     - ``sar_sequence.sar_logic_transistors``
+     - at most 400
+     - (CI run)
+     - not run
+     - not run
+     - (CI run)
+
+Plots
+-----
+
+``make datasheet-plots RUN=build/signoff/ostra LABEL=commit`` draws the
+transistor plots into ``doc/`` from the run folder that ``signoff run``
+leaves. Each plot's title names its bench, its corners, the run and the
+drawn cells that the run simulated extracted. The same command prints the
+DONE and DOUT times of the timing table.
+
+.. figure:: delay_step.png
+
+   Delay of the delay line against the delay code at ff, -20 and 85 C, with
+   the comparator's decision time at a residue of 1 LSB dashed. The code
+   where a curve crosses its dashed line is the code that sets a window of
+   1 LSB. From the ``delay_step`` bench in the CI run of commit (CI run), on
+   transistors, with the comparator, flag latch and delay line from their
+   extracted layouts (capacitance only) and the bias DAC from its schematic.
+
+.. figure:: code_error.png
+
+   Code error after offset removal against the input, near the transitions
+   to codes 32, 16 and 34, at tt, ss and ff. The grey band is the
+   ``code_error`` row's limit of 1 LSB. The points are the conversions of
+   the bisections and the fine ramps of the ``code_error`` bench in the CI
+   run of commit (CI run), on transistors, with the comparator, flag latch
+   and delay line from their extracted layouts (capacitance only) and the
+   other blocks from their schematics.
+
+.. figure:: wakeup.png
+
+   PD, CLK and DONE at the pins around the release from power-down that
+   took longest at tt, with the code of each conversion at its DONE. From
+   the ``wakeup`` bench in the CI run of commit (CI run), on transistors,
+   with the comparator, flag latch and delay line from their extracted
+   layouts (capacitance only) and the other blocks from their schematics.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of a -1 dBFS tone with the dither on, from the real-number model
+   with the tt block parameters in the ``model`` bench, run of commit
+   (CI run). Model, not transistors.
+
+.. figure:: model_calibration.png
+
+   Delay code against conversion as the controller converges from code 0
+   and from code 63, from the real-number model with the tt block parameters
+   in the ``model`` bench, run of commit (CI run). Model, not transistors.
+
+.. figure:: ostra_cal_layout.png
+
+   The calibration controller as routed by the OpenROAD flow in the ``flow``
+   bench, run of commit (CI run). Routed layout.
+
+.. figure:: comparator.png
+
+   The comparator, drawn by ``layout/comparator.tcl`` and rendered by
+   ``make layout-images`` in commit c3ab4c6. Drawn layout. The benches
+   simulate its extracted netlist (capacitance only).
+
+.. figure:: flag_latch.png
+
+   The flag latch, drawn by ``layout/flag_latch.tcl`` and rendered by
+   ``make layout-images`` in commit 774656e. Drawn layout. The benches
+   simulate its extracted netlist (capacitance only).
+
+.. figure:: delay_line.png
+
+   The delay line, drawn by ``layout/delay_line.tcl`` and rendered by
+   ``make layout-images`` in commit abeee11. Drawn layout. The benches
+   simulate its extracted netlist (capacitance only).
