@@ -692,3 +692,13 @@ slower than the delay line expects and the calibrated code rises to 52, and
 at ss with 1.9 V it falls to 7. Mismatch can then drive a search or the
 calibration loop to an end of the code. A bias that follows VDD, or a wider
 code span, is needed, and the case stands in ``signoff/pending``.
+
+Datasheet
+---------
+
+**Older code error records lack the window edges.** The ``code_error``
+bench of the CI run of commit aacf7aa wrote no window-edge trials, which
+``scripts/code_error_report.py`` requires, so the plot script would have
+refused that run. The record parser is now split from the report's
+completeness checks, and the plots require only the conversion records and
+the transition to code 32, which gives the offset.

@@ -1,6 +1,7 @@
 """Datasheet plots"""
 
 import argparse
+import io
 import pathlib
 import re
 import sys
@@ -201,16 +202,18 @@ def wakeup_trace(waves, vdd):
     return conversions, asserts, releases, times
 
 
-def save(figure, path):
-    figure.savefig(path, dpi=DPI)
+def render(figure, name):
+    """PNG bytes of a figure, refused when larger than a datasheet image may be."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
-    size = path.stat().st_size
-    if size > LARGEST_IMAGE:
-        raise WaveformError(f"{path} has {size} bytes, over {LARGEST_IMAGE}")
-    print(f"wrote {path} ({size} bytes)")
+    image = buffer.getvalue()
+    if len(image) > LARGEST_IMAGE:
+        raise WaveformError(f"{name} would have {len(image)} bytes, over {LARGEST_IMAGE}")
+    return image
 
 
-def plot_delays(run, label, output):
+def plot_delays(run, label):
     folders = corner_folders(run, "delay_step")
     figure, axes = plt.subplots(figsize=(6, 3.6))
     names = []
@@ -234,10 +237,10 @@ def plot_delays(run, label, output):
     print(f"delay_step: {source}")
     axes.set_title(f"delay_step, {', '.join(names)}, run {label}\n{source}", fontsize=9)
     figure.tight_layout()
-    save(figure, output / "delay_step.png")
+    return render(figure, "delay_step.png")
 
 
-def plot_code_error(run, label, output, corners):
+def plot_code_error(run, label, corners):
     folders = corner_folders(run, "code_error")
     thresholds = [code - 32 for code in TRANSITIONS]
     figure, grid = plt.subplots(len(folders), len(thresholds), figsize=(7, 1.4 + 1.3 * len(folders)),
@@ -276,10 +279,10 @@ def plot_code_error(run, label, output, corners):
     print(f"code_error: {source}")
     figure.suptitle(f"code_error, {', '.join(names)}, run {label}\n{source}", fontsize=9)
     figure.tight_layout()
-    save(figure, output / "code_error.png")
+    return render(figure, "code_error.png")
 
 
-def plot_wakeup(run, label, output, corners, corner):
+def plot_wakeup(run, label, corners, corner):
     folders = [folder for folder in corner_folders(run, "wakeup") if folder.name == corner]
     if not folders:
         raise WaveformError(f"{pathlib.Path(run) / 'spec' / 'wakeup' / corner} is missing")
@@ -327,7 +330,7 @@ def plot_wakeup(run, label, output, corners, corner):
     print(f"wakeup: {source}")
     axes.set_title(f"wakeup, {corner_label(corner)}, run {label}\n{source}", fontsize=9)
     figure.tight_layout()
-    save(figure, output / "wakeup.png")
+    return render(figure, "wakeup.png")
 
 
 def make_plots(arguments):
@@ -335,9 +338,16 @@ def make_plots(arguments):
     if not output.is_dir():
         raise WaveformError(f"output folder {output} is missing")
     corners = read_corners(arguments.limits)
-    plot_delays(arguments.folder, arguments.run, output)
-    plot_code_error(arguments.folder, arguments.run, output, corners)
-    plot_wakeup(arguments.folder, arguments.run, output, corners, arguments.wakeup_corner)
+    images = {
+        "delay_step.png": plot_delays(arguments.folder, arguments.run),
+        "code_error.png": plot_code_error(arguments.folder, arguments.run, corners),
+        "wakeup.png": plot_wakeup(arguments.folder, arguments.run, corners, arguments.wakeup_corner),
+    }
+
+    # write only once every plot is made
+    for name, image in images.items():
+        (output / name).write_bytes(image)
+        print(f"wrote {output / name} ({len(image)} bytes)")
 
 
 def main(argv=None):

@@ -181,6 +181,7 @@ def test_missing_file_fails(tmp_path, capsys, missing):
     (run / missing).unlink()
     assert datasheet_plots.main(arguments(run, output)) == 1
     assert f"error: {run / missing} is missing" in capsys.readouterr().out
+    assert not list(output.iterdir())
 
 
 def test_missing_bench_fails(tmp_path, capsys):
