@@ -121,9 +121,14 @@ Output timing and code format
 
 Read DOUT[5:0], FLAG and FLAG_EARLY on the rising edge of DONE. They settle
 before DONE rises and hold until the output register loads the next code,
-just before the next rising edge of DONE. DONE is not synchronous with CLK,
-so if your logic runs on CLK, take the outputs on the next falling edge of
-CLK instead. The code then arrives one CLK period after its sample.
+just before the next rising edge of DONE. They lead DONE only by a few
+hundred picoseconds. In the CI run of commit aacf7aa, with every cell from
+its schematic, DOUT and FLAG settled 0.26 to 0.29 ns before DONE rose at the
+three corners. If you clock a register with DONE, keep its setup time and
+the skew between the DOUT and DONE routes within that lead, or delay DONE.
+DONE is not synchronous with CLK, so if your logic runs on CLK, take the
+outputs on the next falling edge of CLK instead. The code then arrives one
+CLK period after its sample.
 
 The code is offset binary. With x = V(INP) - V(INN) and an LSB of 2 VREF/64,
 which is 31.25 mV at VREF = 1.0 V, the code is floor(x / LSB) + 32, held
