@@ -85,3 +85,10 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Calibration controller
+.PHONY: logic flow cal-layout-image
+
+# Run the controller's logic bench and reset test in Icarus.
+logic:
+	bash scripts/logic_bench.sh
