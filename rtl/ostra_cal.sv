@@ -15,22 +15,29 @@ module ostra_cal (
   output logic       dither
 );
 
-  // Windows of 64 conversions walk the code from its reset value of 63 to
-  // 16, the lowest code that a corner settles at, in about 3,000
-  // conversions, which leaves room within 5,000 for windows that do not
-  // step. The first step against the one before shows that the code has
-  // reached its settled value, and the window then grows to 256. The flag
-  // count's spread against one code step falls by half, so the code
-  // toggles between two neighbours instead of wandering over four or five,
-  // as windows of 64 alone did on the model's first hand-written parameters.
-  // Reset and LOAD return to short windows.
+  // Windows of 64 conversions walk the code over the 47 steps from its reset
+  // value of 63 to 16, the lowest code planned for a corner, in about 3,000
+  // conversions, and over the whole range in about 4,000. The first step
+  // against the one before shows that the code has reached its settled
+  // value, and the window then grows to 256, which halves the flag count's
+  // spread against one code step. In the logic bench's convergence runs
+  // lengthened to 40,000 conversions, on the model with its first
+  // hand-written parameters, windows of 64 alone spread the settled code
+  // over six or seven codes and kept it within one code of its median for
+  // 86 to 93% of conversions. The longer window narrowed that to four codes
+  // and 95 to 99%. Reset and LOAD return to short windows.
   localparam int SHORT_WINDOW = 64;
   localparam int LONG_WINDOW = 256;
   localparam int COUNT_BITS = $clog2(LONG_WINDOW);
   localparam int BALANCE_BITS = $clog2(3 * LONG_WINDOW) + 2;
   localparam logic [15:0] SEED = 16'hACE1;
 
+  logic [3:0]  coarse;
+  logic        last_flag;
+  logic        early_flag;
+  logic        valid;
   logic [5:0]  code;
+  logic [5:0]  code_inverted;
   logic [15:0] lfsr;
   logic [COUNT_BITS-1:0] conversions;
   logic signed [BALANCE_BITS-1:0] balance;
@@ -46,15 +53,34 @@ module ostra_cal (
   logic [4:0] distinct;
   logic window_end;
 
-  // Weigh this conversion
+  // Register the conversion
+  // The clock follows DONE by little more than the output register's delay,
+  // so the inputs go straight into registers and are counted on the next
+  // clock. CAL_EN and LOAD are registered with them, so a conversion counts
+  // only if it was made while calibration ran.
+  always_ff @(posedge clock or negedge rst_n) begin
+    if (!rst_n) begin
+      coarse <= '0;
+      last_flag <= 1'b0;
+      early_flag <= 1'b0;
+      valid <= 1'b0;
+    end else if (!pd) begin
+      coarse <= dout[5:2];
+      last_flag <= flag;
+      early_flag <= flag_early;
+      valid <= cal_en && !load;
+    end
+  end
+
+  // Weigh the registered conversion
   // A counted conversion adds twice its flag weight less one, so the balance
   // is positive exactly when more than half of the counted conversions were
   // flagged.
-  assign coarse_edge = (dout[5:2] == 4'b0000) || (dout[5:2] == 4'b1111);
-  assign weight = flag ? (flag_early ? 2'd2 : 2'd1) : 2'd0;
+  assign coarse_edge = (coarse == 4'b0000) || (coarse == 4'b1111);
+  assign weight = last_flag ? (early_flag ? 2'd2 : 2'd1) : 2'd0;
   assign balance_next = coarse_edge ? balance
                                     : balance + $signed({{(BALANCE_BITS - 3){1'b0}}, weight, 1'b0}) - 1;
-  assign seen_next = seen | (16'd1 << dout[5:2]);
+  assign seen_next = seen | (16'd1 << coarse);
   assign window_end = conversions == (settled ? COUNT_BITS'(LONG_WINDOW - 1) : COUNT_BITS'(SHORT_WINDOW - 1));
 
   // Count the values seen
@@ -64,10 +90,16 @@ module ostra_cal (
       distinct = distinct + 5'(seen_next[i]);
   end
 
+  // Keep the code inverted
+  // Its reset value of 63 then comes from reset flip-flops, whose clock to
+  // output delay at the slow corner is half that of the kit's set
+  // flip-flops, which leaves the delay code's output within its budget.
+  assign code = ~code_inverted;
+
   // Step the code
   always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) begin
-      code <= 6'd63;
+      code_inverted <= 6'd0;
       stepped <= 1'b0;
       last_step_up <= 1'b0;
       settled <= 1'b0;
@@ -75,27 +107,27 @@ module ostra_cal (
       balance <= '0;
       seen <= '0;
     end else if (load) begin
-      code <= load_code;
+      code_inverted <= ~load_code;
       stepped <= 1'b0;
       settled <= 1'b0;
       conversions <= '0;
       balance <= '0;
       seen <= '0;
     end else if (!pd) begin
-      if (!cal_en) begin
+      if (!valid) begin
         conversions <= '0;
         balance <= '0;
         seen <= '0;
       end else if (window_end) begin
         if (distinct >= 5'd8) begin
           if (balance_next > 0 && code != 6'd63) begin
-            code <= code + 6'd1;
+            code_inverted <= ~(code + 6'd1);
             stepped <= 1'b1;
             last_step_up <= 1'b1;
             if (stepped && !last_step_up)
               settled <= 1'b1;
           end else if (balance_next < 0 && code != 6'd0) begin
-            code <= code - 6'd1;
+            code_inverted <= ~(code - 6'd1);
             stepped <= 1'b1;
             last_step_up <= 1'b0;
             if (stepped && last_step_up)
