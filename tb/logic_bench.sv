@@ -105,6 +105,8 @@ module logic_bench;
       dither_mismatches++;
   end
 
+  logic [5:0] window_start;
+
   // Clock the controller once
   task automatic conversion(input logic [5:0] code, input logic last_flag, input logic early_flag);
     dout = code;
@@ -114,6 +116,15 @@ module logic_bench;
     #(PERIOD_NS / 2.0) clock = 1'b0;
   endtask
 
+  // Count the last conversion without adding one
+  // The controller counts each conversion on the clock after it, so the bench
+  // gives one more clock with CAL_EN low, whose own conversion is not counted.
+  task automatic end_window();
+    cal_en = 1'b0;
+    conversion(6'd2, 1'b0, 1'b0);
+    cal_en = 1'b1;
+  endtask
+
   // Feed one window of conversions
   // The counted conversions come first, their coarse bits cycling through
   // values 1 to values. The rest carry coarse bits 0000 and 1111.
@@ -121,6 +132,7 @@ module logic_bench;
                              input int excluded_flags, input int values);
     logic [5:0] code;
     logic last_flag, early_flag;
+    window_start = delay_code;
     for (int i = 0; i < WINDOW; i++) begin
       if (i < counted) begin
         code = {4'(1 + i % values), 2'(i)};
@@ -133,6 +145,7 @@ module logic_bench;
       end
       conversion(code, last_flag, early_flag);
     end
+    end_window();
   endtask
 
   // Load a code and release the load
@@ -174,7 +187,7 @@ module logic_bench;
   // Sample every output about reset
   task automatic reset_samples();
     #1 sample_outputs("1 ns into reset, before any clock");
-    #25 sample_outputs("26 ns into reset, after a clock and a CLK fall");
+    #25 sample_outputs("26 ns into reset, CLK running");
     #6 sample_outputs("2 ns after release, before the model's DONE");
     @(posedge macro_clock);
     #1 sample_outputs("after the first clock of the model's controller");
@@ -201,29 +214,32 @@ module logic_bench;
     // Step up on a majority of flags
     load_and_release(6'd32);
     feed_window(64, 33, 0, 0, 14);
-    check("step_up_majority", delay_code == 6'd33, $sformatf("33 of 64 flagged, code 32 to %0d", delay_code));
+    check("step_up_majority", delay_code == 6'd33, $sformatf("33 of 64 flagged, code %0d to %0d", window_start, delay_code));
 
     // Step down on a minority of flags
     load_and_release(6'd32);
     feed_window(64, 31, 0, 0, 14);
-    check("step_down_minority", delay_code == 6'd31, $sformatf("31 of 64 flagged, code 32 to %0d", delay_code));
+    check("step_down_minority", delay_code == 6'd31, $sformatf("31 of 64 flagged, code %0d to %0d", window_start, delay_code));
 
     // Hold on exactly half
     load_and_release(6'd32);
     feed_window(64, 32, 0, 0, 14);
-    check("hold_half", delay_code == 6'd32, $sformatf("32 of 64 flagged, code 32 to %0d", delay_code));
+    check("hold_half", delay_code == 6'd32, $sformatf("32 of 64 flagged, code %0d to %0d", window_start, delay_code));
 
     // Keep short windows while the steps go one way
+    previous_code = delay_code;
     feed_window(64, 40, 0, 0, 14);
     feed_window(64, 40, 0, 0, 14);
-    check("short_windows_one_way", delay_code == 6'd34, $sformatf("two flagged windows, code 32 to %0d", delay_code));
+    check("short_windows_one_way", delay_code == 6'd34,
+          $sformatf("two flagged windows, code %0d to %0d", previous_code, delay_code));
 
     // Lengthen the window once the step turns
     feed_window(64, 20, 0, 0, 14);
     for (int i = 0; i < LONG_WINDOW - 1; i++)
       conversion({4'(1 + i % 14), 2'd1}, 1'b1, 1'b0);
-    previous_code = delay_code;
     conversion(6'd5, 1'b1, 1'b0);
+    previous_code = delay_code;
+    end_window();
     check("long_window_after_turn", previous_code == 6'd33 && delay_code == 6'd34,
           $sformatf("after a step down, code %0d at 255 flagged conversions, %0d at 256", previous_code, delay_code));
 
@@ -247,39 +263,41 @@ module logic_bench;
     load_and_release(6'd32);
     feed_window(32, 16, 0, 32, 14);
     check("exclude_flagged_ends", delay_code == 6'd32,
-          $sformatf("16 of 32 counted flagged, 32 flagged ends left out, code 32 to %0d", delay_code));
+          $sformatf("16 of 32 counted flagged, 32 flagged ends left out, code %0d to %0d", window_start, delay_code));
 
     // Leave out unflagged coarse codes 0000 and 1111
     feed_window(32, 17, 0, 0, 14);
     check("exclude_unflagged_ends", delay_code == 6'd33,
-          $sformatf("17 of 32 counted flagged, 32 unflagged ends left out, code 32 to %0d", delay_code));
+          $sformatf("17 of 32 counted flagged, 32 unflagged ends left out, code %0d to %0d", window_start, delay_code));
 
     // Hold with seven coarse values
     load_and_release(6'd32);
     feed_window(64, 64, 0, 0, 7);
-    check("hold_seven_values", delay_code == 6'd32, $sformatf("all flagged over 7 values, code 32 to %0d", delay_code));
+    check("hold_seven_values", delay_code == 6'd32, $sformatf("all flagged over 7 values, code %0d to %0d", window_start, delay_code));
 
     // Step with eight coarse values
     feed_window(64, 64, 0, 0, 8);
-    check("step_eight_values", delay_code == 6'd33, $sformatf("all flagged over 8 values, code 32 to %0d", delay_code));
+    check("step_eight_values", delay_code == 6'd33, $sformatf("all flagged over 8 values, code %0d to %0d", window_start, delay_code));
 
     // Count FLAG with FLAG_EARLY twice
     load_and_release(6'd32);
     feed_window(64, 0, 22, 0, 14);
     check("double_count_up", delay_code == 6'd33,
-          $sformatf("22 of 64 flagged with FLAG_EARLY, code 32 to %0d", delay_code));
+          $sformatf("22 of 64 flagged with FLAG_EARLY, code %0d to %0d", window_start, delay_code));
     feed_window(64, 0, 16, 0, 14);
     check("double_count_half", delay_code == 6'd33,
-          $sformatf("16 of 64 flagged with FLAG_EARLY, code 33 to %0d", delay_code));
+          $sformatf("16 of 64 flagged with FLAG_EARLY, code %0d to %0d", window_start, delay_code));
     feed_window(64, 1, 16, 0, 14);
     check("double_count_above_half", delay_code == 6'd34,
-          $sformatf("1 flagged and 16 with FLAG_EARLY of 64, code 33 to %0d", delay_code));
+          $sformatf("1 flagged and 16 with FLAG_EARLY of 64, code %0d to %0d", window_start, delay_code));
 
     // Count FLAG_EARLY alone as no flag
+    window_start = delay_code;
     for (int i = 0; i < WINDOW; i++)
       conversion({4'(1 + i % 14), 2'd1}, 1'b0, i < 48);
+    end_window();
     check("early_alone_not_counted", delay_code == 6'd33,
-          $sformatf("48 of 64 with FLAG_EARLY alone, code 34 to %0d", delay_code));
+          $sformatf("48 of 64 with FLAG_EARLY alone, code %0d to %0d", window_start, delay_code));
 
     // Hold DC inputs
     // Sixteen levels over one 4 LSB period about mid-scale and four across
@@ -315,7 +333,7 @@ module logic_bench;
           $sformatf("3 windows all flagged, code 32 to %0d, %0d dither changes", delay_code, dither_changes));
     cal_en = 1'b1;
     feed_window(64, 64, 0, 0, 14);
-    check("cal_en_high_steps", delay_code == 6'd33, $sformatf("all flagged after release, code 32 to %0d", delay_code));
+    check("cal_en_high_steps", delay_code == 6'd33, $sformatf("all flagged after release, code %0d to %0d", window_start, delay_code));
 
     // Hold the code, the count and the dither sequence in power-down
     load_and_release(6'd32);
@@ -334,8 +352,9 @@ module logic_bench;
           $sformatf("192 clocks in power-down, code 32 to %0d, %0d changes", delay_code, dither_changes));
     for (int i = 20; i < WINDOW - 1; i++)
       conversion({4'(1 + i % 14), 2'd1}, 1'b1, 1'b0);
-    previous_code = delay_code;
     conversion(6'd5, 1'b1, 1'b0);
+    previous_code = delay_code;
+    end_window();
     check("pd_holds_count", previous_code == 6'd32 && delay_code == 6'd33,
           $sformatf("window resumed after power-down, code %0d at 63 conversions, %0d at 64", previous_code, delay_code));
 
@@ -370,8 +389,9 @@ module logic_bench;
     #(PERIOD_NS - 9.0);
     for (int i = 0; i < WINDOW - 1; i++)
       conversion({4'(1 + i % 14), 2'd1}, 1'b0, 1'b0);
-    previous_code = delay_code;
     conversion(6'd5, 1'b0, 1'b0);
+    previous_code = delay_code;
+    end_window();
     check("reset_clears_window", previous_code == 6'd63 && delay_code == 6'd62,
           $sformatf("code %0d at 63 conversions, %0d at 64", previous_code, delay_code));
 
@@ -479,15 +499,15 @@ module logic_bench;
     converting = 1'b0;
 
     // Find where the code settled
-    // The settled code is the median of the last 1000 conversions, and the
+    // The settled code is the median of the second half of the run, and the
     // loop has converged at the first conversion within one code of it.
     for (int i = 0; i < 64; i++)
       histogram[i] = 0;
-    for (int i = conversions - 1000; i < conversions; i++)
+    for (int i = conversions / 2; i < conversions; i++)
       histogram[codes[i]]++;
     count = 0;
     settled_code = 0;
-    while (count + histogram[settled_code] < 500) begin
+    while (count + histogram[settled_code] < (conversions - conversions / 2) / 2) begin
       count += histogram[settled_code];
       settled_code++;
     end
