@@ -92,3 +92,14 @@ clean:
 # Run the controller's logic bench and reset test in Icarus.
 logic:
 	bash scripts/logic_bench.sh
+
+# Run the controller through the OpenROAD flow and print its figures.
+flow:
+	bash flow/run.sh
+
+# Render the routed controller from the flow's final GDS into doc/.
+CAL_GDS := $(BUILD)/flow/results/sky130hd/ostra_cal/base/6_final.gds
+
+cal-layout-image:
+	@test -s $(CAL_GDS) || { echo "no $(CAL_GDS), run make flow first"; exit 1; }
+	klayout -zz -rd gds=$(CAL_GDS) -rd png=doc/ostra_cal_layout.png -r scripts/layout_image.py
