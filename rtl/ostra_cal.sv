@@ -17,17 +17,19 @@ module ostra_cal (
 
   // Windows of 64 conversions walk the code over the 47 steps from its reset
   // value of 63 to 16, the lowest code planned for a corner, in about 3,000
-  // conversions, and over the whole range in about 4,000. The first step
-  // against the one before shows that the code has reached its settled
-  // value, and the window then grows to 256, which halves the flag count's
-  // spread against one code step. In the logic bench's convergence runs
-  // lengthened to 40,000 conversions, on the model with its first
-  // hand-written parameters, windows of 64 alone spread the settled code
-  // over six or seven codes and kept it within one code of its median for
-  // 86 to 93% of conversions. The longer window narrowed that to four codes
-  // and 95 to 99%. Reset and LOAD return to short windows.
+  // conversions, and over the whole range in about 4,000. After the third
+  // turn of the step the code is taken as settled, and the window grows to
+  // 512, which cuts the flag count's spread against one code step by a
+  // factor of 2.8. In model bench runs of 16,000 conversions of a sine from
+  // reset and from code 0, on the model with its generated parameters,
+  // windows of 64 alone spread the settled code over five to eight codes,
+  // within one code of its median for 77 to 93% of conversions, and the
+  // long windows held it to three to five codes and 96 to 100%. A single
+  // turn was not enough: at ss the flag rate changes little with the code
+  // below about 20, and from code 0 a turn there delayed convergence to
+  // 4,200 conversions. Reset and LOAD return to short windows.
   localparam int SHORT_WINDOW = 64;
-  localparam int LONG_WINDOW = 256;
+  localparam int LONG_WINDOW = 512;
   localparam int COUNT_BITS = $clog2(LONG_WINDOW);
   localparam int BALANCE_BITS = $clog2(3 * LONG_WINDOW) + 2;
   localparam logic [15:0] SEED = 16'hACE1;
@@ -44,6 +46,7 @@ module ostra_cal (
   logic [15:0] seen;
   logic stepped;
   logic last_step_up;
+  logic [1:0] turns;
   logic settled;
 
   logic coarse_edge;
@@ -52,6 +55,8 @@ module ostra_cal (
   logic [15:0] seen_next;
   logic [4:0] distinct;
   logic window_end;
+
+  assign settled = turns == 2'd3;
 
   // Register the conversion
   // The clock follows DONE by little more than the output register's delay,
@@ -102,14 +107,14 @@ module ostra_cal (
       code_inverted <= 6'd0;
       stepped <= 1'b0;
       last_step_up <= 1'b0;
-      settled <= 1'b0;
+      turns <= 2'd0;
       conversions <= '0;
       balance <= '0;
       seen <= '0;
     end else if (load) begin
       code_inverted <= ~load_code;
       stepped <= 1'b0;
-      settled <= 1'b0;
+      turns <= 2'd0;
       conversions <= '0;
       balance <= '0;
       seen <= '0;
@@ -124,14 +129,14 @@ module ostra_cal (
             code_inverted <= ~(code + 6'd1);
             stepped <= 1'b1;
             last_step_up <= 1'b1;
-            if (stepped && !last_step_up)
-              settled <= 1'b1;
+            if (stepped && !last_step_up && !settled)
+              turns <= turns + 2'd1;
           end else if (balance_next < 0 && code != 6'd0) begin
             code_inverted <= ~(code - 6'd1);
             stepped <= 1'b1;
             last_step_up <= 1'b0;
-            if (stepped && last_step_up)
-              settled <= 1'b1;
+            if (stepped && last_step_up && !settled)
+              turns <= turns + 2'd1;
           end
         end
         conversions <= '0;

@@ -6,7 +6,7 @@ module logic_bench;
   localparam real PERIOD_NS = 25.0;
   localparam real COMMON_MODE_V = 0.9;
   localparam int WINDOW = 64;
-  localparam int LONG_WINDOW = 256;
+  localparam int LONG_WINDOW = 512;
   localparam logic [15:0] SEED = 16'hACE1;
   localparam real AMPLITUDE_V = 0.891;
 
@@ -148,6 +148,14 @@ module logic_bench;
     end_window();
   endtask
 
+  // Turn the step three times, ending at the starting code
+  task automatic settle_loop();
+    feed_window(64, 40, 0, 0, 14);
+    feed_window(64, 20, 0, 0, 14);
+    feed_window(64, 40, 0, 0, 14);
+    feed_window(64, 20, 0, 0, 14);
+  endtask
+
   // Load a code and release the load
   task automatic load_and_release(input logic [5:0] code);
     load = 1'b1;
@@ -233,15 +241,22 @@ module logic_bench;
     check("short_windows_one_way", delay_code == 6'd34,
           $sformatf("two flagged windows, code %0d to %0d", previous_code, delay_code));
 
-    // Lengthen the window once the step turns
+    // Keep short windows until the third turn of the step
     feed_window(64, 20, 0, 0, 14);
+    feed_window(64, 40, 0, 0, 14);
+    previous_code = delay_code;
+    feed_window(64, 20, 0, 0, 14);
+    check("short_windows_two_turns", previous_code == 6'd34 && delay_code == 6'd33,
+          $sformatf("code 34 to 33 to 34 to 33 expected, code %0d after two turns, %0d after three", previous_code, delay_code));
+
+    // Lengthen the window after it
     for (int i = 0; i < LONG_WINDOW - 1; i++)
       conversion({4'(1 + i % 14), 2'd1}, 1'b1, 1'b0);
     conversion(6'd5, 1'b1, 1'b0);
     previous_code = delay_code;
     end_window();
-    check("long_window_after_turn", previous_code == 6'd33 && delay_code == 6'd34,
-          $sformatf("after a step down, code %0d at 255 flagged conversions, %0d at 256", previous_code, delay_code));
+    check("long_window_after_turns", previous_code == 6'd33 && delay_code == 6'd34,
+          $sformatf("code %0d at %0d flagged conversions, %0d at %0d", previous_code, LONG_WINDOW - 1, delay_code, LONG_WINDOW));
 
     // Saturate at 63
     load_and_release(6'd62);
@@ -360,8 +375,7 @@ module logic_bench;
 
     // Follow LOAD_CODE at once and keep it after release
     load_and_release(6'd32);
-    feed_window(64, 40, 0, 0, 14);
-    feed_window(64, 20, 0, 0, 14);
+    settle_loop();
     load = 1'b1;
     load_code = 6'd17;
     #1 check("load_follows_at_once", delay_code == 6'd17, $sformatf("code %0d for 17 before any clock", delay_code));
@@ -374,12 +388,11 @@ module logic_bench;
     #1 check("load_kept_after_release", delay_code == 6'd45, $sformatf("code %0d after release", delay_code));
     feed_window(64, 0, 0, 0, 14);
     check("load_then_short_window", delay_code == 6'd44,
-          $sformatf("code %0d after an unflagged window of 64 that followed a turn and a load", delay_code));
+          $sformatf("code %0d after an unflagged window of 64 that followed three turns and a load", delay_code));
 
     // Reset to 63 at once, and clear the window and its length
     load_and_release(6'd20);
-    feed_window(64, 40, 0, 0, 14);
-    feed_window(64, 20, 0, 0, 14);
+    settle_loop();
     for (int i = 0; i < 40; i++)
       conversion({4'(1 + i % 14), 2'd1}, 1'b0, 1'b0);
     #3 rst_n = 1'b0;
