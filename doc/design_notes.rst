@@ -692,3 +692,61 @@ slower than the delay line expects and the calibrated code rises to 52, and
 at ss with 1.9 V it falls to 7. Mismatch can then drive a search or the
 calibration loop to an end of the code. A bias that follows VDD, or a wider
 code span, is needed, and the case stands in ``signoff/pending``.
+
+Calibration controller
+----------------------
+
+**Windows of one length could not both settle fast and hold the code.**
+With windows of 64 conversions the code settled within about 2,400
+conversions from reset, but then wandered over five to eight codes and stayed
+within one code of its median for only 77 to 93% of conversions, in model
+bench runs of 16,000 conversions of a sine on the model with its generated
+parameters. At ss one code step near the settled code moves a window's
+balance (twice the weighted flags less the counted conversions) by about 3,
+against a spread of about 7 from window to window, because the race's timing
+noise is a quarter of the regeneration time constant. Windows of 512 would
+take about 24,000 conversions to walk from code 63 to 16. The controller now
+counts windows of 64 until the step has turned three times and windows of
+512 after that, which held the code to three to five codes and 96 to 100% in
+the same runs. A single turn was not enough. At ss the window stays between
+1.2 and 1.4 LSB from code 0 up to about 20, where the balance is only +12 to
++22 with a spread of 8 to 12, so a window that steps down comes early. From
+code 0 such a turn, followed by windows of 256, delayed convergence to 4,200
+conversions.
+
+**The controller's inputs had about 1 ns.** The controller is clocked by
+DONE delayed past the SAR logic's output register, 1 ns in the model bench,
+and DOUT and FLAG change at DONE. The first controller fed them straight
+into the window's adder, its count of coarse values and the step decision,
+which the constraints left about 1 ns at the slow corner. The inputs now go
+straight into registers, with CAL_EN and LOAD beside them, and are counted
+on the next clock. In the flow run of the final controller the worst input
+path has 0.5 ns of slack at the slow corner.
+
+**The delay code missed its output budget at the slow corner.** The first
+flow run gave -0.093 ns of setup slack at the slow corner on DELAY_CODE[4].
+The 3 ns allowed from the clock to the next sampling edge held 0.94 ns of
+clock tree and 1.36 ns from clock to output of the set flip-flops that give
+the code its reset value of 63. The code is now kept inverted in reset
+flip-flops, which take 0.86 ns, and the same path has 0.225 ns of slack.
+
+**Dither moved codes by 2 LSB while the loop converged.** In the first
+convergence runs of the logic bench, with dither on, 10 to 16 of 6,000
+codes on the model with its first hand-written parameters were 2 LSB from
+the ideal code of their input. At code 63 the window is far below 1 LSB, so
+the flag never fires and the last bit is up to 1 LSB off, and the dither's
+quarter LSB moves a code across one more threshold. The code error check now runs with dither off, as the transistor
+code error benches do.
+
+**Codes are 2 LSB off after reset on the generated parameters.** With
+dither off, 5 of 6,000 codes at ss and 31 at ff are still 2 LSB from the
+ideal code of their input. At ff all 31 come while the code walks from 63
+to 51 in the first 820 conversions, and at ss four come at codes 63 to 61
+and one at the settled code 25. From code 63 to 51 the window is below 0.2
+LSB, so the flag seldom fires and the last bit is up to 1 LSB off, and the
+sampling gain of the generated parameters (0.995 at ss, 1.015 at ff) moves
+inputs near full scale by a further 0.1 to 0.35 LSB across a threshold. The
+longest delay at reset keeps the window below 1 LSB, as intended, but leaves
+no room for gain error. This is open, and the logic bench prints 2 failures
+until it is resolved, by a reset code nearer the settled codes or a smaller
+gain spread.

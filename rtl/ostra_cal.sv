@@ -56,6 +56,7 @@ module ostra_cal (
   logic [4:0] distinct;
   logic window_end;
 
+  // Settle after three turns of the step
   assign settled = turns == 2'd3;
 
   // Register the conversion
@@ -97,8 +98,8 @@ module ostra_cal (
 
   // Keep the code inverted
   // Its reset value of 63 then comes from reset flip-flops, whose clock to
-  // output delay at the slow corner is half that of the kit's set
-  // flip-flops, which leaves the delay code's output within its budget.
+  // output delay at the slow corner is 0.5 ns shorter than that of the kit's
+  // set flip-flops, which keeps the delay code's output within its budget.
   assign code = ~code_inverted;
 
   // Step the code
@@ -158,7 +159,10 @@ module ostra_cal (
       lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
   end
 
+  // Drive the outputs
+  // The dither comes from bit 1, whose seed value is 0, so that it leaves a
+  // reset flip-flop as the code does.
   assign delay_code = load ? load_code : code;
-  assign dither = lfsr[0];
+  assign dither = lfsr[1];
 
 endmodule

@@ -101,10 +101,11 @@ module logic_bench;
   end
 
   always @(negedge clock) begin
-    if (rst_n && dither !== reference_lfsr[0])
+    if (rst_n && dither !== reference_lfsr[1])
       dither_mismatches++;
   end
 
+  // Code before the last window
   logic [5:0] window_start;
 
   // Clock the controller once
@@ -214,7 +215,7 @@ module logic_bench;
 
     // Clock once in reset, then release
     conversion(6'd32, 1'b1, 1'b1);
-    check("reset_code", delay_code === 6'd63 && dither === SEED[0],
+    check("reset_code", delay_code === 6'd63 && dither === SEED[1],
           $sformatf("delay_code %0d dither %b", delay_code, dither));
     #5 rst_n = 1'b1;
     macro_rst_n = 1'b1;
@@ -396,7 +397,7 @@ module logic_bench;
     for (int i = 0; i < 40; i++)
       conversion({4'(1 + i % 14), 2'd1}, 1'b0, 1'b0);
     #3 rst_n = 1'b0;
-    #1 check("reset_at_once", delay_code == 6'd63 && dither == SEED[0],
+    #1 check("reset_at_once", delay_code == 6'd63 && dither == SEED[1],
              $sformatf("code %0d and dither %b 1 ns after RST_N fell", delay_code, dither));
     #5 rst_n = 1'b1;
     #(PERIOD_NS - 9.0);
@@ -415,7 +416,6 @@ module logic_bench;
 
   // Sampled inputs, waiting for their codes
   real sampled_v [$];
-  int sample_count = 0;
   bit converting = 1'b0;
 
   always @(negedge clk) begin
