@@ -720,15 +720,17 @@ and DOUT and FLAG change at DONE. The first controller fed them straight
 into the window's adder, its count of coarse values and the step decision,
 which the constraints left about 1 ns at the slow corner. The inputs now go
 straight into registers, with CAL_EN and LOAD beside them, and are counted
-on the next clock. In the flow run of the final controller the worst input
-path has 0.5 ns of slack at the slow corner.
+on the next clock. In the flow run of commit 4ab75a1 the worst input path
+has 0.44 ns of slack at the slow corner.
 
 **The delay code missed its output budget at the slow corner.** The first
 flow run gave -0.093 ns of setup slack at the slow corner on DELAY_CODE[4].
 The 3 ns allowed from the clock to the next sampling edge held 0.94 ns of
 clock tree and 1.36 ns from clock to output of the set flip-flops that give
 the code its reset value of 63. The code is now kept inverted in reset
-flip-flops, which take 0.86 ns, and the same path has 0.225 ns of slack.
+flip-flops, which take about 0.86 ns. The dither leaves a reset flip-flop
+too. In the flow run of commit 4ab75a1 the worst output path, DELAY_CODE[5],
+has 0.257 ns of slack at the slow corner.
 
 **Dither moved codes by 2 LSB while the loop converged.** In the first
 convergence runs of the logic bench, with dither on, 10 to 16 of 6,000
