@@ -749,6 +749,8 @@ LSB, so the flag seldom fires and the last bit is up to 1 LSB off, and the
 sampling gain of the generated parameters (0.995 at ss, 1.015 at ff) moves
 inputs near full scale by a further 0.1 to 0.35 LSB across a threshold. The
 longest delay at reset keeps the window below 1 LSB, as intended, but leaves
-no room for gain error. This is open, and the logic bench prints 2 failures
-until it is resolved, by a reset code nearer the settled codes or a smaller
-gain spread.
+no room for gain error. In the same bench with the reset code changed to 44,
+no code at ff and one at ss was 2 LSB off, the one at ss at the settled code,
+where the race's timing noise widens the window. This is open, and the logic
+bench prints 2 failures until a smaller gain spread or another reset code
+resolves it.
