@@ -37,14 +37,35 @@ def compose_deck(directory, header, netlist):
             line = f".include {ROOT / match.group(1)}"
         body.append(line)
 
-    # The deck's own control block gives num_threads. xtrtol keeps trtol
-    # at the configuration's value with the controller's XSPICE devices.
-    head = [lines[0], f".include {header}", f".include {netlist}",
-            f".include {Path(pdk_root) / KIT_CELLS}",
-            ".control", "set xtrtol=2", ".endc"]
+    head = [lines[0], f".include {header}", f".include {netlist}", f".include {kit_cells(directory, pdk_root)}"]
     deck = directory / "agreement_run.sp"
     deck.write_text("\n".join(head + body) + "\n")
+
+    # Start ngspice as signoff starts it for a deck. Without ngbehavior=hsa
+    # and ng_nomodcheck the kit's netlist took 17 s to expand instead of 2.5
+    # s. xtrtol keeps trtol at the configuration's value with the
+    # controller's XSPICE devices.
+    (directory / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        "set ngbehavior=hsa\nset xtrtol=2\n")
     return deck
+
+
+def kit_cells(directory, pdk_root):
+    """Write the subcircuits of the kit's cells that the macro and the fixture use."""
+    used = set()
+    for name in ("spice/ostra_adc.spice", "bench/lib/converter.inc"):
+        used |= set(re.findall(r"sky130_fd_sc_hd__\w+", (ROOT / name).read_text()))
+    library = (Path(pdk_root) / KIT_CELLS).read_text()
+    found = {match.group(1): match.group(0) for match in
+             re.finditer(r"^\.subckt (\S+).*?^\.ends\b.*?$", library, re.MULTILINE | re.DOTALL)
+             if match.group(1) in used}
+    missing = sorted(used - set(found))
+    if missing:
+        raise AgreementError(f"the kit has no subcircuit {', '.join(missing)}")
+    path = directory / "kit_cells.spice"
+    path.write_text("\n".join(found[name] for name in sorted(found)) + "\n")
+    return path
 
 
 def run_transistors(deck, directory):

@@ -25,9 +25,12 @@ xin_load LOAD VSS VSS VDD VDD LOAD_CORE sky130_fd_sc_hd__buf_2
 
 * calibration controller
 * The controller runs as Verilator code through d_cosim, clocked from DONE
-* delayed past the output register. Its inputs enter through bridges with
-* 1 ps delays, and its outputs leave through bridges with 100 ps edges into
-* kit cells.
+* delayed past the output register. Its inputs enter through bridges of
+* 100 ps, its outputs change 300 ps after its clock, about the delay of its
+* registers, and they leave through bridges with 100 ps edges into kit cells.
+* With 1 ps delays the co-simulation cut the time step to a third of a
+* picosecond at each event, and a conversion at tt took 18% more Newton
+* iterations than without the controller, against 8% now.
 xcal_clock DONE_CORE VSS VSS VDD VDD CAL_CLOCK sky130_fd_sc_hd__dlygate4sd3_1
 acal_inputs [CAL_CLOCK RST_N_CORE PD_CORE CAL_EN_CORE LOAD_CORE
 + LOAD_CODE5 LOAD_CODE4 LOAD_CODE3 LOAD_CODE2 LOAD_CODE1 LOAD_CODE0
@@ -42,8 +45,8 @@ acal [cal_clock cal_rst_n cal_pd cal_cal_en cal_load
 + [cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_dither] ostra_cal_logic
 acal_outputs [cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_dither]
 + [CAL_CODE5 CAL_CODE4 CAL_CODE3 CAL_CODE2 CAL_CODE1 CAL_CODE0 CAL_DITHER] ostra_cal_output
-.model ostra_cal_input adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
-.model ostra_cal_logic d_cosim(simulation="$ROOT/build/cosim/ostra_cal.so" delay=1p)
+.model ostra_cal_input adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
+.model ostra_cal_logic d_cosim(simulation="$ROOT/build/cosim/ostra_cal.so" delay=300p)
 .model ostra_cal_output dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * Repeat the controller's load multiplexer in kit cells. d_cosim starts its
