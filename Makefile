@@ -85,3 +85,32 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Model parameters and sweeps. Each corner runs the model bench once without
+# mismatch samples, because the bench's block simulations write the
+# parameters that the model reads.
+MODEL_RUNS := $(BUILD)/signoff/ostra.sim.model/spec/model
+MODEL_CORNERS := tt ss ff
+
+.PHONY: model-parameters model-sweeps
+
+# Write model/parameters/{tt,ss,ff}.txt at 27 C, for the logic bench.
+model-parameters: netlists layout
+	@for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/ostra.toml model --corner $$corner --samples 0 --at temp=27 || exit 1; \
+		cp $(MODEL_RUNS)/$${corner}_temp_27.0/parameters.txt model/parameters/$$corner.txt || exit 1; \
+	done
+
+# Run the transfer curve, spectrum and calibration on the model at every
+# corner at -20 and 85 C, and plot the spectrum and calibration into doc/.
+model-sweeps: netlists layout
+	@mkdir -p $(BUILD)/model_sweeps/parameters
+	@for corner in $(MODEL_CORNERS); do \
+		for temp in -20 85; do \
+			signoff sim signoff/ostra.toml model --corner $$corner --samples 0 --at temp=$$temp || exit 1; \
+			cp $(MODEL_RUNS)/$${corner}_temp_$$temp.0/parameters.txt \
+				$(BUILD)/model_sweeps/parameters/$${corner}_$$temp.txt || exit 1; \
+		done; \
+	done
+	python3 model/sweeps.py --output $(BUILD)/model_sweeps \
+		$(foreach corner,$(MODEL_CORNERS),$(foreach temp,-20 85,$(corner)_$(temp)C=$(BUILD)/model_sweeps/parameters/$(corner)_$(temp).txt))
