@@ -39,6 +39,9 @@ RACE_HIGH_LSB = 3.0
 RACE_LOW_LSB = 0.02
 RACE_HALVINGS = 9
 
+# Clock levels of the comparator's noise operating points
+NOISE_CLOCK_LEVELS = [0.6 + 0.05 * step for step in range(11)]
+
 # Input pair widths of the comparator (2 um each) and of the delay line (1
 # and 0.42 um), which scale the replica's noise from the comparator's
 COMPARATOR_PAIR_UM = 2.0
@@ -65,18 +68,37 @@ def common_head(title, header, netlist):
 """
 
 
-def race_deck(header, netlist, vdd):
-    """Comparator, delay line on the bias DAC and flag latch, wired as in the core."""
+def race_deck(header, netlist, vdd, vcm):
+    """Comparator, delay line on the bias DAC and flag latch, wired as in the core.
+
+    The loops change the sources with alter, which keeps the parsed circuit,
+    where alterparam would parse the kit's models again on every step.
+    """
+
+    def bit_vectors(name, codes):
+        return "\n".join(f"compose {name}_bit{bit} values " + " ".join(str(code >> bit & 1) for code in codes)
+                         for bit in range(6))
+
+    def apply_code(name, index):
+        lines = []
+        for bit in range(6):
+            lines.append(f"  let level = {vdd} * {name}_bit{bit}[{index}]")
+            lines.append(f"  alter vcode{bit} = $&level")
+        return "\n".join(lines)
+
+    def apply_fixed_code(code):
+        return "\n".join(f"alter vcode{bit} = {vdd * (code >> bit & 1)}" for bit in range(6))
+
+    def apply_input():
+        return "\n".join([f"  let level = {vcm} + value / 2", "  alter vinp = $&level",
+                          f"  let level = {vcm} - value / 2", "  alter vinn = $&level"])
+
     clock_high = "2.6n"
     magnitudes = " ".join(f"{lsb:g}" for lsb in DECISION_LSB for _ in (1, -1))
     signs = " ".join("1 0" for _ in DECISION_LSB)
     decision_codes = " ".join(str(code) for code in DELAY_CODES)
 
     return common_head("Model race of comparator, delay line and flag latch", header, netlist) + f"""
-.param input=0 code=0
-.param b5={{floor(code/32)}} b4={{floor(code/16)-2*floor(code/32)}} b3={{floor(code/8)-2*floor(code/16)}}
-.param b2={{floor(code/4)-2*floor(code/8)}} b1={{floor(code/2)-2*floor(code/4)}} b0={{code-2*floor(code/2)}}
-
 * Supplies
 vdd vdd 0 {{vdd}}
 vref vref 0 {{vref}}
@@ -88,20 +110,20 @@ xclock clock_source 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2
 cwire_clkc clkc 0 7f
 
 * Code on the bias DAC, static
-vcode5 code5 0 {{vdd*b5}}
-vcode4 code4 0 {{vdd*b4}}
-vcode3 code3 0 {{vdd*b3}}
-vcode2 code2 0 {{vdd*b2}}
-vcode1 code1 0 {{vdd*b1}}
-vcode0 code0 0 {{vdd*b0}}
+vcode5 code5 0 0
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
 xbias code5 code4 code3 code2 code1 code0 0 vbn vref vdd 0 bias_dac
 xdelay clkc vbn clkd vdd 0 delay_line
 cwire_vbn vbn 0 3f
 cwire_clkd clkd 0 3f
 
 * Comparator on top-plate loads
-vinp inp_source 0 {{vcm+input/2}}
-vinn inn_source 0 {{vcm-input/2}}
+vinp inp_source 0 {{vcm}}
+vinn inn_source 0 {{vcm}}
 rinp inp_source inp 50
 rinn inn_source inn 50
 ctopp inp 0 0.65p
@@ -126,11 +148,11 @@ let broken = 0
 * VBN at code 0, each code bit alone and code 63
 echo "progress: VBN at 8 codes"
 compose bias_codes values {" ".join(str(code) for code in BIAS_CODES)}
+{bit_vectors("bias", BIAS_CODES)}
 let i = 0
 while i < {len(BIAS_CODES)}
   let code_now = bias_codes[i]
-  alterparam code = $&code_now
-  reset
+{apply_code("bias", "i")}
   op
   let level = v(vbn)
   echo "data vbn_code $&code_now $&level"
@@ -141,7 +163,7 @@ end
 
 * Bisect the comparator's threshold
 echo "progress: comparator threshold"
-alterparam code = 63
+{apply_fixed_code(63)}
 let low = -{OFFSET_RANGE_V}
 let high = {OFFSET_RANGE_V}
 let below_seen = 0
@@ -149,8 +171,8 @@ let above_seen = 0
 let halving = 0
 while halving < {OFFSET_HALVINGS}
   let middle = (low + high) / 2
-  alterparam input = $&middle
-  reset
+  let value = middle
+{apply_input()}
   tran 2p 2.4n
   let positive = {SENTINEL}
   let negative = {SENTINEL}
@@ -185,14 +207,14 @@ echo "progress: decision times and delays"
 compose magnitudes values {magnitudes}
 compose signs values {signs}
 compose codes values {decision_codes}
+{bit_vectors("delay", DELAY_CODES)}
 let i = 0
 while i < {2 * len(DECISION_LSB)}
   let residue_now = (2 * signs[i] - 1) * magnitudes[i]
   let value = threshold + residue_now * lsb
   let code_now = codes[i]
-  alterparam input = $&value
-  alterparam code = $&code_now
-  reset
+{apply_input()}
+{apply_code("delay", "i")}
   tran 2p 1.6n
   let decision = {SENTINEL}
   let delay = {SENTINEL}
@@ -214,14 +236,13 @@ end
 
 * Race the comparator against the delayed clock at one code
 echo "progress: race at code {RACE_CODE}"
-alterparam code = {RACE_CODE}
+{apply_fixed_code(RACE_CODE)}
 let outcome = vector(2)
 compose ends values {RACE_LOW_LSB} {RACE_HIGH_LSB}
 let e = 0
 while e < 2
   let value = threshold + ends[e] * lsb
-  alterparam input = $&value
-  reset
+{apply_input()}
   tran 2p 1.6n
   let ready_peak = {SENTINEL}
   let late_peak = {SENTINEL}
@@ -253,8 +274,7 @@ let halving = 0
 while halving < {RACE_HALVINGS}
   let middle = (low + high) / 2
   let value = threshold + middle * lsb
-  alterparam input = $&value
-  reset
+{apply_input()}
   tran 2p 1.6n
   let ready_peak = {SENTINEL}
   let late_peak = {SENTINEL}
@@ -297,8 +317,8 @@ rusage all
 
 
 def sampling_deck(header, netlist, vdd):
-    """Sampling gain on the two CDAC sides and .noise of the comparator and delay line."""
-    return common_head("Model sampling gain and noise", header, netlist) + f"""
+    """Sampling gain on the two CDAC sides."""
+    return common_head("Model sampling gain", header, netlist) + f"""
 .param input=0.5
 
 * Supplies
@@ -341,51 +361,9 @@ vdithn dithn 0 {{vdd}}
 xdacp topp h16p l16p h8p l8p h4p l4p h2p l2p dithp vref 0 cdac
 xdacn topn h16n l16n h8n l8n h4n l4n h2n l2n dithn vref 0 cdac
 
-* Comparator held half clocked, so that its first stage amplifies at a DC
-* operating point, with its input trimmed to balance that stage
-.param trim=0
-vnoiseclock noise_clock 0 {{vdd/2}}
-vnoisep noise_inp 0 dc {{vcm+trim/2}} ac 1
-vnoisen noise_inn 0 {{vcm-trim/2}}
-xnoisecomparator noise_inp noise_inn noise_clock noise_outp noise_outn noise_rdy vdd 0 comparator
-
 .control
 set num_threads=1
 let broken = 0
-
-* Balance the comparator's first stage
-echo "progress: noise"
-let low = -0.1
-let high = 0.1
-let halving = 0
-while halving < 24
-  let middle = (low + high) / 2
-  alterparam trim = $&middle
-  reset
-  op
-  let imbalance = v(xnoisecomparator.fn) - v(xnoisecomparator.fp)
-  set measured_imbalance = "$&imbalance"
-  setplot const
-  destroy all
-  if $measured_imbalance < 0
-    let high = middle
-  else
-    let low = middle
-  end
-  let halving = halving + 1
-end
-let trim_now = (low + high) / 2
-alterparam trim = $&trim_now
-reset
-echo "data comparator_trim $&trim_now"
-
-* Noise of the comparator's first stage, referred to its input
-noise v(xnoisecomparator.fn, xnoisecomparator.fp) vnoisep dec 10 1e7 1e7
-let comparator_density = {SENTINEL}
-let comparator_density = mean(inoise_spectrum)
-echo "data comparator_input_density $&comparator_density"
-setplot const
-destroy all
 
 * Hold and step
 echo "progress: sampling gain"
@@ -399,6 +377,83 @@ meas tran held find differential at=3.9n
 meas tran stepped find differential at=5.9n
 meas tran applied find source at=1.9n
 echo "data sampling $&applied $&held $&stepped"
+rusage all
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, vdd, vcm):
+    """.noise of the comparator's first stage."""
+    return common_head("Model comparator noise", header, netlist) + f"""
+* Supplies
+vdd vdd 0 {{vdd}}
+
+* Comparator held part clocked, so that its first stage amplifies at a DC
+* operating point, with its input trimmed to balance that stage
+vnoiseclock noise_clock 0 {{vdd/2}}
+vnoisep noise_inp 0 dc {{vcm}} ac 1
+vnoisen noise_inn 0 {{vcm}}
+xnoisecomparator noise_inp noise_inn noise_clock noise_outp noise_outn noise_rdy vdd 0 comparator
+
+.control
+set num_threads=1
+* The first stage has no operating point of its own while it integrates, so
+* the clock is held at a level and the input trimmed to balance the stage.
+* The lowest input-referred density over the clock levels is kept, where the
+* input pair's noise dominates that of the precharge devices.
+echo "progress: noise"
+compose levels values {" ".join(f"{level:g}" for level in NOISE_CLOCK_LEVELS)}
+let lowest = 1
+let lowest_level = -1
+let lowest_trim = 0
+let k = 0
+while k < {len(NOISE_CLOCK_LEVELS)}
+  let level_now = levels[k]
+  alter vnoiseclock = $&level_now
+  let low = -0.1
+  let high = 0.1
+  let halving = 0
+  while halving < 20
+    let middle = (low + high) / 2
+    let level = {vcm} + middle / 2
+    alter @vnoisep[dc] = $&level
+    let level = {vcm} - middle / 2
+    alter vnoisen = $&level
+    op
+    let imbalance = v(xnoisecomparator.fn) - v(xnoisecomparator.fp)
+    set measured_imbalance = "$&imbalance"
+    setplot const
+    destroy all
+    if $measured_imbalance < 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let halving = halving + 1
+  end
+  let trim_now = (low + high) / 2
+  let level = {vcm} + trim_now / 2
+  alter @vnoisep[dc] = $&level
+  let level = {vcm} - trim_now / 2
+  alter vnoisen = $&level
+  noise v(xnoisecomparator.fn, xnoisecomparator.fp) vnoisep dec 10 1e7 1e7
+  let density = {SENTINEL}
+  let density = mean(inoise_spectrum)
+  set measured_density = "$&density"
+  setplot const
+  destroy all
+  echo "data comparator_noise_level $&level_now $&trim_now $measured_density"
+  if $measured_density > 0 & $measured_density < lowest
+    let lowest = $measured_density
+    let lowest_level = level_now
+    let lowest_trim = trim_now
+  end
+  let k = k + 1
+end
+echo "data comparator_trim $&lowest_trim"
+echo "data comparator_input_density $&lowest"
+
 rusage all
 .endc
 .end
@@ -520,7 +575,7 @@ def fit_parameters(race_log, sampling_log, vdd, vref):
           f"gain {gain:.4f}", flush=True)
 
     # Window noise, an estimate. The comparator's input-referred noise
-    # density at a balanced, half-clocked operating point, integrated over
+    # density at a balanced, part-clocked operating point, integrated over
     # the bandwidth of an integration that lasts t_fixed, is an error of the
     # residue at the window's edge, where the residue is about 1 LSB, and
     # tau_reg turns its relative size into a time. The delay line is a
@@ -571,6 +626,7 @@ def write_parameters(parameters_path, directory):
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
     directory = Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
     run_name = (f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
@@ -579,13 +635,15 @@ def write_parameters(parameters_path, directory):
     print(f"model: block simulations at {run_name}", flush=True)
 
     failed = run_decks(directory, {
-        "race": race_deck(header, netlist, vdd),
+        "race": race_deck(header, netlist, vdd, vcm),
         "sampling": sampling_deck(header, netlist, vdd),
     })
+    failed += run_decks(directory, {"noise": noise_deck(header, netlist, vdd, vcm)})
     if failed:
         fail(f"ngspice failed on {', '.join(failed)}")
     race_log = (directory / "race.log").read_text()
     sampling_log = (directory / "sampling.log").read_text()
+    sampling_log += (directory / "noise.log").read_text()
     parameters, edge_lsb = fit_parameters(race_log, sampling_log, vdd, vref)
 
     lines = [f"# Generated by model/extract.py from block simulations at {run_name}"]
