@@ -33,6 +33,9 @@ DELAY_CODES = [0, 9, 18, 27, 36, 45, 54, 63]
 # Residues of the decision transients in LSB, both signs of each
 DECISION_LSB = [0.25, 0.5, 1.0, 2.0]
 
+# Residue of the delay transients
+DELAY_RESIDUE_LSB = 4.0
+
 # Code of the race and its bisection over the residue
 RACE_CODE = 32
 RACE_HIGH_LSB = 3.0
@@ -201,35 +204,49 @@ end
 let threshold = (low + high) / 2
 echo "data threshold_v $&threshold"
 
-* Time decisions and delays together
-echo "progress: decision times and delays"
+* Time the decisions at code 63, where RDY comes before CLKD
+echo "progress: decision times"
 * A minus sign in a compose list subtracts, so the signs are a list of their own
 compose magnitudes values {magnitudes}
 compose signs values {signs}
-compose codes values {decision_codes}
-{bit_vectors("delay", DELAY_CODES)}
+{apply_fixed_code(63)}
 let i = 0
 while i < {2 * len(DECISION_LSB)}
   let residue_now = (2 * signs[i] - 1) * magnitudes[i]
   let value = threshold + residue_now * lsb
-  let code_now = codes[i]
 {apply_input()}
-{apply_code("delay", "i")}
   tran 2p 1.6n
   let decision = {SENTINEL}
-  let delay = {SENTINEL}
-  let level = {SENTINEL}
   meas tran decision trig v(clkc) val=$&half rise=1 targ v(rdy) val=$&half rise=1
-  meas tran delay trig v(clkc) val=$&half rise=1 targ v(clkd) val=$&half rise=1
-  meas tran level find v(vbn) at=0.25n
   set measured_decision = "$&decision"
-  set measured_delay = "$&delay"
-  set measured_level = "$&level"
   set measured_residue = "$&residue_now"
-  set measured_code = "$&code_now"
   setplot const
   destroy all
   echo "data decision $measured_residue $measured_decision"
+  let i = i + 1
+end
+
+* Time the delays at {DELAY_RESIDUE_LSB} LSB, where RDY comes first at every code, so
+* that the flag latch loads CLKD alike at each
+echo "progress: delays"
+compose codes values {decision_codes}
+{bit_vectors("delay", DELAY_CODES)}
+let value = threshold + {DELAY_RESIDUE_LSB} * lsb
+{apply_input()}
+let i = 0
+while i < {len(DELAY_CODES)}
+  let code_now = codes[i]
+{apply_code("delay", "i")}
+  tran 2p 1.6n
+  let delay = {SENTINEL}
+  let level = {SENTINEL}
+  meas tran delay trig v(clkc) val=$&half rise=1 targ v(clkd) val=$&half rise=1
+  meas tran level find v(vbn) at=0.25n
+  set measured_delay = "$&delay"
+  set measured_level = "$&level"
+  set measured_code = "$&code_now"
+  setplot const
+  destroy all
   echo "data delay $measured_code $measured_level $measured_delay"
   let i = i + 1
 end
