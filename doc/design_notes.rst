@@ -692,3 +692,76 @@ slower than the delay line expects and the calibrated code rises to 52, and
 at ss with 1.9 V it falls to 7. Mismatch can then drive a search or the
 calibration loop to an end of the code. A bias that follows VDD, or a wider
 code span, is needed, and the case stands in ``signoff/pending``.
+
+Real-number model
+-----------------
+
+The ``model`` bench simulates the comparator, delay line, bias DAC and flag
+latch in one deck wired as in the core, and the sampling switch, the CDAC and
+the comparator's noise in two more, then runs ``ostra_adc_model`` with the
+controller. Its figures below come from ``signoff sim signoff/ostra.toml
+model`` at the corner and temperature named, with the comparator, flag latch
+and delay line extracted from their layouts.
+
+**The window at code 32 came out above 3 LSB.** The first race deck clocked
+the comparator and the delay line through two kit buffers, and the
+comparator's larger clock load delayed its own edge against the delay line's.
+RDY then came after CLKD even at a residue of 3 LSB. The deck now drives one
+CLKC net with the core's wire loads, as the core does, and the window at code
+32 is 1.13 LSB at tt and 27 C.
+
+**The delay depended on the race.** Delays timed in the same transients as
+the decisions, at residues of 0.25 to 2 LSB, saw the flag latch flip either
+way as CLKD rose, and the latch's load moved CLKD by a few picoseconds. The
+decisions are now timed at code 63, where RDY always comes first, and the
+delays at a residue of 4 LSB, where RDY also comes first at every code.
+
+**The noise estimate grew fivefold at ss and -20 C.** The first estimate took
+the comparator's input-referred density with the clock held at half the
+supply. At ss and -20 C the tail device barely conducts there, the precharge
+devices' noise dominates a small gain, and the estimate gave 10.1 mV at the
+input against 1.9 mV at tt, a window noise of 0.63 tau_reg and an SNDR of
+29.3 dB. The clock is now stepped from 0.6 to 1.1 V, the input is trimmed to
+balance the first stage at each level, and the lowest density is kept, where
+the input pair dominates. That gives 2.3 mV at ss and -20 C and a window noise
+of 7.6 ps (0.15 tau_reg). The delay line has no balanced operating point,
+because its input pair is unequal by design and mismatch sets its DC outputs,
+so its part is scaled from the comparator's by the square root of their pair
+widths.
+
+**Each step of a block deck reparsed the kit.** ``alterparam`` and ``reset``
+parse the whole netlist with the kit's models again, and 165 operating points
+of the comparator alone took 54 s. The decks now change their sources with
+``alter``, which keeps the parsed circuit, and a loop of 231 points takes 4 s.
+
+**A list of signed residues came out as zeros.** ``compose v values 0.25
+-0.25`` reads the minus as a subtraction, so the negative residues vanished
+and every decision was timed at the threshold. The decks give the signs as a
+list of their own.
+
+**A deck gave another delay outside signoff.** The same race deck gave 845 ps
+at code 63 at ss and -20 C when run by plain ``ngspice -b`` and 868 ps under
+``signoff sim``, whose ``.spiceinit`` sets ``ngbehavior=hsa``. Runs of the
+decks by hand use signoff's ``.spiceinit`` through ``SPICE_USERINIT_DIR``.
+
+**Seven runs started at once.** ``signoff sim ... model --corner tt`` starts
+both temperatures and all five mismatch samples together, 14 ngspice
+processes. Run one temperature at a time with ``--samples 0 --at temp=-20``.
+
+**The flag rate sits near its lower limit.** The controller balances flags
+counted twice with FLAG_EARLY against the counted conversions, but a
+conversion flagged on comparisons 1 to 4 rarely flags its last decision,
+because the default "below" moves its last residue beyond 2 LSB. About half
+of the conversions of a -1 dBFS tone carry FLAG_EARLY at a window of 1 LSB, so
+the converged rate of flagged last decisions is 40.8 to 43.5% over the
+corners at -20 and 85 C, against a limit of 40%. A lighter count of
+FLAG_EARLY, or a row that counts as the controller does, would centre it.
+
+**A mismatch sample rests at code 0 when started there.** In mismatch sample
+5 at tt the delay falls from 416 ps at code 0 to 412 ps at code 18 and only
+then rises, so the lowest codes give a narrower window than code 18. From code
+0 the window is 0.97 LSB, fewer than half of the last decisions are flagged,
+and the loop steps down and stays at codes 0 to 6, while from code 63 it
+settles at codes 22 to 30. The rows still hold there (40.1% and 34.2 dB). The
+delay line's range needs a monotonic low end under mismatch, or the loop a
+start from code 63 only, which RST_N gives.

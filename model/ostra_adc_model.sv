@@ -154,12 +154,13 @@ module ostra_adc_model (
       if (dither_en)
         held_lsb += (dither ? 0.5 : -0.5) * value[DITHER_STEP];
 
-      // Draw this conversion's timing noise of the race. The size is an
-      // estimate from .noise of the comparator and the delay line at their
-      // operating points, not a transient noise simulation.
+      // Draw this conversion's timing noise of the race. Its size is an
+      // estimate from .noise of the comparator at a balanced operating point,
+      // with the delay line's part scaled from it, not a transient noise
+      // simulation.
       noise_ps = value[NOISE] * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
 
-      // Delayed clock at the latch, less the latch's own offset
+      // Race edge, the delayed clock plus the latch's own offset
       edge_ps = delay_ps(delay_code) + value[LATCH] + noise_ps;
       window_lsb = value[SWING] * $exp(-(edge_ps - value[FIXED]) / value[TAU]) / lsb_v;
 

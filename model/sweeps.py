@@ -117,18 +117,19 @@ def main():
     codes = spectra[plot_run]
     spectrum = np.abs(np.fft.rfft((codes - np.mean(codes)) / 32)) ** 2
     spectrum_db = 10 * np.log10(spectrum / spectrum.max() + 1e-20)
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
     axes.plot(np.arange(len(spectrum_db)) / len(codes) * 40, spectrum_db, linewidth=0.8)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("dB below the tone")
     axes.set_ylim(-90, 5)
-    axes.set_title(f"{plot_run}, model: -1 dBFS tone, 1,024 conversions, dither on", fontsize=9)
+    axes.set_title(f"make model-sweeps, {plot_run}, model: -1 dBFS tone, 1,024 conversions, dither on",
+                   fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig("doc/model_spectrum.png")
 
     # Calibration from both ends
-    figure, (rate_axes, window_axes) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    figure, (rate_axes, window_axes) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=80, sharex=True)
     for name, traces in calibrations.items():
         for start, trace in traces.items():
             style = "-" if start == 0 else "--"
@@ -139,7 +140,8 @@ def main():
     window_axes.set_ylabel("Window (LSB)")
     window_axes.set_xlabel("Conversions")
     window_axes.set_yscale("log")
-    rate_axes.set_title("Calibration from codes 0 and 63, model: -1 dBFS tone, windows of 64", fontsize=9)
+    rate_axes.set_title("make model-sweeps, every corner at -20 and 85 C, model: calibration from codes 0 "
+                        "and 63, -1 dBFS tone, windows of 64", fontsize=7)
     rate_axes.legend(fontsize=6, ncol=2)
     for axes in (rate_axes, window_axes):
         axes.grid(alpha=0.3)
