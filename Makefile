@@ -30,30 +30,26 @@ layout: $(LAYOUTS)
 
 cosim: $(BUILD)/cosim/ostra_cal.so
 
-# Compile the calibration controller for d_cosim. vlnggen names its library
-# after the first source that ends in .v, so the wrapper is linked under that
-# name in a fresh folder, where no header of an earlier failed run can
-# interfere.
+# Compile the calibration controller for d_cosim, with the project's own
+# interface to d_cosim. ngspice's vlnggen interface frees the Verilator
+# context as soon as it has built the model and keeps one record of the
+# outputs for all analyses, and a search runs one transient a trial.
 COSIM_SOURCES := rtl/ostra_cal_cosim.sv rtl/ostra_cal.sv
+NGSPICE_SOURCES ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
 
-$(BUILD)/cosim/ostra_cal.so: $(COSIM_SOURCES)
+$(BUILD)/cosim/ostra_cal.so: $(COSIM_SOURCES) rtl/ostra_cal_cosim.cpp
 	@rm -rf $(BUILD)/cosim
 	@mkdir -p $(BUILD)/cosim
-	ln -s ../../rtl/ostra_cal_cosim.sv $(BUILD)/cosim/ostra_cal.v
-	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ostra_cal_cosim \
-		ostra_cal.v ../../rtl/ostra_cal.sv > vlnggen.log 2>&1 \
-		|| { tail -20 vlnggen.log; exit 1; }
-	@test -s $@ || { tail -20 $(BUILD)/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+	verilator --cc --build -j 1 --Mdir $(BUILD)/cosim/model --top-module ostra_cal_cosim \
+		-CFLAGS "-fpic" $(COSIM_SOURCES) > $(BUILD)/cosim/verilator.log 2>&1 \
+		|| { tail -20 $(BUILD)/cosim/verilator.log; exit 1; }
+	g++ -std=c++17 -fpic -Os -c -I $(BUILD)/cosim/model -I $(VERILATOR_ROOT_DIR)/include \
+		-I $(VERILATOR_ROOT_DIR)/include/vltstd -I $(NGSPICE_SOURCES) \
+		rtl/ostra_cal_cosim.cpp -o $(BUILD)/cosim/ostra_cal_cosim.o
+	g++ -shared $(BUILD)/cosim/ostra_cal_cosim.o $(BUILD)/cosim/model/libVostra_cal_cosim.a \
+		$(BUILD)/cosim/model/libverilated.a -pthread -latomic -o $@
 
-# Draw each cell from its Magic script. Magic ends a batch run without an
-# error status when the script fails, so the rule checks that the GDS came.
-$(BUILD)/gds/%.gds: layout/%.tcl
-	@mkdir -p $(BUILD)/gds
-	@rm -f $@
-	$(MAGIC) $< </dev/null
-	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
-
-# Render the committed layout images in doc/.
 layout-images: layout
 	@for gds in $(LAYOUTS); do \
 		cell=$$(basename $$gds .gds); \

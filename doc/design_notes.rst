@@ -233,11 +233,25 @@ compare its figures with those of ``signoff``.
 controller compiled by Icarus (``simulation="ivlng"``), the second ``tran``
 of a deck stopped with "This VVP simulation has already run and can not be
 reused", and every search runs one transient a trial. The macro now loads the
-controller compiled by Verilator through ngspice's ``vlnggen``
-(``make cosim``), which starts again from time zero at each analysis. Verilator
-orders the ports by its own rule, so a wrapper packs them into one input and
-one output vector, and the first node of each list in ``spice/ostra_adc.spice``
-is the most significant bit.
+controller compiled by Verilator, which starts again at each analysis.
+
+**The Verilator interface of ngspice lost its context.** With the library
+that ngspice's ``vlnggen`` builds, the code search of the agreement bench at
+tt stopped in its sixteenth trial, which ran for over ten minutes of device
+evaluation, while the same trial alone took 22 s. That interface frees the
+Verilator context as soon as it has built the model and keeps one record of
+the outputs for all the analyses of a run, while ngspice builds the model
+again at each analysis. ``rtl/ostra_cal_cosim.cpp`` is now the project's own
+interface, which keeps one context and one output record for each model, and
+``make cosim`` links it with the Verilator model.
+
+**Digital nets joined analog nets of the same name.** The first controller
+netlist named its digital nets after the analog ones in lower case
+(``cal_clock`` beside ``CAL_CLOCK``). ngspice ignores case, so each pair was
+one net, and the controller's outputs read 0.9 V, half the supply. The
+digital nets are now named ``event_``. The same runs had taken 18% more
+Newton iterations for a conversion at tt than without the controller, and
+now take about 3% more (``make cost``).
 
 **The loaded code came too late for the first sampling edge.** d_cosim sets
 its outputs to 0 and does not evaluate at the operating point, so a run that

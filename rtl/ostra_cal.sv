@@ -15,8 +15,8 @@ module ostra_cal (
   output logic       dither
 );
 
-  // Windows of 64 conversions walk the code over the 47 steps from its reset
-  // value of 63 to 16, the lowest code planned for a corner, in about 3,000
+  // Windows of 64 conversions walk the code over the 28 steps from its reset
+  // value of 44 to 16, the lowest code planned for a corner, in about 1,800
   // conversions, and over the whole range in about 4,000. After the third
   // turn of the step the code is taken as settled, and the window grows to
   // 512, which cuts the flag count's spread against one code step by a
@@ -34,12 +34,20 @@ module ostra_cal (
   localparam int BALANCE_BITS = $clog2(3 * LONG_WINDOW) + 2;
   localparam logic [15:0] SEED = 16'hACE1;
 
+  // Reset code
+  // Code 63 left a window of about 0.03 LSB at every corner of the model, so
+  // the last bit jumped by three codes at each threshold of comparison 5, and
+  // any gain error or noise there gave codes 2 LSB off while the loop walked
+  // down. Code 44 lies above every calibrated code that the searches found,
+  // with windows of 0.27 to 0.38 LSB at the corners of the model.
+  localparam logic [5:0] RESET_CODE = 6'd44;
+
   logic [3:0]  coarse;
   logic        last_flag;
   logic        early_flag;
   logic        valid;
   logic [5:0]  code;
-  logic [5:0]  code_inverted;
+  logic [5:0]  code_difference;
   logic [15:0] lfsr;
   logic [COUNT_BITS-1:0] conversions;
   logic signed [BALANCE_BITS-1:0] balance;
@@ -96,16 +104,16 @@ module ostra_cal (
       distinct = distinct + 5'(seen_next[i]);
   end
 
-  // Keep the code inverted
-  // Its reset value of 63 then comes from reset flip-flops, whose clock to
-  // output delay at the slow corner is 0.5 ns shorter than that of the kit's
-  // set flip-flops, which keeps the delay code's output within its budget.
-  assign code = ~code_inverted;
+  // Keep the code as its difference from the reset code
+  // Its reset value then comes from reset flip-flops, whose clock to output
+  // delay at the slow corner is 0.5 ns shorter than that of the kit's set
+  // flip-flops, which keeps the delay code's output within its budget.
+  assign code = code_difference ^ RESET_CODE;
 
   // Step the code
   always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) begin
-      code_inverted <= 6'd0;
+      code_difference <= 6'd0;
       stepped <= 1'b0;
       last_step_up <= 1'b0;
       turns <= 2'd0;
@@ -113,7 +121,7 @@ module ostra_cal (
       balance <= '0;
       seen <= '0;
     end else if (load) begin
-      code_inverted <= ~load_code;
+      code_difference <= load_code ^ RESET_CODE;
       stepped <= 1'b0;
       turns <= 2'd0;
       conversions <= '0;
@@ -127,13 +135,13 @@ module ostra_cal (
       end else if (window_end) begin
         if (distinct >= 5'd8) begin
           if (balance_next > 0 && code != 6'd63) begin
-            code_inverted <= ~(code + 6'd1);
+            code_difference <= (code + 6'd1) ^ RESET_CODE;
             stepped <= 1'b1;
             last_step_up <= 1'b1;
             if (stepped && !last_step_up && !settled)
               turns <= turns + 2'd1;
           end else if (balance_next < 0 && code != 6'd0) begin
-            code_inverted <= ~(code - 6'd1);
+            code_difference <= (code - 6'd1) ^ RESET_CODE;
             stepped <= 1'b1;
             last_step_up <= 1'b0;
             if (stepped && last_step_up && !settled)

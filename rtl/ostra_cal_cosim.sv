@@ -1,10 +1,9 @@
 // Calibration controller for d_cosim
 `timescale 1ns/1ps
 
-// The Verilator library that d_cosim loads orders a module's ports by its own
-// rule, so the macro reaches the controller through one input vector and one
-// output vector. The first node of each list in the macro is the most
-// significant bit.
+// The macro reaches the controller through one input vector and one output
+// vector, which ostra_cal_cosim.cpp passes to d_cosim bit by bit. The first
+// node of each list in the macro is the most significant bit.
 module ostra_cal_cosim (
   input  logic [18:0] inputs,
   output logic [6:0]  outputs

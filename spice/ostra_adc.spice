@@ -28,22 +28,22 @@ xin_load LOAD VSS VSS VDD VDD LOAD_CORE sky130_fd_sc_hd__buf_2
 * delayed past the output register. Its inputs enter through bridges of
 * 100 ps, its outputs change 300 ps after its clock, about the delay of its
 * registers, and they leave through bridges with 100 ps edges into kit cells.
-* With 1 ps delays the co-simulation cut the time step to a third of a
-* picosecond at each event, and a conversion at tt took 18% more Newton
-* iterations than without the controller, against 8% now.
+* The digital nets are named event_ because ngspice ignores case, and a
+* digital net named like an analog one joins it. One conversion at tt takes
+* about 3% more Newton iterations with the controller than without it.
 xcal_clock DONE_CORE VSS VSS VDD VDD CAL_CLOCK sky130_fd_sc_hd__dlygate4sd3_1
 acal_inputs [CAL_CLOCK RST_N_CORE PD_CORE CAL_EN_CORE LOAD_CORE
 + LOAD_CODE5 LOAD_CODE4 LOAD_CODE3 LOAD_CODE2 LOAD_CODE1 LOAD_CODE0
 + DOUT5_CORE DOUT4_CORE DOUT3_CORE DOUT2_CORE DOUT1_CORE DOUT0_CORE FLAG_CORE FLAG_EARLY_CORE]
-+ [cal_clock cal_rst_n cal_pd cal_cal_en cal_load
-+ cal_load5 cal_load4 cal_load3 cal_load2 cal_load1 cal_load0
-+ cal_dout5 cal_dout4 cal_dout3 cal_dout2 cal_dout1 cal_dout0 cal_flag cal_flag_early]
++ [event_clock event_rst_n event_pd event_cal_en event_load
++ event_load5 event_load4 event_load3 event_load2 event_load1 event_load0
++ event_dout5 event_dout4 event_dout3 event_dout2 event_dout1 event_dout0 event_flag event_flag_early]
 + ostra_cal_input
-acal [cal_clock cal_rst_n cal_pd cal_cal_en cal_load
-+ cal_load5 cal_load4 cal_load3 cal_load2 cal_load1 cal_load0
-+ cal_dout5 cal_dout4 cal_dout3 cal_dout2 cal_dout1 cal_dout0 cal_flag cal_flag_early]
-+ [cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_dither] ostra_cal_logic
-acal_outputs [cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cal_dither]
+acal [event_clock event_rst_n event_pd event_cal_en event_load
++ event_load5 event_load4 event_load3 event_load2 event_load1 event_load0
++ event_dout5 event_dout4 event_dout3 event_dout2 event_dout1 event_dout0 event_flag event_flag_early]
++ [event_code5 event_code4 event_code3 event_code2 event_code1 event_code0 event_dither] ostra_cal_logic
+acal_outputs [event_code5 event_code4 event_code3 event_code2 event_code1 event_code0 event_dither]
 + [CAL_CODE5 CAL_CODE4 CAL_CODE3 CAL_CODE2 CAL_CODE1 CAL_CODE0 CAL_DITHER] ostra_cal_output
 .model ostra_cal_input adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
 .model ostra_cal_logic d_cosim(simulation="$ROOT/build/cosim/ostra_cal.so" delay=300p)

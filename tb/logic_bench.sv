@@ -8,6 +8,7 @@ module logic_bench;
   localparam int WINDOW = 64;
   localparam int LONG_WINDOW = 512;
   localparam logic [15:0] SEED = 16'hACE1;
+  localparam logic [5:0] RESET_CODE = 6'd44;
   localparam real AMPLITUDE_V = 0.891;
 
   int failures = 0;
@@ -215,7 +216,7 @@ module logic_bench;
 
     // Clock once in reset, then release
     conversion(6'd32, 1'b1, 1'b1);
-    check("reset_code", delay_code === 6'd63 && dither === SEED[1],
+    check("reset_code", delay_code === RESET_CODE && dither === SEED[1],
           $sformatf("delay_code %0d dither %b", delay_code, dither));
     #5 rst_n = 1'b1;
     macro_rst_n = 1'b1;
@@ -391,13 +392,13 @@ module logic_bench;
     check("load_then_short_window", delay_code == 6'd44,
           $sformatf("code %0d after an unflagged window of 64 that followed three turns and a load", delay_code));
 
-    // Reset to 63 at once, and clear the window and its length
+    // Reset to the reset code at once, and clear the window and its length
     load_and_release(6'd20);
     settle_loop();
     for (int i = 0; i < 40; i++)
       conversion({4'(1 + i % 14), 2'd1}, 1'b0, 1'b0);
     #3 rst_n = 1'b0;
-    #1 check("reset_at_once", delay_code == 6'd63 && dither == SEED[1],
+    #1 check("reset_at_once", delay_code == RESET_CODE && dither == SEED[1],
              $sformatf("code %0d and dither %b 1 ns after RST_N fell", delay_code, dither));
     #5 rst_n = 1'b1;
     #(PERIOD_NS - 9.0);
@@ -406,7 +407,7 @@ module logic_bench;
     conversion(6'd5, 1'b0, 1'b0);
     previous_code = delay_code;
     end_window();
-    check("reset_clears_window", previous_code == 6'd63 && delay_code == 6'd62,
+    check("reset_clears_window", previous_code == RESET_CODE && delay_code == RESET_CODE - 6'd1,
           $sformatf("code %0d at 63 conversions, %0d at 64", previous_code, delay_code));
 
     // Dither sequence
