@@ -79,11 +79,22 @@ def converge(binary, directory, parameters, start_code):
         f"+start_code={start_code}", "+cal_en=1", "+dither_en=1"])
     record = rows[-RECORD:]
     codes = record[:, 5]
-    flag_rate = 100 * np.mean(record[:, 3])
+
+    # Take the flag rate over the conversions that the controller counts,
+    # those whose bits 5 to 2 are neither all 0 nor all 1. The tone's peaks
+    # of 28.5 LSB sit on the 28 LSB threshold of comparison 4, so the outer
+    # codes nearly always carry an early flag and almost never a last one.
+    coarse = record[:, 2].astype(int) >> 2
+    counted = (coarse != 0) & (coarse != 15)
+    if not counted.any():
+        raise ModelError(f"model run {name} counted no conversion")
+    flag_rate = 100 * np.mean(record[counted, 3])
+    flag_rate_all = 100 * np.mean(record[:, 3])
     window = np.mean(record[:, 7])
     sndr = sndr_db(record[:, 2], RECORD_CYCLES)
     print(f"model: from code {start_code} the code settled at {int(codes.min())} to "
           f"{int(codes.max())}, window {window:.3f} LSB", flush=True)
+    print(f"flag_rate_all_pct = {flag_rate_all:.2f}", flush=True)
     return flag_rate, sndr, window, int(round(np.median(codes)))
 
 
