@@ -65,7 +65,7 @@ Ports
    * - RST_N
      - in
      - Reset, active low. Resets the SAR logic into tracking, sets the delay
-       code to 63, returns the dither LFSR to its seed and clears the
+       code to 44, returns the dither LFSR to its seed and clears the
        calibration window.
    * - CAL_EN
      - in
@@ -212,10 +212,11 @@ Code load after a supply cycle and reset
 The delay code lives in registers, so a supply cycle loses it. Hold RST_N
 low while the supply comes up, then release it. The converter samples on the
 first falling edge of CLK after RST_N rises. Reset sets the delay code to
-63, the longest delay and the narrowest window, because a middle code could
-leave the window several LSB wide at ss and the first codes off by 2 LSB.
-From code 63 the controller steps down by one code a window until the flag
-count balances.
+44, above every calibrated code that the searches found, so the window
+starts below 1 LSB at every corner and widens as the controller steps down
+by one code a window until the flag count balances. Code 63 would leave a
+window of about 0.03 LSB, and with it codes 2 LSB off at the thresholds of
+the last comparison until the loop had walked down.
 
 To start at the calibrated code instead, read CODE[5:0] before the supply
 goes down and keep it outside the macro. After the reset, drive LOAD_CODE
@@ -229,7 +230,7 @@ code. The calibrated code moves with temperature by several codes between
 high.
 
 A low RST_N during operation forces tracking at once, clears the output
-register and restarts the calibration from code 63, so use it only to
+register and restarts the calibration from code 44, so use it only to
 restart the converter.
 
 Timing
@@ -309,6 +310,10 @@ The sequencing rules hold by design and are checked by the rows named.
    * - LOAD high
      - Over at least two rising edges of DONE, so that a controller clock
        comes before LOAD falls
+   * - PD and CAL_EN
+     - The controller's timing assumes that they settle at least 5 ns before
+       its clock, which follows DONE rising by about 1 ns. An edge closer to
+       that clock is not timed.
 
 Results
 -------

@@ -27,8 +27,8 @@ Findings of the first review
      - Blocks flag rate and SNDR
      - A higher code gives less current and a longer delay.
      - ``delay_step`` at ff, -20 and 85 C prints the count of falling steps.
-       Convergence from codes 0 and 63 in the model and the sign of the step in
-       the logic bench come with the calibration controller.
+       The ``model`` bench converges from codes 0 and 63 at every corner at
+       -20 and 85 C, and the ``logic`` bench checks the sign of the step.
    * - DR2
      - A 1/I delay over 63 current steps had a largest step of 44 ps at code 0
        against 8 to 14 ps allowed at ff.
@@ -69,8 +69,10 @@ Findings of the first review
      - Blocks the fault check
      - The planted function fault crosses the controls of two DAC bits. The
        swapped flag latch is planted against the model's flag rate.
-     - The fault entry of ``signoff/ostra.toml`` must fail ``function_typical``.
-       The flag latch fault comes with the model.
+     - The fault entries of ``signoff/ostra.toml``: crossed DAC controls must
+       fail ``function_typical``, and the flag latch's inputs swapped in its
+       symbol must fail ``flag_rate`` through the ``model`` bench's block
+       simulation.
    * - DR7
      - Standard-threshold gates need 0.97 and 1.14 V of drive at ss and -20 C
        against 0.8 and 0.9 V available at mid-scale.
@@ -102,19 +104,29 @@ Findings of the first review
      - Blocks SNDR after an idle input
      - A window steps only if bits 5 to 2 took at least eight values, and the
        code saturates at 0 and 63.
-     - The model run with DC inputs comes with the controller.
+     - The ``model`` bench holds a DC input at 16 levels over one 4 LSB
+       period with dither on and off, then applies the -1 dBFS tone, and the
+       row ``idle_code_steps`` bounds the code's move at 1. The ``logic`` bench
+       holds DC at 20 levels, with dither off and on, and checks that the
+       code holds.
    * - DR11
      - Code 32 after reset gives W above 6 LSB at ss and codes off by 2 LSB.
      - Blocks code error after reset
-     - RST_N sets the longest delay, code 63.
-     - The logic bench from RST_N comes with the controller.
+     - RST_N sets a long delay. Code 63 was too long (RC1), so the reset
+       code is 44.
+     - The ``logic`` bench converges from RST_N on the model with the ss and
+       ff parameters and counts every code off by more than 1 LSB. The wake-up
+       case with RST_N pulsed during power-down was not run, because every
+       transistor bench holds LOAD high.
    * - DR12
      - A -1 dBFS tone fills the outer cells unevenly, and the flag's timing
        noise blurs the odd thresholds, costing about 1.2 dB.
      - Costs SNDR margin
      - Conversions whose bits 5 to 2 are all 0 or all 1 are left out of the
        count, and the model carries a window noise estimated from ``.noise``.
-     - The model bench comes with the controller.
+     - The ``model`` bench prints the converged window and the SNDR with the
+       window noise and the excluded outer codes, at every corner at -20 and
+       85 C and in five mismatch samples.
 
 Changes since the review
 ------------------------
@@ -202,10 +214,10 @@ Cases of the second reading
        restoring force above 1 LSB.
      - Blocks flag rate and code error
      - The SAR logic registers FLAG_EARLY, set by a flag on comparisons 1 to
-       4, beside FLAG. The controller will count a flagged last decision twice
+       4, beside FLAG. The controller counts a flagged last decision twice
        when FLAG_EARLY is set.
-     - The controller and the model bench of the converged window come with the
-       calibration release.
+     - The ``logic`` bench checks the double count, and the ``model`` bench
+       prints the converged window.
    * - R2
      - At comparison 5 the flag fires while neither output inverter has
        switched, so a sign registered at the flag reads the idle outputs.
@@ -241,7 +253,9 @@ Cases of the second reading
      - Blocks SNDR at ss
      - The controller is clocked from a delayed DONE, so it changes the code
        and the dither bit only during tracking.
-     - The calibration release, with the flow constraints.
+     - The ``logic`` bench counts every change of the code or the dither bit
+       while DONE is low during convergence, and the flow times the outputs
+       against 3 ns after the clock.
    * - R6
      - RST_N reset only the controller, so an illegal sequencer state at
        power-up could lock the converter.
@@ -396,3 +410,50 @@ runs and their figures are in the design notes.
      - None
      - None needed.
      - Runs by hand.
+
+Changes of the third release
+----------------------------
+
+The controller and the model brought the cases below. Each was found in a
+run of the logic bench or of the model bench, and the plan was changed where
+the table says so. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC1
+     - From the reset code of 63 the window is about 0.03 LSB at every corner
+       of the model, so the last bit jumps by three codes at each threshold of
+       comparison 5, and gain error or noise there gives codes 2 LSB off while
+       the loop walks down. The ``logic`` bench counted 7 such codes in 6,000
+       at ss and 35 at ff, all at codes of 49 and above.
+     - Blocks the logic bench, code error after reset
+     - The reset code is 44, above every calibrated code that the searches
+       found, with windows of 0.27 to 0.38 LSB at the corners of the model.
+       Codes 36, 40 and 44 gave no code off by more than 1 LSB at tt, ss and
+       ff.
+     - ``logic`` (row ``logic_bench``), which converges from RST_N with the
+       ss and ff parameters.
+   * - RC2
+     - PD and CAL_EN are asynchronous to the controller's clock, which
+       follows DONE by about 1 ns. A PD edge at that clock can leave part of
+       a step in the code register.
+     - Costs a corrupted code, rare
+     - None yet. The flow times PD and CAL_EN as arriving 5 ns before the
+       clock, and the datasheet states it.
+     - Not covered by a run.
+   * - RC3
+     - d_cosim starts its outputs at 0 and does not evaluate at the operating
+       point, so a transistor run that starts with LOAD high began at code 0
+       and needed about 40 ns for VBN to settle to the loaded code.
+     - Blocks every search on transistors
+     - The macro repeats the controller's load multiplexer in kit cells at
+       the controller's outputs.
+     - Every transistor bench, whose searches load their codes through LOAD.
+

@@ -14,14 +14,14 @@ codes. On any comparison the flag ends the cycle with a defined decision, so a
 metastable comparator can neither stall the loop nor leave the DAC half
 switched, and no sparkle code appears.
 
-This is the second release, still in progress. The SAR logic is now a custom
-transistor design of 398 devices, the benches find the offset and the delay
-code on the converter itself, the CDAC trims the sampling switch's gain, the
-bias DAC spans about 1.6 times in delay, and the clock gate lets the delay
-bias settle after power-down. The comparator, flag latch and delay line are
-drawn in Magic, signed off on their own, and simulated from their extracted
-layouts in every whole-circuit row. The calibration controller, the
-real-number model and the datasheet come in the third release.
+This is the third release. A calibration controller inside the macro now
+holds the delay code with a dithered background loop, and a real-number model
+takes its parameters from block simulations of the drawn cells at each corner
+to give the flag rate and the SNDR that transistor runs are too slow for. The
+comparator, flag latch and delay line are drawn in Magic and simulated from
+their extracted layouts in every whole-circuit row, the SAR logic is a custom
+transistor design of 398 devices, and the controller goes through the
+OpenROAD flow on sky130hd. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -30,16 +30,21 @@ real-number model and the datasheet come in the third release.
                                   |        ^                             ^                     |
                               cdac (P)     | CLKC                        | CLKD                v
                                   |        +-------> delay_line ---------+                 sar_logic --> DOUT[5:0], DONE,
- INN --> sample_switch --> TOPN --+                        ^ VBN                               |        FLAG, FLAG_EARLY
-                              cdac (N)               bias_dac <-- DELAY_CODE[5:0]             |
-                                  ^                                                            |
-                                  +-------------------- DAC controls, TRACK ------------------+<-- CLK, PD, RST_N
+ INN --> sample_switch --> TOPN --+                        ^ VBN                           ^   |        FLAG, FLAG_EARLY
+                              cdac (N)               bias_dac                          dither  |
+                                  ^                        ^ delay code                    |   |
+                                  +-------------------- DAC controls, TRACK ---------------|---+<-- CLK, PD, RST_N
+                                                           |                               |
+ LOAD, LOAD_CODE[5:0], CAL_EN --------------------> ostra_cal, clocked from DONE, reading DOUT, FLAG, FLAG_EARLY
  VREF --> vref_decap, CDAC drivers, bias_dac
 ```
 
 The leaf cells are xschem schematics in `xschem/`. The core (`spice/ostra_core.spice`)
 and the macro with its digital port buffers (`spice/ostra_adc.spice`) are
 hand-written SPICE with estimated wire loads between the blocks. The
+calibration controller `ostra_cal` is SystemVerilog in `rtl/`. In the
+transistor benches it runs as Verilator code through ngspice's `d_cosim`,
+clocked from DONE through a kit delay cell, with kit cells at its outputs. The
 comparator, flag latch and delay line are also drawn by one Magic script each
 in `layout/`, and `signoff/ostra.toml` simulates them from their layouts,
 extracted with capacitance only. The wire loads between blocks stay, because
@@ -54,11 +59,11 @@ the core's top level is not drawn yet.
 | INP, INN | analog in | Input, 0.9 V common mode, 2 Vpp differential |
 | CLK | in | Sampling clock, 40 MS/s. Samples on the falling edge. |
 | PD | in | Power-down, active high. Gates CLK inside the macro. The first three CLK falling edges after release start no conversion, so that the delay bias settles first. |
-| RST_N | in | Reset, active low. Forces the converter into tracking. The converter samples on the first CLK falling edge after release. |
-| CAL_EN | in | Calibration enable, buffered but not used in this release |
-| DITHER_EN | in | Dither enable |
-| DITHER | in | Dither bit, applied at the next sampling edge (driven by the controller in a later release) |
-| DELAY_CODE[5:0] | in | Delay code, a higher code gives a longer delay (driven by the controller in a later release) |
+| RST_N | in | Reset, active low. Forces the converter into tracking and sets the delay code to 44, with the LFSR at its seed. The converter samples on the first CLK falling edge after release. |
+| CAL_EN | in | Calibration enable. When low, the delay code holds. |
+| DITHER_EN | in | Dither enable. The dither bit comes from the controller's LFSR. |
+| LOAD | in | Code load. While high, the delay code follows LOAD_CODE, and the controller's code register takes it at each rising edge of DONE. |
+| LOAD_CODE[5:0] | in | Delay code to load, a higher code gives a longer delay |
 | DOUT[5:0] | out | Code, offset binary, valid at DONE rising |
 | DONE | out | End of conversion, high while tracking |
 | FLAG | out | Flag of the last comparison |
@@ -142,9 +147,10 @@ in `doc/`.
 
 Every whole-circuit bench except `powerdown` first finds the converter's
 offset and delay code on the converter itself, with `bench/lib/searches.inc`.
-Each trial converts once from reset, with the input set by the search and PD
-and dither held off, and stops about 0.6 ns after the DONE that registers
-what it reads.
+Each trial converts once from reset, with the input set by the search, PD
+and dither held off, and the trial's delay code loaded through LOAD and
+LOAD_CODE, which every transistor bench holds high. It stops about 0.6 ns
+after the DONE that registers what it reads.
 
 | Search | Reads at DONE | Trials | Conversions | Prints |
 |---|---|---|---|---|
@@ -166,10 +172,40 @@ also remove the offset from their inputs. Both searches print each trial as
 they go. In the CI run the two searches took 15 to 19 conversions in each run
 of `function`.
 
+## Calibration controller and model
+
+`rtl/ostra_cal.sv` counts the flagged last decisions of each window of
+conversions and steps the delay code up when more than half were flagged and
+down when fewer were, between 0 and 63. A flagged last decision counts twice
+when FLAG_EARLY is set. Conversions whose bits 5 to 2 are all 0 or all 1 are
+not counted, and a window in which those bits took fewer than eight values
+does not step. A window holds 64 conversions until the step has turned three
+times, then 512. The controller is clocked from DONE delayed by a kit delay
+cell, so the code and the dither bit change only while the converter tracks,
+and its 16-bit LFSR gives the dither bit. `make logic` runs its
+self-checking bench around the model and its reset test in Icarus, and
+`make flow` takes it through the stock OpenROAD flow on sky130hd at the slow
+and fast corners with a 5% derate (`doc/ostra_cal_layout.png`).
+
+`model/ostra_adc_model.sv` converts in real numbers. It samples with the
+gain and the dither, decides each comparison after the comparator's decision
+time tau_reg ln(V_swing/|r|) + t_fixed, flags it when that time exceeds the
+delay of the code plus the flag latch's offset, and applies the decision
+rule of the SAR logic, with a timing noise for each conversion estimated from
+`.noise`. `model/extract.py` takes its parameters from block simulations of
+the comparator, delay line, flag latch, bias DAC, sampling switch and CDAC
+at the corner and temperature of the run, with the drawn cells extracted.
+The `model` bench converts a -1 dBFS tone with dither on from codes 0 and 63
+and prints the converged flag rate, SNDR and window, and the `agreement`
+bench compares the model with the transistors on a 64-sample sine at tt.
+`make model-sweeps` runs the longer records on the model (see the datasheet).
+
 ## Getting started
 
 You need the tools of the chip machine (ngspice, xschem, Magic, Netgen,
-KLayout and the sky130A kit under `$PDK_ROOT`) and the `signoff` command,
+KLayout, Icarus Verilog, Verilator with g++, Yosys, OpenROAD with its flow
+under `/opt/orfs/flow`, and the sky130A kit under `$PDK_ROOT`) and the
+`signoff` command,
 which is the project's sign-off tool and must be installed on the machine.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
@@ -177,7 +213,7 @@ means that everything that failed is listed in `signoff/pending`.
 To set up and convert a sine at the typical corner (the five conversions of
 the power bench after the searches), run
 
-    python3 -m pip install numpy pytest && make sine
+    python3 -m pip install numpy pytest matplotlib && make sine
 
 It shows the run log while the bench runs, with each search trial and each
 conversion's input and code, and prints the figures when the run ends.
@@ -242,7 +278,11 @@ has not been run. Both stand in `signoff/pending`. The longest runs are those of
 | `layout/` | Magic scripts that draw the comparator, the flag latch and the delay line, one a cell |
 | `spice/` | `ostra_core` and `ostra_adc` |
 | `bench/` | ngspice decks, one a bench, and the fixture and the searches that they include |
-| `scripts/` | Measurement code that the benches call |
+| `scripts/` | Measurement code that the benches call, and the datasheet plots |
+| `rtl/` | The calibration controller and its d_cosim interface |
+| `tb/` | The controller's logic bench and the model's bench |
+| `model/` | The real-number model, its parameter extraction and its generated parameter files |
+| `flow/` | The OpenROAD flow configuration and script of the controller |
 | `tests/` | Tests of the measurement code, and the planted faults |
 | `signoff/` | The configurations, the copy of the locked limits and the pending list |
-| `doc/` | Design review, design notes and the layout images |
+| `doc/` | Datasheet, design review, design notes, plots and layout images |
