@@ -50,6 +50,15 @@ $(BUILD)/cosim/ostra_cal.so: $(COSIM_SOURCES) rtl/ostra_cal_cosim.cpp
 	g++ -shared $(BUILD)/cosim/ostra_cal_cosim.o $(BUILD)/cosim/model/libVostra_cal_cosim.a \
 		$(BUILD)/cosim/model/libverilated.a -pthread -latomic -o $@
 
+# Draw each cell from its Magic script. Magic ends a batch run without an
+# error status when the script fails, so the rule checks that the GDS came.
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/gds
+	@rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# Render the committed layout images in doc/.
 layout-images: layout
 	@for gds in $(LAYOUTS); do \
 		cell=$$(basename $$gds .gds); \

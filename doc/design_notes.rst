@@ -235,23 +235,26 @@ of a deck stopped with "This VVP simulation has already run and can not be
 reused", and every search runs one transient a trial. The macro now loads the
 controller compiled by Verilator, which starts again at each analysis.
 
-**The Verilator interface of ngspice lost its context.** With the library
-that ngspice's ``vlnggen`` builds, the code search of the agreement bench at
-tt stopped in its sixteenth trial, which ran for over ten minutes of device
-evaluation, while the same trial alone took 22 s. That interface frees the
-Verilator context as soon as it has built the model and keeps one record of
-the outputs for all the analyses of a run, while ngspice builds the model
-again at each analysis. ``rtl/ostra_cal_cosim.cpp`` is now the project's own
-interface, which keeps one context and one output record for each model, and
-``make cosim`` links it with the Verilator model.
+**A code search on the converter stopped in its sixteenth trial.** The
+first agreement runs at tt, with the controller built by ngspice's
+``vlnggen``, spent over ten minutes of device evaluation in the sixteenth
+trial of the delay code search, while the same trial alone took 22 s. Two
+faults were found, and both were fixed before the next run, so which of them
+stopped the search is not known. With both fixed, the search of the next
+agreement run at tt ran through its 18 trials at about 30 s each.
 
-**Digital nets joined analog nets of the same name.** The first controller
-netlist named its digital nets after the analog ones in lower case
-(``cal_clock`` beside ``CAL_CLOCK``). ngspice ignores case, so each pair was
-one net, and the controller's outputs read 0.9 V, half the supply. The
-digital nets are now named ``event_``. The same runs had taken 18% more
-Newton iterations for a conversion at tt than without the controller, and
-now take about 3% more (``make cost``).
+- The ``vlnggen`` interface frees the Verilator context as soon as it has
+  built the model and keeps one record of the outputs for all the analyses of
+  a run, while ngspice builds the model again at each analysis.
+  ``rtl/ostra_cal_cosim.cpp`` is now the project's own interface, which keeps
+  one context and one output record for each model, and ``make cosim`` links
+  it with the Verilator model.
+- The controller netlist named its digital nets after the analog ones in
+  lower case (``cal_clock`` beside ``CAL_CLOCK``). ngspice ignores case, so
+  each pair was one net, and the controller's outputs read 0.9 V, half the
+  supply. The digital nets are now named ``event_``. The same runs had taken
+  18% more Newton iterations for a conversion at tt than without the
+  controller, and now take about 3% more (the ``cost`` deck run by hand).
 
 **The loaded code came too late for the first sampling edge.** d_cosim sets
 its outputs to 0 and does not evaluate at the operating point, so a run that
