@@ -161,5 +161,5 @@ model-sweeps: netlists layout
 				$(BUILD)/model_sweeps/parameters/$${corner}_$$temp.txt || exit 1; \
 		done; \
 	done
-	python3 model/sweeps.py --output $(BUILD)/model_sweeps \
+	python3 model/sweeps.py --output $(BUILD)/model_sweeps --label "at $$(git rev-parse --short HEAD)" \
 		$(foreach corner,$(MODEL_CORNERS),$(foreach temp,-20 85,$(corner)_$(temp)C=$(BUILD)/model_sweeps/parameters/$(corner)_$(temp).txt))

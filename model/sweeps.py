@@ -67,6 +67,7 @@ def main():
     parser.add_argument("runs", nargs="+", help="NAME=FILE")
     parser.add_argument("--output", default="build/model_sweeps")
     parser.add_argument("--plot-run", help="run whose spectrum is plotted, the first by default")
+    parser.add_argument("--label", default="", help="the commit or run named in the plot titles")
     arguments = parser.parse_args()
 
     import matplotlib
@@ -122,8 +123,8 @@ def main():
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("dB below the tone")
     axes.set_ylim(-90, 5)
-    axes.set_title(f"make model-sweeps, {plot_run}, model: -1 dBFS tone, 1,024 conversions, dither on",
-                   fontsize=8)
+    axes.set_title(f"make model-sweeps {arguments.label}, model, {plot_run}\n"
+                   "-1 dBFS tone, 1,024 conversions, dither on", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig("doc/model_spectrum.png")
@@ -140,8 +141,9 @@ def main():
     window_axes.set_ylabel("Window (LSB)")
     window_axes.set_xlabel("Conversions")
     window_axes.set_yscale("log")
-    rate_axes.set_title("make model-sweeps, every corner at -20 and 85 C, model: calibration from codes 0 "
-                        "and 63, -1 dBFS tone, windows of 64", fontsize=7)
+    rate_axes.set_title(f"make model-sweeps {arguments.label}, model, every corner at -20 and 85 C\n"
+                        "calibration from codes 0 and 63 on a -1 dBFS tone, rate over each 64 conversions",
+                        fontsize=7)
     rate_axes.legend(fontsize=6, ncol=2)
     for axes in (rate_axes, window_axes):
         axes.grid(alpha=0.3)
