@@ -673,6 +673,102 @@ comparator timed for the typical corner.
      - not run
      - (CI run)
 
+Longer sweeps on the model
+--------------------------
+
+Records too long for transistor runs are made on the real-number model with
+``make model-sweeps``, which first runs the ``model`` bench's block
+simulations at every corner at -20 and 85 C and then, with each parameter
+set, converts a -1 dBFS tone over 1,024 conversions with the dither on, a
+ramp over the whole range with the dither off, and the calibration from
+codes 0 and 63 over 4,096 conversions. The table gives the run at commit
+9af428c. Every figure is from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 12 10 10 10 10
+
+   * - Corner
+     - Code
+     - Window (LSB)
+     - Flag rate (%)
+     - SNDR (dB)
+     - DNL (LSB)
+     - INL (LSB)
+     - From 0
+     - From 63
+
+   * - tt at -20 C
+     - 32
+     - 0.948
+     - 44.4
+     - 34.70
+     - 0.22
+     - 0.23
+     - 2,048
+     - 1,984
+   * - tt at 85 C
+     - 36
+     - 0.982
+     - 45.3
+     - 34.76
+     - 0.16
+     - 0.26
+     - 3,904
+     - 1,728
+   * - ss at -20 C
+     - 22
+     - 1.034
+     - 45.3
+     - 34.01
+     - 0.16
+     - 0.34
+     - 1,536
+     - 2,688
+   * - ss at 85 C
+     - 28
+     - 1.040
+     - 45.8
+     - 34.44
+     - 0.19
+     - 0.22
+     - 1,920
+     - 3,840
+   * - ff at -20 C
+     - 36
+     - 1.056
+     - 49.5
+     - 34.34
+     - 0.16
+     - 0.48
+     - not within 4,096
+     - 1,728
+   * - ff at 85 C
+     - 34
+     - 0.970
+     - 47.0
+     - 34.40
+     - 0.16
+     - 0.52
+     - 3,328
+     - 1,856
+
+Code is the median delay code of the last 1,024 conversions of the tone from
+code 63, and Window and Flag rate belong to those conversions, the rate being
+taken over the conversions that the controller counts. DNL and INL
+are the largest over codes 1 to 62 of the ramp. From 0 and From 63 give the
+conversion after which the code first came within one step of that settled
+code.
+
+One sweep missed. At ff and -20 C the calibration from code 0 had reached
+code 33 after 4,096 conversions, still two steps below the code 35 or 36 at
+which it settled from code 63. The code rose by about one step for each 64
+conversions up to code 29, and then by about one step for each 512, the
+window that the controller takes after the step's third turn. The ``model``
+bench, whose tone runs 6,144 conversions and judges the last 1,024, met its
+rows from code 0 at that corner. The spectra's SNDR of 34.0 to 34.8 dB meets
+the stretch of 34 dB at every corner and temperature.
+
 Plots
 -----
 
@@ -711,20 +807,23 @@ DONE and DOUT times of the timing table.
 
 .. figure:: model_spectrum.png
 
-   Spectrum of a -1 dBFS tone with the dither on, from the real-number model
-   with the tt block parameters in the ``model`` bench, run of commit
-   (CI run). Model, not transistors.
+   Spectrum of a -1 dBFS tone over 1,024 conversions with the dither on and
+   the calibration running, at tt and -20 C, from ``make model-sweeps`` at
+   commit 9af428c. Model, with the block parameters of that corner and
+   temperature, not transistors.
 
 .. figure:: model_calibration.png
 
-   Delay code against conversion as the controller converges from code 0
-   and from code 63, from the real-number model with the tt block parameters
-   in the ``model`` bench, run of commit (CI run). Model, not transistors.
+   Flag rate over each 64 conversions and window against conversions as the
+   controller converges from code 0 and from code 63, at every corner at -20
+   and 85 C, from ``make model-sweeps`` at commit 9af428c. Model, with the
+   block parameters of each corner and temperature, not transistors.
 
 .. figure:: ostra_cal_layout.png
 
-   The calibration controller as routed by the OpenROAD flow in the ``flow``
-   bench, run of commit (CI run). Routed layout.
+   The calibration controller as routed by the stock OpenROAD flow on
+   sky130hd (``make flow``, then ``make cal-layout-image``), from the
+   controller of commit d6f6688. Routed layout.
 
 .. figure:: comparator.png
 
