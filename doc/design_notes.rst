@@ -878,12 +878,16 @@ tone's peaks of 28.5 LSB sit on the 28 LSB threshold of comparison 4, so the
 conversions of the outer codes nearly always carry an early flag, whose
 default "below" moves the last residue beyond 2 LSB, and almost never flag
 their last decision. The controller leaves those conversions out of its count
-by design. The bench now takes the rate over the conversions that the
-controller counts, 44.4% in the same run, and prints the rate over all
-conversions as ``flag_rate_all_pct``, which no row judges. The rate stays
-below 50% because a conversion flagged on comparisons 1 to 4 rarely flags its
-last decision, while the controller counts a flagged last decision twice when
-FLAG_EARLY is set.
+by design. The bench then took the rate over the conversions whose output
+code the controller counts, 44.4% in the same run. In the clean-clone CI run
+of commit 9af428c the planted swapped flag latch then gave no such
+conversion at all, so the bench stopped with an error instead of a rate, and
+an error is not a catch. The bench now selects the conversions by their
+input, those whose ideal code lies in codes 4 to 59, which the controller
+counts, and prints the rate over all conversions as ``flag_rate_all_pct``,
+which no row judges. The rate stays below 50% because a conversion flagged on
+comparisons 1 to 4 rarely flags its last decision, while the controller
+counts a flagged last decision twice when FLAG_EARLY is set.
 
 **A mismatch sample rests at code 0 when started there.** In mismatch sample
 5 at tt the delay falls from 416 ps at code 0 to 412 ps at code 18 and only

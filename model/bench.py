@@ -80,14 +80,17 @@ def converge(binary, directory, parameters, start_code):
     record = rows[-RECORD:]
     codes = record[:, 5]
 
-    # Take the flag rate over the conversions that the controller counts,
-    # those whose bits 5 to 2 are neither all 0 nor all 1. The tone's peaks
-    # of 28.5 LSB sit on the 28 LSB threshold of comparison 4, so the outer
-    # codes nearly always carry an early flag and almost never a last one.
-    coarse = record[:, 2].astype(int) >> 2
-    counted = (coarse != 0) & (coarse != 15)
+    # Take the flag rate over the conversions whose input lies in the codes
+    # that the controller counts, those whose bits 5 to 2 are neither all 0
+    # nor all 1. The tone's peaks of 28.5 LSB sit on the 28 LSB threshold of
+    # comparison 4, so the outer codes nearly always carry an early flag and
+    # almost never a last one. The input, not the output code, selects the
+    # conversions, so that a converter whose codes all fall in the outer
+    # codes still gives a rate.
+    ideal = np.clip(np.floor(record[:, 1] / LSB_V) + 32, 0, 63).astype(int) >> 2
+    counted = (ideal != 0) & (ideal != 15)
     if not counted.any():
-        raise ModelError(f"model run {name} counted no conversion")
+        raise ModelError(f"model run {name} holds no input inside the counted codes")
     flag_rate = 100 * np.mean(record[counted, 3])
     flag_rate_all = 100 * np.mean(record[:, 3])
     window = np.mean(record[:, 7])
