@@ -122,9 +122,9 @@ Output timing and code format
 Read DOUT[5:0], FLAG and FLAG_EARLY on the rising edge of DONE. They settle
 before DONE rises and hold until the output register loads the next code,
 just before the next rising edge of DONE. They lead DONE only by a few
-hundred picoseconds. In the CI run of commit aacf7aa, with every cell from
-its schematic, DOUT and FLAG settled 0.26 to 0.29 ns before DONE rose at the
-three corners. If you clock a register with DONE, keep its setup time and
+hundred picoseconds. In the CI run of commit 072dad9, with the comparator,
+flag latch and delay line extracted, DOUT and FLAG settled at least 0.26 ns
+before DONE rose at the three corners. If you clock a register with DONE, keep its setup time and
 the skew between the DOUT and DONE routes within that lead, or delay DONE.
 DONE is not synchronous with CLK, so if your logic runs on CLK, take the
 outputs on the next falling edge of CLK instead. The code then arrives one
@@ -156,7 +156,7 @@ within 0 and 63.
 
 The converter has no offset trim. The benches find the offset of each run
 and remove it from their inputs before they judge a code. In the five
-mismatch samples of the CI run of commit e9662da the offset lay between
+mismatch samples of the CI run of commit 072dad9 the offset lay between
 -0.81 and +1.81 LSB, while at the three corners it was within 0.0625 LSB.
 
 FLAG is high when the last comparison was flagged, that is when its residue
@@ -236,9 +236,11 @@ restart the converter.
 Timing
 ------
 
-The measured relations below are filled from the final CI run. Each names the
-bench figure or the plot run that gives it. The conversion bench runs every
-corner at -20 and 85 C, and its cells give the worse of the two.
+The measured relations below come from the clean-clone CI run of commit
+072dad9, on transistors with the comparator, flag latch and delay line
+extracted. Each names the bench figure or the plot run that gives it, in ns.
+The conversion bench runs every corner at -20 and 85 C, and its cells give
+the worse of the two.
 
 .. list-table::
    :header-rows: 1
@@ -252,39 +254,39 @@ corner at -20 and 85 C, and its cells give the worse of the two.
      - From
    * - CLK falling to DONE falling
      -
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 0.72
+     - 1.00
+     - 0.58
      - ``make datasheet-plots``, from ``code_error``
    * - CLK falling to DONE rising
      -
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 14.86
+     - 20.32
+     - 12.37
      - ``conversion.clk_to_done_ns``
    * - Tracking needed after DONE rising
      -
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 3.94
+     - 5.34
+     - 2.92
      - ``conversion.tracking_ns``
    * - CLK falling to the end of tracking
      - at most 25 ns
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 18.35
+     - 24.48
+     - 14.96
      - ``conversion.conv_time_ns``
    * - DOUT and FLAG settled before DONE rising
      -
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 0.26
+     - 0.31
+     - 0.27
      - ``make datasheet-plots``, from ``code_error``
    * - PD falling to the first valid code
      - at most 200 ns
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 107.5
+     - 112.9
+     - 105.3
      - ``wakeup.wakeup_ns``
 
 The sequencing rules hold by design and are checked by the rows named.
@@ -319,9 +321,12 @@ Results
 -------
 
 Every row of the sign-off configuration is listed with its figure and its
-limit. The cells are filled from the final CI run, and a corner that a row
-does not run reads "not run". Margin is the distance of the worst corner
-from the limit.
+limit, in the limit's unit. The cells come from the clean-clone CI run of
+commit 072dad9, and a corner that a row does not run reads "not run". A cell
+gives the worst value at that corner, and Margin the distance of the worst
+corner from the limit, negative where the row is missed. Only
+``sar_logic_cycle`` among the binding rows is missed, and it stands in
+``signoff/pending``. The stretch rows gate nothing.
 
 The conversion rows are simulated on transistors, with the drawn cells
 extracted.
@@ -340,80 +345,80 @@ extracted.
    * - conversion_time at -20 C
      - ``conversion.conv_time_ns``
      - at most 25 ns
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 17.38
+     - 24.48
+     - 14.01
+     - 0.52
    * - conversion_time at 85 C
      - ``conversion.conv_time_ns``
      - at most 25 ns
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 18.35
+     - 24
+     - 14.96
+     - 1
    * - conversion_time_50msps at -20 C (stretch)
      - ``conversion.conv_time_ns``
      - at most 20 ns
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 17.38
+     - 24.48
+     - 14.01
+     - -4.48
    * - conversion_time_50msps at 85 C (stretch)
      - ``conversion.conv_time_ns``
      - at most 20 ns
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 18.35
+     - 24
+     - 14.96
+     - -4
    * - code_error
      - ``code_error.max_error_lsb``
      - at most 1 LSB
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 1
+     - 1
+     - 1
+     - 0
    * - window_edge_decisions
      - ``code_error.edge_decision_errors``
      - 0
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 0
+     - 0
+     - 0
+     - 0
    * - function_typical
      - ``function.bad_conversions``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - function
      - ``function.bad_conversions``
      - 0
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 0
+     - 0
+     - 0
+     - 0
    * - function_mismatch, worst of 5 samples
      - ``function.bad_conversions``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - delay_step at -20 C
      - ``delay_step.step_per_tau``
      - at most 0.4
      - not run
      - not run
-     - (CI run)
-     - (CI run)
+     - 0.241
+     - 0.159
    * - delay_step at 85 C
      - ``delay_step.step_per_tau``
      - at most 0.4
      - not run
      - not run
-     - (CI run)
-     - (CI run)
+     - 0.194
+     - 0.206
 
 The calibration and dynamic performance rows run the real-number model with
 each corner's block parameters, and ``model_agreement`` compares the model's
@@ -433,59 +438,73 @@ codes with those of the transistors.
    * - flag_rate at -20 C
      - ``model.flag_rate_pct``
      - 40 to 60%
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 44.1
+     - 47.33
+     - 43.88
+     - 3.88
    * - flag_rate at 85 C
      - ``model.flag_rate_pct``
      - 40 to 60%
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 44.21
+     - 46.44
+     - 43.43
+     - 3.43
    * - sndr at -20 C
      - ``model.sndr_db``
      - at least 32 dB
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 34.65
+     - 33.96
+     - 34.34
+     - 1.96
    * - sndr at 85 C
      - ``model.sndr_db``
      - at least 32 dB
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 34.68
+     - 34.44
+     - 34.4
+     - 2.4
    * - sndr_mismatch, worst of 5 samples
      - ``model.sndr_db``
      - at least 32 dB
-     - (CI run)
+     - 33.84
      - not run
      - not run
-     - (CI run)
+     - 1.84
    * - sndr_stretch at -20 C (stretch)
      - ``model.sndr_db``
      - at least 34 dB
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 34.65
+     - 33.96
+     - 34.34
+     - -0.04
    * - sndr_stretch at 85 C (stretch)
      - ``model.sndr_db``
      - at least 34 dB
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 34.68
+     - 34.44
+     - 34.4
+     - 0.4
+   * - idle_code_steps at -20 C (own)
+     - ``model.idle_code_steps``
+     - at most 1 step
+     - 0
+     - 0
+     - 0
+     - 1
+   * - idle_code_steps at 85 C (own)
+     - ``model.idle_code_steps``
+     - at most 1 step
+     - 0
+     - 0
+     - 0
+     - 1
    * - model_agreement
      - ``agreement.max_code_difference_lsb``
      - at most 1 LSB
-     - (CI run)
+     - 1
      - not run
      - not run
-     - (CI run)
+     - 0
 
 The power-down and power rows are simulated on transistors, with the drawn
 cells extracted.
@@ -504,31 +523,31 @@ cells extracted.
    * - wakeup
      - ``wakeup.wakeup_ns``
      - at most 200 ns
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 107.5
+     - 112.9
+     - 105.3
+     - 87.1
    * - wakeup_code_error
      - ``wakeup.error_after_release_lsb``
      - at most 1 LSB
-     - (CI run)
-     - (CI run)
-     - (CI run)
-     - (CI run)
+     - 0
+     - 0
+     - 0
+     - 1
    * - powerdown_current
      - ``powerdown.pd_current_ua``
      - at most 2 uA
      - not run
      - not run
-     - (CI run)
-     - (CI run)
+     - 1.09
+     - 0.906
    * - active_power
      - ``power.active_power_mw``
      - at most 0.8 mW
-     - (CI run)
+     - 0.395
      - not run
      - not run
-     - (CI run)
+     - 0.405
 
 The calibration controller's rows come from logic simulation and from the
 OpenROAD flow. They have no analog corner, and the flow reports its own slow
@@ -548,52 +567,52 @@ and fast corners, so their figures stand under tt.
    * - logic_bench
      - ``logic.failures``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - logic_reset
      - ``logic.unknown_outputs_after_reset``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - flow_violations
      - ``flow.route_violations``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - flow_setup_slow
      - ``flow.setup_slack_slow_ns``
      - at least 0 ns
-     - (CI run)
+     - 0.209
      - not run
      - not run
-     - (CI run)
+     - 0.209
    * - flow_hold_slow
      - ``flow.hold_slack_slow_ns``
      - at least 0 ns
-     - (CI run)
+     - 0.933
      - not run
      - not run
-     - (CI run)
+     - 0.933
    * - flow_setup_fast
      - ``flow.setup_slack_fast_ns``
      - at least 0 ns
-     - (CI run)
+     - 0.935
      - not run
      - not run
-     - (CI run)
+     - 0.935
    * - flow_hold_fast
      - ``flow.hold_slack_fast_ns``
      - at least 0 ns
-     - (CI run)
+     - 0.29
      - not run
      - not run
-     - (CI run)
+     - 0.29
 
 The SAR logic's own rows simulate its schematic alone, driven by a stand-in
 comparator timed for the typical corner.
@@ -612,66 +631,66 @@ comparator timed for the typical corner.
    * - sar_logic_codes
      - ``sar_sequence.wrong_codes``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - sar_logic_equal_controls
      - ``sar_sequence.equal_controls``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - sar_logic_complements
      - ``sar_sequence.complement_errors``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - sar_logic_reset
      - ``sar_sequence.reset_errors``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - sar_logic_power_down
      - ``sar_sequence.powerdown_conversions``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - sar_logic_bias_order
      - ``sar_sequence.pd_bias_early``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - sar_logic_wake_up
      - ``sar_sequence.swallowed_conversions``
      - 0
-     - (CI run)
+     - 0
      - not run
      - not run
-     - (CI run)
+     - 0
    * - sar_logic_cycle
      - ``sar_sequence.logic_ns``
      - at most 0.7 ns
-     - (CI run)
+     - 1.1
      - not run
      - not run
-     - (CI run)
+     - -0.396
    * - sar_logic_transistors
      - ``sar_sequence.sar_logic_transistors``
      - at most 400
-     - (CI run)
+     - 398
      - not run
      - not run
-     - (CI run)
+     - 2
 
 Longer sweeps on the model
 --------------------------
@@ -783,7 +802,7 @@ DONE and DOUT times of the timing table.
    Delay of the delay line against the delay code at ff, -20 and 85 C, with
    the comparator's decision time at a residue of 1 LSB dashed. The code
    where a curve crosses its dashed line is the code that sets a window of
-   1 LSB. From the ``delay_step`` bench in the CI run of commit (CI run), on
+   1 LSB. From the ``delay_step`` bench in the CI run of commit 072dad9, on
    transistors, with the comparator, flag latch and delay line from their
    extracted layouts (capacitance only) and the bias DAC from its schematic.
 
@@ -793,7 +812,7 @@ DONE and DOUT times of the timing table.
    to codes 32, 16 and 34, at tt, ss and ff. The grey band is the
    ``code_error`` row's limit of 1 LSB. The points are the conversions of
    the bisections and the fine ramps of the ``code_error`` bench in the CI
-   run of commit (CI run), on transistors, with the comparator, flag latch
+   run of commit 072dad9, on transistors, with the comparator, flag latch
    and delay line from their extracted layouts (capacitance only) and the
    other blocks from their schematics.
 
@@ -801,7 +820,7 @@ DONE and DOUT times of the timing table.
 
    PD, CLK and DONE at the pins around the release from power-down that
    took longest at tt, with the code of each conversion at its DONE. From
-   the ``wakeup`` bench in the CI run of commit (CI run), on transistors,
+   the ``wakeup`` bench in the CI run of commit 072dad9, on transistors,
    with the comparator, flag latch and delay line from their extracted
    layouts (capacitance only) and the other blocks from their schematics.
 

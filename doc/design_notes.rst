@@ -256,13 +256,15 @@ agreement run at tt ran through its 18 trials at about 30 s each.
   18% more Newton iterations for a conversion at tt than without the
   controller, and now take about 3% more (the ``cost`` deck run by hand).
 
-**One search trial ran for half an hour.** In the agreement run at tt that
-followed both fixes above, the nineteenth trial of the code search (code 33
-at a residue of -1 LSB) took about 30 minutes of CPU time before it ended
-with the same code as two reruns of the same deck from the shell, which took
-about 40 s for it. Every trial before it gave the same times and codes in all
-three runs. The cause was not found. A run that meets such a trial takes
-longer but still ends, and each bench's ``minutes`` bounds it.
+**One search trial ran for up to half an hour.** In every agreement run at
+tt started by ``signoff`` after both fixes above, by hand and in the
+clean-clone CI runs of commits 9af428c and 072dad9, the nineteenth trial of
+the code search (code 33 at a residue of -1 LSB) took 10 to 30 minutes of CPU
+time, and it ended with the same code as four runs of the same deck from the
+shell, which took about 40 s for it, with and without ``signoff``'s
+environment variables. Every trial before it gave the same times and codes
+in all these runs. The cause was not found. A run that meets such a trial
+takes longer but still ends, and each bench's ``minutes`` bounds it.
 
 **The loaded code came too late for the first sampling edge.** d_cosim sets
 its outputs to 0 and does not evaluate at the operating point, so a run that

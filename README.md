@@ -72,55 +72,63 @@ the core's top level is not drawn yet.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit e9662da
+Every figure below comes from the clean-clone CI run of commit 072dad9
 (`bash .ci/run` with an empty HOME, `signoff run` on each configuration in
 `signoff/`). The whole-circuit rows simulate the comparator, flag latch and
-delay line from their extracted layouts (capacitance only) and the other
-blocks from their schematics; `signoff` labels such a figure "on the
-schematic" because not every cell is drawn. The `sar_sequence` rows run the
-SAR logic's schematic alone. The limits are the specification's, or the
-project's own where the row says so. Rows that are not met stand in
-`signoff/pending` with their figures.
+delay line from their extracted layouts (capacitance only), the other blocks
+from their schematics and the calibration controller as Verilator code;
+`signoff` labels such a figure "on the schematic" because not every cell is
+drawn. The model rows run the real-number model with parameters from block
+simulations of the same cells at the row's corner and temperature. The
+`sar_sequence` rows run the SAR logic's schematic alone. The limits are the
+specification's, or the project's own where the row says so. Rows that are
+not met stand in `signoff/pending` with their figures.
 
-| Row | Limit | Result | Bench and corners | Status |
-|---|---|---|---|---|
-| function_typical | 0 bad conversions | 0 of 16 | `function`, tt | met |
-| function | 0 bad conversions | 0 of 16 at tt, ss and ff | `function`, tt, ss, ff | met |
-| function_mismatch | 0 bad conversions | 0 of 16 in each of 5 samples | `function`, 5 mismatch samples at tt | met |
-| code_error | 1 LSB | 1 LSB at tt, ss and ff, over 34 conversions each | `code_error`, tt, ss, ff | met |
-| window_edge_decisions (own) | 0 | 0 of 20 window-edge trials at tt, ss and ff | `code_error`, tt, ss, ff | met |
-| conversion_time | 25 ns | 17.37 and 17.94 at tt, 24.55 and 24.11 at ss, 13.97 and 14.59 at ff (ns, -20 and 85 C); 0.45 ns of margin at ss and -20 C | `conversion`, every corner at -20 and 85 C | met |
-| conversion_time_50msps (stretch) | 20 ns | 24.55 ns at ss, -20 C | `conversion` | missed, gates nothing |
-| delay_step | 0.4 | 0.241 at -20 C, 0.194 at 85 C | `delay_step`, ff | met |
-| wakeup | 200 ns | 107.6 ns at tt, 112.9 ns at ss, 105.4 ns at ff, the worst of three releases at different CLK phases | `wakeup`, tt, ss, ff | met |
-| wakeup_code_error (own) | 1 LSB | 0 LSB at tt, ss and ff, for every conversion after a release | `wakeup`, tt, ss, ff | met |
-| powerdown_current | 2 uA | 1.094 uA | `powerdown`, ff at 85 C | met |
-| active_power | 0.8 mW | 0.397 mW (200 uA from VDD, 36.8 uA from VREF) over five conversions of a -1 dBFS sine | `power`, tt | met |
-| sar_logic_codes, _equal_controls, _complements, _reset, _power_down, _bias_order, _wake_up (own) | 0 | 0 each | `sar_sequence`, tt, schematic | met |
-| sar_logic_transistors (own) | 400 | 398 | `sar_sequence`, tt | met |
-| sar_logic_cycle (own) | 0.7 ns | 1.096 ns (a 1.476 ns cycle less the stand-in comparator's 0.38 ns) | `sar_sequence`, tt, schematic | missed |
-| flag_rate, sndr, sndr_mismatch, model_agreement | | not built | model, third release | pending |
-| logic_bench, logic_reset, flow rows | | not built | controller, third release | pending |
+| Row | Limit | Result | Bench and corners | On | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 bad conversions | 0 of 16 | `function`, tt | transistors | met |
+| function | 0 bad conversions | 0 of 16 at tt, ss and ff | `function`, tt, ss, ff | transistors | met |
+| function_mismatch | 0 bad conversions | 0 of 16 in each of 5 samples | `function`, 5 mismatch samples at tt | transistors | met |
+| code_error | 1 LSB | 1 LSB at tt, ss and ff | `code_error`, tt, ss, ff | transistors | met |
+| window_edge_decisions (own) | 0 | 0 at tt, ss and ff | `code_error`, tt, ss, ff | transistors | met |
+| conversion_time | 25 ns | 17.38 and 18.35 at tt, 24.48 and 24.00 at ss, 14.01 and 14.96 at ff (ns, -20 and 85 C); 0.52 ns of margin at ss and -20 C | `conversion`, every corner at -20 and 85 C | transistors | met |
+| conversion_time_50msps (stretch) | 20 ns | 24.48 ns at ss, -20 C | `conversion` | transistors | missed, gates nothing |
+| delay_step | 0.4 | 0.241 at -20 C, 0.194 at 85 C | `delay_step`, ff | transistors | met |
+| wakeup | 200 ns | 107.5 ns at tt, 112.9 ns at ss, 105.3 ns at ff | `wakeup`, tt, ss, ff | transistors | met |
+| wakeup_code_error (own) | 1 LSB | 0 LSB at tt, ss and ff | `wakeup`, tt, ss, ff | transistors | met |
+| powerdown_current | 2 uA | 1.094 uA | `powerdown`, ff at 85 C | transistors | met |
+| active_power | 0.8 mW | 0.395 mW over five conversions of a -1 dBFS sine | `power`, tt | transistors | met |
+| flag_rate | 40 to 60% | 43.4 to 47.4% over the conversions whose input lies in the codes that the controller counts (4 to 59) | `model`, every corner at -20 and 85 C, from codes 0 and 63 | model | met |
+| sndr | 32 dB | 33.96 to 34.76 dB, worst at ss and -20 C | `model`, every corner at -20 and 85 C, from codes 0 and 63 | model | met |
+| sndr_mismatch | 32 dB | 33.84 to 34.53 dB | `model`, 5 mismatch samples at tt | model | met |
+| sndr_stretch (stretch) | 34 dB | 33.96 dB at ss and -20 C from code 0, 34.01 dB from code 63 | `model` | model | missed at one corner, gates nothing |
+| idle_code_steps (own) | 1 step | 0 at every corner and temperature | `model` | model | met |
+| model_agreement | 1 LSB | 1 LSB, 23 of 64 codes 1 LSB apart, the rest equal | `agreement`, tt | transistors and model | met |
+| logic_bench | 0 failures | 0 | `logic` | RTL | met |
+| logic_reset | 0 unknown outputs | 0 | `logic` | RTL | met |
+| flow_violations | 0 | 0 | `flow` | routed netlist | met |
+| flow_setup_slow, flow_hold_slow | 0 ns | +0.209 and +0.933 ns | `flow`, ss at -40 C and 1.60 V | routed netlist | met |
+| flow_setup_fast, flow_hold_fast | 0 ns | +0.935 and +0.290 ns | `flow`, ff at -40 C and 1.95 V | routed netlist | met |
+| sar_logic_codes, _equal_controls, _complements, _reset, _power_down, _bias_order, _wake_up (own) | 0 | 0 each | `sar_sequence`, tt | schematic | met |
+| sar_logic_transistors (own) | 400 | 398 | `sar_sequence`, tt | schematic | met |
+| sar_logic_cycle (own) | 0.7 ns | 1.096 ns (a 1.476 ns cycle less the stand-in comparator's 0.38 ns) | `sar_sequence`, tt | schematic | missed |
 
-Outside the rows, the same run gives a CLK-to-DONE time of 14.3 to 14.7 ns at
-tt, 19.8 to 20.2 ns at ss and 11.8 to 12.2 ns at ff (`conversion`), and
-tracking of 2.5 to 5.5 ns after the slowest inputs. With the three cells
-drawn, conversion_time at ss and -20 C is 1.5 ns longer than on the
-schematic (23.03 ns in the CI run of commit aacf7aa), about 0.3 ns a
-comparison. The code searches chose delay codes 29 to 33 at tt, 26 to 30 at
-ss and 31 to 35 at ff, and 30 to 41 in the mismatch samples, whose untrimmed
-offsets were +0.3125, +0.0625, +1.8125, +0.5625 and -0.8125 LSB. The
-untrimmed offset of the corners is within 0.0625 LSB (searches) and 0.009 LSB
-(`code_error` bisection). `code_error` also bisects the upper window edges of
-comparisons 1 and 2 in trials that end after comparison 2. They lie 0.63 and
-0.80 LSB above their signs at tt, 0.71 and 0.81 LSB at ss and 0.39 and 0.47
-LSB at ff, and at each the two whole conversions at the ends of the last
-bracket of 61 uV gave codes within 1 LSB. The sign of comparison 2 lies 0.06
-LSB above its nominal place at tt, 0.14 LSB below at ss and 0.25 LSB above
-at ff. Both full-scale ends convert right at every corner.
+Outside the rows, the same run gives a CLK-to-DONE time of 14.3 to 14.9 ns at
+tt, 19.6 to 20.3 ns at ss and 11.8 to 12.4 ns at ff (`conversion`), and
+tracking of 2.6 to 5.3 ns after the slowest inputs. The code searches chose
+delay codes 29 to 34 at tt, 27 to 29 at ss and 30 to 33 at ff, and 28 to 42
+in the mismatch samples, whose untrimmed offsets were +0.3125, +0.0625,
++1.8125, +0.5625 and -0.8125 LSB. The untrimmed offset of the corners is
+within 0.0625 LSB. The model bench's converged window is 0.95 to 1.18 LSB.
+The agreement bench's transistor run found an offset of +0.0625 LSB and
+delay code 32, and the model ran with the same code and the same dither bits
+from the controller's LFSR.
 
-The planted fault, crossed controls of the 16 LSB and 8 LSB bits on the P
-side, makes `function_typical` fail with 6 of 16 conversions bad.
+The planted faults all fail their rows: crossed controls of the 16 LSB and 8
+LSB bits on the P side fail `function_typical` (6 of 16 conversions bad), the flag latch's inputs
+swapped in its symbol fail `flag_rate` through the model's block simulation
+(63.0 to 100% at every corner and temperature), and the calibration step
+reversed fails `logic_bench` (21 failures).
 
 ### Drawn cells
 
@@ -233,19 +241,21 @@ the CPU time.
 
 ## Simulation cost
 
-The macro holds 857 transistors as simulated: 398 in the SAR logic, 277 in
-the analog blocks of the core and 182 in the kit cells of the port buffers.
-On the schematic the analog blocks hold 233. The drawn comparator, flag latch
-and delay line split their devices into fingers and add dummies, so their
-extracted netlists hold 63, 28 and 34 transistors, with 103, 105 and 73
-wiring capacitors. `make cost` converts +0.5 LSB once at tt in a 29 ns
-transient and prints ngspice's resource report. Alone on this 8-core machine,
-with the three cells extracted, that conversion took 23.2 s of analysis
-(3,466 Newton iterations at 755 time points, 14.3 s of it in device
-evaluation), and the run spent 3.9 s loading, expanding and parsing the
-netlist. With every cell from its schematic the same conversion took 17.2 s
-and 2.8 s. The first release took about 72 to 113 s of analysis for one
-conversion.
+The macro holds 907 transistors as simulated: 398 in the SAR logic, 277 in
+the analog blocks of the core and 232 in the kit cells of the port buffers,
+the controller's clock delay and its output multiplexers. The controller
+itself runs as Verilator code and adds no transistor. On the schematic the
+analog blocks hold 233. The drawn comparator, flag latch and delay line split
+their devices into fingers and add dummies, so their extracted netlists hold
+63, 28 and 34 transistors, with 103, 105 and 73 wiring capacitors. `make cost`
+converts +0.5 LSB once at tt in a 29 ns transient and prints ngspice's
+resource report. With the three cells extracted and the controller
+through d_cosim, at commit 072dad9 with one other simulation on this 8-core
+machine, that conversion took 21.7 s of analysis (3,590 Newton iterations at
+773 time points, 14.5 s of it in device evaluation), and the run spent 3.8 s
+loading, expanding and parsing the netlist. Without the controller the same
+conversion took 3,466 to 3,509 iterations. The first release took about 72 to 113 s of
+analysis for one conversion.
 
 The plan counts CI as the runs of each bench times the conversions of each
 run, searches included, times the seconds of one conversion, plus one netlist
@@ -255,20 +265,26 @@ expansion a run.
 |---|---|---|---|
 | `function` | 9 (3 corners, 5 samples, 1 fault rerun) | 32 (16 of searches, 16 of staircase) | 288 |
 | `code_error` | 3 | 60 (16, 24 bisection trials of the signs, 20 window-edge trials that end after comparison 2 and count as 10, 4 conversions at the window edges, 6 of ramps) | 180 |
+| `agreement` | 1 | 77 (13 of searches, whose trials end after DONE, and 64 of the sine) | 77 |
 | `wakeup` | 3 | 25 (16, 8 and the power-down phases) | 75 |
 | `conversion` | 6 (3 corners at 2 temperatures) | 22 (16 and 6) | 132 |
 | `power` | 1 | 21 (16 and 5) | 21 |
 | `powerdown` | 1 | 3 | 3 |
-| In all | 23 | | 699 |
+| In all | 24 | | 776 |
 
-At 23.2 s a conversion and 3.9 s a run, that is about 270 CPU minutes. The
-block benches (`delay_step`, `sar_sequence`) and the three drawn cells add a
-few minutes. The clean-clone CI run of commit e9662da took 50 minutes of wall
-time on 8 cores, against the aim of 45, and 303 CPU minutes in all, because
-runs that share the machine each run slower than alone. By the count, a
-machine with 2 cores needs about 140 minutes, over CI's limit of 120. That
-has not been run. Both stand in `signoff/pending`. The longest runs are those of
-`code_error`, 25 to 31 minutes each, which set the wall time on 8 cores.
+At 21.7 s a conversion and 3.8 s a run, the table counts about 282 CPU
+minutes. The `model` bench adds 17 runs (every corner at two temperatures,
+five mismatch samples and six fault reruns) of about one CPU minute each,
+almost all of it in the block simulations, and `flow` about six minutes on
+one core. The block benches (`delay_step`, `sar_sequence`, `logic`) and the three
+drawn cells add a few minutes more, about 310 CPU minutes in all by the count.
+The clean-clone CI run of commit 072dad9 took 64 minutes of wall time on 8
+cores (3,812 s), against the aim of 45, and 331 CPU minutes in all. Its
+longest runs were those of `code_error`, 24 to 29 minutes, and `agreement`,
+27 minutes, in which one trial of the code search took about 11 (see the
+design notes). By the count, a machine with 2
+cores needs about 160 minutes, over CI's limit of 120. That has not been
+run. Both stand in `signoff/pending`.
 
 ## Layout of the repository
 
