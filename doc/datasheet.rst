@@ -329,7 +329,9 @@ corner from the limit, negative where the row is missed. Only
 ``signoff/pending``. The stretch rows gate nothing.
 
 The conversion rows are simulated on transistors, with the drawn cells
-extracted.
+extracted. The power rows include the kit cells at the controller's inputs
+and outputs but not the controller's own logic, which the transistor benches
+run as Verilator code.
 
 .. list-table::
    :header-rows: 1

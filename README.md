@@ -120,7 +120,9 @@ delay codes 29 to 34 at tt, 27 to 29 at ss and 30 to 33 at ff, and 28 to 42
 in the mismatch samples, whose untrimmed offsets were +0.3125, +0.0625,
 +1.8125, +0.5625 and -0.8125 LSB. The untrimmed offset of the corners is
 within 0.0625 LSB. The model bench's converged window is 0.95 to 1.18 LSB.
-The agreement bench's transistor run found an offset of +0.0625 LSB and
+The power rows include the kit cells at the controller's inputs and outputs
+but not the controller's own logic, which runs as Verilator code and draws no
+current. The agreement bench's transistor run found an offset of +0.0625 LSB and
 delay code 32, and the model ran with the same code and the same dither bits
 from the controller's LFSR.
 
