@@ -431,13 +431,14 @@ the table says so. No requirement was eased.
      - From the reset code of 63 the window is about 0.03 LSB at every corner
        of the model, so the last bit jumps by three codes at each threshold of
        comparison 5, and gain error or noise there gives codes 2 LSB off while
-       the loop walks down. The ``logic`` bench counted 7 such codes in 6,000
-       at ss and 35 at ff, all at codes of 49 and above.
+       the loop walks down. The ``logic`` bench (``make logic`` at commit
+       ab5ce20, on the model) counted 7 such codes in 6,000 at ss and 35 at
+       ff, all at codes of 49 and above.
      - Blocks the logic bench, code error after reset
      - The reset code is 44, above every calibrated code that the searches
        found, with windows of 0.27 to 0.38 LSB at the corners of the model.
-       Codes 36, 40 and 44 gave no code off by more than 1 LSB at tt, ss and
-       ff.
+       In runs of the same bench by hand with the reset code edited, codes
+       36, 40 and 44 gave no code off by more than 1 LSB at tt, ss and ff.
      - ``logic`` (row ``logic_bench``), which converges from RST_N with the
        ss and ff parameters.
    * - RC2
