@@ -54,7 +54,8 @@ Ports
      - 1.0 V reference, decoupled inside the macro
    * - INP, INN
      - analog in
-     - Input, 0.9 V common mode, 2 Vpp differential
+     - Input, 0.9 V common mode, 2 Vpp differential. See Conversion for
+       the source impedance.
    * - CLK
      - in
      - Sampling clock, 40 MHz. The converter samples on the falling edge.
@@ -115,6 +116,13 @@ rises. The conversion and this tracking must fit in one CLK period, and the
 ``conversion_time`` row bounds their sum at 25 ns. The high phase of CLK does
 not shorten the conversion, because tracking lasts from DONE rising to the
 next falling edge of CLK.
+
+The tracking time depends on the source that drives INP and INN. Every bench
+drives each input through 50 ohm, and the ``conversion_time`` figures hold for
+that source. A higher source impedance slows the settling of the top plates,
+so it lengthens the tracking time and with it the conversion time. In the
+CI run of commit 072dad9 the conversion at ss and -20 C left 0.52 ns of
+margin with 50 ohm, so drive each input from 50 ohm or less.
 
 Output timing and code format
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
