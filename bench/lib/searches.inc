@@ -6,6 +6,12 @@
 * before the first one, so a deck that keeps results of its own declares them
 * in a control block above this include.
 
+* A deck that sets the variable offset_search_alone there runs the offset
+* search alone, at the delay code that the converter holds, and the code
+* sources keep their values. A deck that sets search_sample_time (in seconds)
+* samples each trial at that time instead of 4 ns, where its clock must have
+* its first falling edge.
+
 * The offset comes first, with the delay code at 63, the longest delay and
 * the narrowest window. The offset is read from DOUT at DONE, where a flagged
 * comparison 1 has been settled by its late sign, so it does not depend on the
@@ -54,11 +60,21 @@ let flag_bit = 0
 let early_bit = 0
 let searching_code = 0
 
-* Stop each trial just after the DONE that registers its code and FLAG.
+* time each trial
+let trial_sample = 4e-9
+if $?search_sample_time
+  let trial_sample = $search_sample_time
+end
+let trial_gate = trial_sample + 3e-9
+let trial_stop = trial_sample + 24e-9
+
+* Stop each trial just after the DONE that registers its code and FLAG. DONE
+* stays high until the sampling edge, and the fixture's trial end opens at 7
+* ns, so a later trial also waits for 3 ns past its own sampling edge.
 save v(done) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(flag) v(flag_early) v(trial_end)
 alter @vsearching[dc] = $&search_supply
 alter @vtrial[dc] = 1
-stop when v(trial_end) > 0.8
+stop when v(trial_end) > 0.8 when time > $&trial_gate
 
 echo "measuring the offset"
 while trial lt 19
@@ -72,23 +88,25 @@ while trial lt 19
     let trial_code = window_code + weight
   end
   alter @vsearch[dc] = $&trial_input
-  let level = search_supply * (floor(trial_code / 32) - 2 * floor(trial_code / 64))
-  alter @vcode5[dc] = $&level
-  let level = search_supply * (floor(trial_code / 16) - 2 * floor(trial_code / 32))
-  alter @vcode4[dc] = $&level
-  let level = search_supply * (floor(trial_code / 8) - 2 * floor(trial_code / 16))
-  alter @vcode3[dc] = $&level
-  let level = search_supply * (floor(trial_code / 4) - 2 * floor(trial_code / 8))
-  alter @vcode2[dc] = $&level
-  let level = search_supply * (floor(trial_code / 2) - 2 * floor(trial_code / 4))
-  alter @vcode1[dc] = $&level
-  let level = search_supply * (floor(trial_code / 1) - 2 * floor(trial_code / 2))
-  alter @vcode0[dc] = $&level
+  if $?offset_search_alone eq 0
+    let level = search_supply * (floor(trial_code / 32) - 2 * floor(trial_code / 64))
+    alter @vcode5[dc] = $&level
+    let level = search_supply * (floor(trial_code / 16) - 2 * floor(trial_code / 32))
+    alter @vcode4[dc] = $&level
+    let level = search_supply * (floor(trial_code / 8) - 2 * floor(trial_code / 16))
+    alter @vcode3[dc] = $&level
+    let level = search_supply * (floor(trial_code / 4) - 2 * floor(trial_code / 8))
+    alter @vcode2[dc] = $&level
+    let level = search_supply * (floor(trial_code / 2) - 2 * floor(trial_code / 4))
+    alter @vcode1[dc] = $&level
+    let level = search_supply * (floor(trial_code / 1) - 2 * floor(trial_code / 2))
+    alter @vcode0[dc] = $&level
+  end
 
   * convert once
-  tran 50p 28n 0 200p
+  tran 50p $&trial_stop 0 200p
   let done_time = -1
-  meas tran done_time when v(done)=$&search_half rise=1 td=4n
+  meas tran done_time when v(done)=$&search_half rise=1 td=$&trial_sample
   if done_time lt 0
     echo "error: the conversion of $&trial_input LSB at delay code $&trial_code gave no DONE"
     let search_ok = 0
@@ -142,6 +160,9 @@ while trial lt 19
         let search_ok = 0
         break
       end
+      if $?offset_search_alone
+        break
+      end
       let searching_code = 1
       echo "searching the delay code"
     end
@@ -167,7 +188,7 @@ while trial lt 19
 end
 
 * check the delay code
-if search_ok eq 1
+if (search_ok eq 1) & ($?offset_search_alone eq 0)
   echo "window_code = $&window_code"
   if search_done eq 0
     echo "error: the delay code search did not finish within its trials"
@@ -182,16 +203,18 @@ end
 * apply the delay code and return the input to the deck
 alter @vsearching[dc] = 0
 alter @vtrial[dc] = 0
-let level = search_supply * (floor(window_code / 32) - 2 * floor(window_code / 64))
-alter @vcode5[dc] = $&level
-let level = search_supply * (floor(window_code / 16) - 2 * floor(window_code / 32))
-alter @vcode4[dc] = $&level
-let level = search_supply * (floor(window_code / 8) - 2 * floor(window_code / 16))
-alter @vcode3[dc] = $&level
-let level = search_supply * (floor(window_code / 4) - 2 * floor(window_code / 8))
-alter @vcode2[dc] = $&level
-let level = search_supply * (floor(window_code / 2) - 2 * floor(window_code / 4))
-alter @vcode1[dc] = $&level
-let level = search_supply * (floor(window_code / 1) - 2 * floor(window_code / 2))
-alter @vcode0[dc] = $&level
+if $?offset_search_alone eq 0
+  let level = search_supply * (floor(window_code / 32) - 2 * floor(window_code / 64))
+  alter @vcode5[dc] = $&level
+  let level = search_supply * (floor(window_code / 16) - 2 * floor(window_code / 32))
+  alter @vcode4[dc] = $&level
+  let level = search_supply * (floor(window_code / 8) - 2 * floor(window_code / 16))
+  alter @vcode3[dc] = $&level
+  let level = search_supply * (floor(window_code / 4) - 2 * floor(window_code / 8))
+  alter @vcode2[dc] = $&level
+  let level = search_supply * (floor(window_code / 2) - 2 * floor(window_code / 4))
+  alter @vcode1[dc] = $&level
+  let level = search_supply * (floor(window_code / 1) - 2 * floor(window_code / 2))
+  alter @vcode0[dc] = $&level
+end
 .endc
