@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from conversions import decode, describe, judge
+from conversions import decode, describe, ideal_code, judge
 from waves import WaveformError, figure, read_wrdata, report
 
 
@@ -29,10 +29,18 @@ def judge_function(arguments):
         print(describe(conversion, reasons))
         bad += bool(reasons)
 
+    missing = sum(c.missing for c in conversions)
     figure("conversions", len(conversions))
-    figure("missing_conversions", sum(c.missing for c in conversions))
+    figure("missing_conversions", missing)
     figure("equal_controls", sum(c.equal_controls for c in conversions))
     figure("bad_conversions", bad)
+
+    # Print the largest code error only when every conversion has a code, so
+    # that a missing conversion leaves it out and fails a row that reads it.
+    if missing:
+        print(f"note: max_error_lsb is left out, as {missing} of {len(conversions)} conversions gave no DONE")
+    else:
+        figure("max_error_lsb", max(abs(c.code - ideal_code(c.input_lsb)) for c in conversions))
 
     # Print the end transitions where the staircase brackets them. A
     # transition outside its pair of inputs is reported and left unprinted,

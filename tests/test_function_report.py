@@ -105,3 +105,27 @@ def test_codes_alone_without_controls(tmp_path, capsys):
     assert function_report.main(["--vdd", "1.8", "--no-controls", str(path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert figures["bad_conversions"] == "1"
+
+
+def test_max_error_of_two_lsb(tmp_path, capsys):
+    _, figures = run(tmp_path, staircase(), capsys)
+    assert figures["max_error_lsb"] == "1"
+    _, figures = run(tmp_path, staircase(k4={"code": 63}), capsys)
+    assert figures["max_error_lsb"] == "2"
+    _, figures = run(tmp_path, staircase(k5={"code": 60}), capsys)
+    assert figures["max_error_lsb"] == "2"
+
+
+def test_max_error_picks_the_worst_in_either_order(tmp_path, capsys):
+    records = staircase(k0={"code": 3})
+    _, figures = run(tmp_path, records, capsys)
+    assert figures["max_error_lsb"] == "3"
+    _, figures = run(tmp_path, records[::-1], capsys)
+    assert figures["max_error_lsb"] == "3"
+
+
+def test_missing_conversion_leaves_no_max_error(tmp_path, capsys):
+    status, figures = run(tmp_path, staircase(k1={"done": False}), capsys)
+    assert status == 0
+    assert figures["bad_conversions"] == "1"
+    assert "max_error_lsb" not in figures
