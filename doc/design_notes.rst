@@ -745,6 +745,47 @@ at ss with 1.9 V it falls to 7. Mismatch can then drive a search or the
 calibration loop to an end of the code. A bias that follows VDD, or a wider
 code span, is needed, and the case stands in ``signoff/pending``.
 
+**Codes were 2 LSB off after reset at ss with 1.9 V.** With the delay bias
+from VREF alone and the reset code at 44, the ``reset_code`` bench (whole
+macro on transistors, LOAD and CAL_EN low, so that the controller holds the
+code that RST_N sets) read +26.25 LSB as 56 and -30.125 and -26.125 LSB as 3
+and 7 at ss with 1.9 V and -20 C, 2 LSB off, while ff with 1.7 V and -20 C
+stayed within 1 LSB. The comparator speeds up with VDD faster than the
+delay line, so the calibrated code at ss with 1.9 V lies near 25 on the
+model and the window at code 44 was about 0.04 LSB. A narrow window puts
+the last bit on s alone, and the sampling gain error near full scale (-0.8%
+at ss, +1.6% at ff on the model, 0.24 and 0.49 LSB at 30 LSB) then moves a
+residue across a threshold of comparison 5. Codes stay within 1 LSB only
+while the window at the reset code lies between that error and 2 LSB less
+it, at every crossing of process, supply and temperature. The model bench's
+parameters at the twelve crossings of tt, ss and ff with 1.7 and 1.9 V and
+-20 and 85 C showed that the old divider missed at four of the eleven whose
+race could be extracted, among them ss at 1.7 V and -20 C (0.12 LSB) and ff
+at 1.9 V and 85 C (0.30 LSB).
+
+The first repair added a leg from VDD to VBN (RSUPPLY, 250 um, switched off
+in power-down by MSUPPLY), lengthened RTOP to 36 um and RBASE to 340 um,
+shortened RBOTTOM to 180 um and moved the reset code to 42. ``reset_code``
+then gave 1 LSB at ss with 1.9 V but 2 LSB at ss with 1.7 V and -20 C
+(-30.125 LSB read 3) and at ff with 1.7 V and -20 C (-27.875 LSB read 2), so
+the supply leg alone moved the failure. The spread between ss and ff at 1.7
+V was the larger part. The second repair, which is the circuit now, takes the sink mirror (MDIODE and
+MSINK0 to MSINK5) from standard-threshold devices, whose current falls at ss
+and rises at ff and so lifts VBN at ss and lowers it at ff, with RTOP at 28
+um, RBOTTOM at 250 um, RBASE at 170 um and the reset code at 46. In
+``reset_code`` every input came within 1 LSB at ss with 1.7 and 1.9 V at -20
+C, and at ff with 1.7 and 1.9 V at -20 and 85 C. A search over about 150
+variants of the divider, the supply leg and the mirror, scored by the
+model's windows, found none that keeps the window within those bounds at all
+twelve crossings. The model still predicts a window of 2.5 LSB at code 46 at
+ff with 1.7 V and -20 C, where the model's loop settles at code 55, against
+the transistor bench that read none of its eight inputs more than 1 LSB off
+there, and that case stands in ``signoff/pending``. The calibrated codes moved
+up, to about 35 to 40 at ss, 40 to 45 at tt and 41 to 48 at ff with 1.9 V on
+the model, and the code step grew by about 40%. The model's race, which
+finds the flag latch's offset at one code, moved from code 32 to code 44,
+because at ff with 1.7 V the window at code 32 exceeded the race's 3 LSB.
+
 Datasheet
 ---------
 

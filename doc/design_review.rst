@@ -112,8 +112,8 @@ Findings of the first review
    * - DR11
      - Code 32 after reset gives W above 6 LSB at ss and codes off by 2 LSB.
      - Blocks code error after reset
-     - RST_N sets a long delay. Code 63 was too long (RC1), so the reset
-       code is 44.
+     - RST_N sets a long delay. Code 63 was too long (RC1), and the reset
+       code is 46 (RC4).
      - The ``logic`` bench converges from RST_N on the model with the ss and
        ff parameters and counts every code off by more than 1 LSB. The wake-up
        case with RST_N pulsed during power-down was not run, because every
@@ -435,12 +435,9 @@ the table says so. No requirement was eased.
        ab5ce20, on the model) counted 7 such codes in 6,000 at ss and 35 at
        ff, all at codes of 49 and above.
      - Blocks the logic bench, code error after reset
-     - The reset code is 44, above every calibrated code that the searches
-       found, with windows of 0.27 to 0.38 LSB at the corners of the model.
-       In runs of the same bench by hand with the reset code edited, codes
-       36, 40 and 44 gave no code off by more than 1 LSB at tt, ss and ff.
+     - The reset code is 46, with the bias DAC of RC4.
      - ``logic`` (row ``logic_bench``), which converges from RST_N with the
-       ss and ff parameters.
+       ss and ff parameters, and the two ``reset_code`` rows.
    * - RC2
      - PD and CAL_EN are asynchronous to the controller's clock, which
        follows DONE by about 1 ns. A PD edge at that clock can leave part of
@@ -457,4 +454,10 @@ the table says so. No requirement was eased.
      - The macro repeats the controller's load multiplexer in kit cells at
        the controller's outputs.
      - Every transistor bench, whose searches load their codes through LOAD.
+   * - RC4
+     - Reset code 44 gave a 0.04 LSB window at ss, 1.9 V, -20 C, and
+       full-scale codes 2 LSB off.
+     - Blocks code error after reset
+     - Bias DAC supply leg and standard-threshold mirror, reset code 46.
+     - Both ``reset_code`` rows.
 

@@ -36,8 +36,10 @@ DECISION_LSB = [0.25, 0.5, 1.0, 2.0]
 # Residue of the delay transients
 DELAY_RESIDUE_LSB = 4.0
 
-# Code of the race and its bisection over the residue
-RACE_CODE = 32
+# Code of the race and its bisection over the residue. The race needs its
+# window edge inside the bisection's range at every corner, so it runs at a
+# code among the calibrated codes of the corners.
+RACE_CODE = 44
 RACE_HIGH_LSB = 3.0
 RACE_LOW_LSB = 0.02
 RACE_HALVINGS = 9

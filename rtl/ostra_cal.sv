@@ -15,8 +15,8 @@ module ostra_cal (
   output logic       dither
 );
 
-  // Windows of 64 conversions walk the code over the 28 steps from its reset
-  // value of 44 to 16, the lowest code planned for a corner, in about 1,800
+  // Windows of 64 conversions walk the code over the 30 steps from its reset
+  // value of 46 to 16, the lowest code planned for a corner, in about 1,900
   // conversions, and over the whole range in about 4,000. After the third
   // turn of the step the code is taken as settled, and the window grows to
   // 512, which cuts the flag count's spread against one code step by a
@@ -35,12 +35,12 @@ module ostra_cal (
   localparam logic [15:0] SEED = 16'hACE1;
 
   // Reset code
-  // Code 63 left a window of about 0.03 LSB at every corner of the model, so
-  // the last bit jumped by three codes at each threshold of comparison 5, and
-  // any gain error or noise there gave codes 2 LSB off while the loop walked
-  // down. Code 44 lies above every calibrated code that the searches found,
-  // with windows of 0.27 to 0.38 LSB at the corners of the model.
-  localparam logic [5:0] RESET_CODE = 6'd44;
+  // The window at the reset code must stay wider than the sampling gain error
+  // at full scale and narrower than 2 LSB less that error, at every crossing
+  // of process, supply and temperature, or codes near full scale come out 2
+  // LSB off until the loop has walked to its calibrated code. Code 46 keeps
+  // it within those bounds with the supply leg of the bias DAC.
+  localparam logic [5:0] RESET_CODE = 6'd46;
 
   logic [3:0]  coarse;
   logic        last_flag;

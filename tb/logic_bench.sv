@@ -8,7 +8,7 @@ module logic_bench;
   localparam int WINDOW = 64;
   localparam int LONG_WINDOW = 512;
   localparam logic [15:0] SEED = 16'hACE1;
-  localparam logic [5:0] RESET_CODE = 6'd44;
+  localparam logic [5:0] RESET_CODE = 6'd46;
   localparam real AMPLITUDE_V = 0.891;
 
   int failures = 0;
