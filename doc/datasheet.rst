@@ -66,7 +66,7 @@ Ports
    * - RST_N
      - in
      - Reset, active low. Resets the SAR logic into tracking, sets the delay
-       code to 44, returns the dither LFSR to its seed and clears the
+       code to 46, returns the dither LFSR to its seed and clears the
        calibration window.
    * - CAL_EN
      - in
@@ -220,11 +220,75 @@ Code load after a supply cycle and reset
 The delay code lives in registers, so a supply cycle loses it. Hold RST_N
 low while the supply comes up, then release it. The converter samples on the
 first falling edge of CLK after RST_N rises. Reset sets the delay code to
-44, above every calibrated code that the searches found, so the window
-starts below 1 LSB at every corner and widens as the controller steps down
-by one code a window until the flag count balances. Code 63 would leave a
-window of about 0.03 LSB, and with it codes 2 LSB off at the thresholds of
-the last comparison until the loop had walked down.
+46, and the controller then steps it by one code a window of 64 counted
+conversions toward the calibrated code until the flag count balances.
+
+While the loop walks, codes near the full-scale ends stay within 1 LSB only
+if the window at the reset code is wider than the sampling gain error there
+and narrower than 2 LSB less that error. A narrower window leaves the last
+bit to the sign alone, and a wider one moves the last residue, so that the
+gain error can carry a code across one more threshold. The bias DAC makes
+VBN follow the supply and the process so that code 46 meets those bounds.
+The table gives the runs behind this. Each bench run converts eight inputs
+near both full-scale ends at code 46 on transistors, with the
+comparator, flag latch and delay line extracted. The model rows give the
+window at code 46 from the model bench's block simulations at the same
+crossing. All were run with ``signoff sim`` on the circuit of commit 834d77a, outside CI,
+except the two rows that CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 26 26
+
+   * - Crossing
+     - Gain error at 30 LSB (model)
+     - Window at code 46 (model)
+     - Largest code error (``reset_code``)
+   * - ss, 1.7 V, -20 C
+     - 0.24 LSB
+     - 0.28 LSB
+     - 1 LSB
+   * - ss, 1.9 V, -20 C
+     - 0.26 LSB
+     - 0.37 LSB
+     - 1 LSB (``reset_code_error_high_supply``)
+   * - ss, 1.7 and 1.9 V, 85 C
+     - 0.08 and 0.09 LSB
+     - 0.38 and 0.45 LSB
+     - not run
+   * - tt, 1.7 and 1.9 V, -20 C
+     - 0.06 and 0.04 LSB
+     - 0.93 and 0.63 LSB
+     - not run
+   * - tt, 1.7 and 1.9 V, 85 C
+     - 0.19 and 0.18 LSB
+     - 0.74 and 0.47 LSB
+     - not run
+   * - ff, 1.7 V, -20 C
+     - 0.43 LSB
+     - 2.46 LSB
+     - 1 LSB (``reset_code_error_low_supply``)
+   * - ff, 1.9 V, -20 C
+     - 0.41 LSB
+     - 1.32 LSB
+     - 1 LSB
+   * - ff, 1.7 V, 85 C
+     - 0.49 LSB
+     - 1.24 LSB
+     - 1 LSB
+   * - ff, 1.9 V, 85 C
+     - 0.49 LSB
+     - 0.50 LSB
+     - 1 LSB
+
+Only ff with 1.7 V and -20 C falls outside the bounds on the model, whose
+window of 2.46 LSB there would let codes near the full-scale ends read 2 LSB
+off until the loop has walked up to its calibrated code, about nine windows.
+The transistor bench read none of its inputs more than 1 LSB off at that
+crossing, and the disagreement is open in ``signoff/pending``. If your
+application cannot accept that, load a stored code after the reset as
+described below. At ff with 1.9 V and 85 C the window at code 46 lies just
+above the gain error on the model.
 
 To start at the calibrated code instead, read CODE[5:0] before the supply
 goes down and keep it outside the macro. After the reset, drive LOAD_CODE
@@ -238,7 +302,7 @@ code. The calibrated code moves with temperature by several codes between
 high.
 
 A low RST_N during operation forces tracking at once, clears the output
-register and restarts the calibration from code 44, so use it only to
+register and restarts the calibration from code 46, so use it only to
 restart the converter.
 
 Timing

@@ -59,7 +59,7 @@ the core's top level is not drawn yet.
 | INP, INN | analog in | Input, 0.9 V common mode, 2 Vpp differential |
 | CLK | in | Sampling clock, 40 MS/s. Samples on the falling edge. |
 | PD | in | Power-down, active high. Gates CLK inside the macro. The first three CLK falling edges after release start no conversion, so that the delay bias settles first. |
-| RST_N | in | Reset, active low. Forces the converter into tracking and sets the delay code to 44, with the LFSR at its seed. The converter samples on the first CLK falling edge after release. |
+| RST_N | in | Reset, active low. Forces the converter into tracking and sets the delay code to 46, with the LFSR at its seed. The converter samples on the first CLK falling edge after release. |
 | CAL_EN | in | Calibration enable. When low, the delay code holds. |
 | DITHER_EN | in | Dither enable. The dither bit comes from the controller's LFSR. |
 | LOAD | in | Code load. While high, the delay code follows LOAD_CODE, and the controller's code register takes it at each rising edge of DONE. |
@@ -272,14 +272,17 @@ expansion a run.
 | `conversion` | 6 (3 corners at 2 temperatures) | 22 (16 and 6) | 132 |
 | `power` | 1 | 21 (16 and 5) | 21 |
 | `powerdown` | 1 | 3 | 3 |
-| In all | 24 | | 776 |
+| `reset_code` | 2 (ss with 1.9 V and ff with 1.7 V, -20 C) | 15 (7 of the offset search and 8 inputs) | 30 |
+| In all | 26 | | 806 |
 
-At 21.7 s a conversion and 3.8 s a run, the table counts about 282 CPU
-minutes. The `model` bench adds 17 runs (every corner at two temperatures,
+At 21.7 s a conversion and 3.8 s a run, the table counts about 293 CPU
+minutes. The `reset_code` runs convert slower than the count, about 33 s a
+conversion (500 s a run by ngspice's `rusage all` outside CI), because their
+long first tracking phase and the crossed corners take more time points. The `model` bench adds 17 runs (every corner at two temperatures,
 five mismatch samples and six fault reruns) of about one CPU minute each,
 almost all of it in the block simulations, and `flow` about six minutes on
 one core. The block benches (`delay_step`, `sar_sequence`, `logic`) and the three
-drawn cells add a few minutes more, about 310 CPU minutes in all by the count.
+drawn cells add a few minutes more, about 325 CPU minutes in all by the count.
 The clean-clone CI run of commit 072dad9 took 64 minutes of wall time on 8
 cores (3,812 s), against the aim of 45, and 331 CPU minutes in all. Its
 longest runs were those of `code_error`, 24 to 29 minutes, and `agreement`,
