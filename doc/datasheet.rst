@@ -229,12 +229,12 @@ and narrower than 2 LSB less that error. A narrower window leaves the last
 bit to the sign alone, and a wider one moves the last residue, so that the
 gain error can carry a code across one more threshold. The bias DAC makes
 VBN follow the supply and the process so that code 46 meets those bounds.
-The table gives the runs behind this. Each bench run converts eight inputs
-near both full-scale ends at code 46 on transistors, with the
-comparator, flag latch and delay line extracted. The model rows give the
-window at code 46 from the model bench's block simulations at the same
-crossing. All were run with ``signoff sim`` on the circuit of commit 834d77a, outside CI,
-except the two rows that CI runs.
+The table gives the runs behind this. Each run of the ``reset_code`` bench
+converts eight inputs near both full-scale ends at code 46 on transistors,
+with the comparator, flag latch and delay line extracted. The model columns
+come from the model bench's block simulations at the same crossing. All
+were run with ``signoff sim`` on the circuit of commit 834d77a, outside CI,
+and CI runs the two named rows again.
 
 .. list-table::
    :header-rows: 1
@@ -775,7 +775,10 @@ simulations at every corner at -20 and 85 C and then, with each parameter
 set, converts a -1 dBFS tone over 1,024 conversions with the dither on, a
 ramp over the whole range with the dither off, and the calibration from
 codes 0 and 63 over 4,096 conversions. The table gives the run at commit
-9af428c. Every figure is from the model.
+9af428c, whose bias DAC took VBN from VREF alone and used low-threshold
+sinks. The bias DAC of commit 834d77a moves every calibrated code up by
+about 10 codes, and the sweeps have not been run again with it. Every
+figure is from the model.
 
 .. list-table::
    :header-rows: 1
@@ -902,15 +905,16 @@ DONE and DOUT times of the timing table.
 
    Spectrum of a -1 dBFS tone over 1,024 conversions with the dither on and
    the calibration running, at tt and -20 C, from ``make model-sweeps`` at
-   commit 9af428c. Model, with the block parameters of that corner and
-   temperature, not transistors.
+   commit 9af428c, with the earlier bias DAC. Model, with the block
+   parameters of that corner and temperature, not transistors.
 
 .. figure:: model_calibration.png
 
    Flag rate over each 64 conversions and window against conversions as the
    controller converges from code 0 and from code 63, at every corner at -20
-   and 85 C, from ``make model-sweeps`` at commit 9af428c. Model, with the
-   block parameters of each corner and temperature, not transistors.
+   and 85 C, from ``make model-sweeps`` at commit 9af428c, with the earlier
+   bias DAC. Model, with the block parameters of each corner and
+   temperature, not transistors.
 
 .. figure:: ostra_cal_layout.png
 
