@@ -283,12 +283,14 @@ and CI runs the two named rows again.
 
 Only ff with 1.7 V and -20 C falls outside the bounds on the model, whose
 window of 2.46 LSB there would let codes near the full-scale ends read 2 LSB
-off until the loop has walked up to its calibrated code, about nine windows.
-The transistor bench read none of its inputs more than 1 LSB off at that
-crossing, and the disagreement is open in ``signoff/pending``. If your
-application cannot accept that, load a stored code after the reset as
-described below. At ff with 1.9 V and 85 C the window at code 46 lies just
-above the gain error on the model.
+off until the loop had walked up to its calibrated code. The transistors do
+not show it. Besides the bench's eight inputs, a run of the same fixture at
+that crossing and code converted residues of 1.25, 1.5, 1.75 and 1.9 LSB
+either side of the last comparison's threshold at +6 LSB, and flagged none
+of the last comparisons but the one at -1.5 LSB, so the window on
+transistors lies below 1.25 LSB there. The model's error at that crossing
+is open in ``signoff/pending``. At ff with 1.9 V and 85 C the window at code
+46 lies just above the gain error on the model.
 
 To start at the calibrated code instead, read CODE[5:0] before the supply
 goes down and keep it outside the macro. After the reset, drive LOAD_CODE

@@ -778,9 +778,12 @@ C, and at ff with 1.7 and 1.9 V at -20 and 85 C. A search over about 150
 variants of the divider, the supply leg and the mirror, scored by the
 model's windows, found none that keeps the window within those bounds at all
 twelve crossings. The model still predicts a window of 2.5 LSB at code 46 at
-ff with 1.7 V and -20 C, where the model's loop settles at code 55, against
-the transistor bench that read none of its eight inputs more than 1 LSB off
-there, and that case stands in ``signoff/pending``. The calibrated codes moved
+ff with 1.7 V and -20 C, where the model's loop settles at code 55 and
+``delay_step`` predicts code 52. On transistors the ``reset_code`` fixture
+at that crossing and code flagged no last comparison at residues of 1.25 to
+1.9 LSB about the threshold at +6 LSB but one at -1.5 LSB, so the
+converter's window there lies below 1.25 LSB. The model's error stands in
+``signoff/pending``. The calibrated codes moved
 up, to about 35 to 40 at ss, 40 to 45 at tt and 41 to 48 at ff with 1.9 V on
 the model, and the code step grew by about 40%. The model's race, which
 finds the flag latch's offset at one code, moved from code 32 to code 44,
