@@ -121,7 +121,7 @@ The tracking time depends on the source that drives INP and INN. Every bench
 drives each input through 50 ohm, and the ``conversion_time`` figures hold for
 that source. A higher source impedance slows the settling of the top plates,
 so it lengthens the tracking time and with it the conversion time. In the
-CI run of commit 072dad9 the conversion at ss and -20 C left 0.52 ns of
+CI run of commit 80ac066 the conversion at ss and -20 C left 0.51 ns of
 margin with 50 ohm, so drive each input from 50 ohm or less.
 
 Output timing and code format
@@ -130,7 +130,7 @@ Output timing and code format
 Read DOUT[5:0], FLAG and FLAG_EARLY on the rising edge of DONE. They settle
 before DONE rises and hold until the output register loads the next code,
 just before the next rising edge of DONE. They lead DONE only by a few
-hundred picoseconds. In the CI run of commit 072dad9, with the comparator,
+hundred picoseconds. In the CI run of commit 80ac066, with the comparator,
 flag latch and delay line extracted, DOUT and FLAG settled at least 0.26 ns
 before DONE rose at the three corners. If you clock a register with DONE, keep its setup time and
 the skew between the DOUT and DONE routes within that lead, or delay DONE.
@@ -164,7 +164,7 @@ within 0 and 63.
 
 The converter has no offset trim. The benches find the offset of each run
 and remove it from their inputs before they judge a code. In the five
-mismatch samples of the CI run of commit 072dad9 the offset lay between
+mismatch samples of the CI run of commit 80ac066 the offset lay between
 -0.81 and +1.81 LSB, while at the three corners it was within 0.0625 LSB.
 
 FLAG is high when the last comparison was flagged, that is when its residue
@@ -311,7 +311,7 @@ Timing
 ------
 
 The measured relations below come from the clean-clone CI run of commit
-072dad9, on transistors with the comparator, flag latch and delay line
+80ac066, on transistors with the comparator, flag latch and delay line
 extracted. Each names the bench figure or the plot run that gives it, in ns.
 The conversion bench runs every corner at -20 and 85 C, and its cells give
 the worse of the two.
@@ -334,20 +334,20 @@ the worse of the two.
      - ``make datasheet-plots``, from ``code_error``
    * - CLK falling to DONE rising
      -
-     - 14.86
-     - 20.32
-     - 12.37
+     - 14.71
+     - 20.51
+     - 12.35
      - ``conversion.clk_to_done_ns``
    * - Tracking needed after DONE rising
      -
-     - 3.94
+     - 3.92
      - 5.34
-     - 2.92
+     - 2.82
      - ``conversion.tracking_ns``
    * - CLK falling to the end of tracking
      - at most 25 ns
-     - 18.35
-     - 24.48
+     - 18.02
+     - 24.49
      - 14.96
      - ``conversion.conv_time_ns``
    * - DOUT and FLAG settled before DONE rising
@@ -359,7 +359,7 @@ the worse of the two.
    * - PD falling to the first valid code
      - at most 200 ns
      - 107.5
-     - 112.9
+     - 112.8
      - 105.3
      - ``wakeup.wakeup_ns``
 
@@ -396,7 +396,7 @@ Results
 
 Every row of the sign-off configuration is listed with its figure and its
 limit, in the limit's unit. The cells come from the clean-clone CI run of
-commit 072dad9, and a corner that a row does not run reads "not run". A cell
+commit 80ac066, and a corner that a row does not run reads "not run". A cell
 gives the worst value at that corner, and Margin the distance of the worst
 corner from the limit, negative where the row is missed. Only
 ``sar_logic_cycle`` among the binding rows is missed, and it stands in
@@ -421,31 +421,31 @@ run as Verilator code.
    * - conversion_time at -20 C
      - ``conversion.conv_time_ns``
      - at most 25 ns
-     - 17.38
-     - 24.48
-     - 14.01
-     - 0.52
+     - 17.28
+     - 24.49
+     - 13.94
+     - 0.51
    * - conversion_time at 85 C
      - ``conversion.conv_time_ns``
      - at most 25 ns
-     - 18.35
-     - 24
+     - 18.02
+     - 23.89
      - 14.96
-     - 1
+     - 1.11
    * - conversion_time_50msps at -20 C (stretch)
      - ``conversion.conv_time_ns``
      - at most 20 ns
-     - 17.38
-     - 24.48
-     - 14.01
-     - -4.48
+     - 17.28
+     - 24.49
+     - 13.94
+     - -4.49
    * - conversion_time_50msps at 85 C (stretch)
      - ``conversion.conv_time_ns``
      - at most 20 ns
-     - 18.35
-     - 24
+     - 18.02
+     - 23.89
      - 14.96
-     - -4
+     - -3.89
    * - code_error
      - ``code_error.max_error_lsb``
      - at most 1 LSB
@@ -481,20 +481,34 @@ run as Verilator code.
      - not run
      - not run
      - 0
+   * - reset_code_error_high_supply at 1.9 V and -20 C (own)
+     - ``reset_code.max_error_lsb``
+     - at most 1 LSB
+     - not run
+     - 1
+     - not run
+     - 0
+   * - reset_code_error_low_supply at 1.7 V and -20 C (own)
+     - ``reset_code.max_error_lsb``
+     - at most 1 LSB
+     - not run
+     - not run
+     - 1
+     - 0
    * - delay_step at -20 C
      - ``delay_step.step_per_tau``
      - at most 0.4
      - not run
      - not run
-     - 0.241
-     - 0.159
+     - 0.272
+     - 0.128
    * - delay_step at 85 C
      - ``delay_step.step_per_tau``
      - at most 0.4
      - not run
      - not run
-     - 0.194
-     - 0.206
+     - 0.285
+     - 0.115
 
 The calibration and dynamic performance rows run the real-number model with
 each corner's block parameters, and ``model_agreement`` compares the model's
@@ -514,52 +528,52 @@ codes with those of the transistors.
    * - flag_rate at -20 C
      - ``model.flag_rate_pct``
      - 40 to 60%
-     - 44.1
-     - 47.33
-     - 43.88
-     - 3.88
+     - 43.76
+     - 44.99
+     - 46.77
+     - 3.76
    * - flag_rate at 85 C
      - ``model.flag_rate_pct``
      - 40 to 60%
-     - 44.21
-     - 46.44
-     - 43.43
-     - 3.43
+     - 42.09
+     - 45.1
+     - 43.99
+     - 2.09
    * - sndr at -20 C
      - ``model.sndr_db``
      - at least 32 dB
      - 34.65
      - 33.96
-     - 34.34
+     - 34.1
      - 1.96
    * - sndr at 85 C
      - ``model.sndr_db``
      - at least 32 dB
-     - 34.68
-     - 34.44
-     - 34.4
-     - 2.4
+     - 34.57
+     - 34.5
+     - 34.12
+     - 2.12
    * - sndr_mismatch, worst of 5 samples
      - ``model.sndr_db``
      - at least 32 dB
-     - 33.84
+     - 33.73
      - not run
      - not run
-     - 1.84
+     - 1.73
    * - sndr_stretch at -20 C (stretch)
      - ``model.sndr_db``
      - at least 34 dB
      - 34.65
      - 33.96
-     - 34.34
+     - 34.1
      - -0.04
    * - sndr_stretch at 85 C (stretch)
      - ``model.sndr_db``
      - at least 34 dB
-     - 34.68
-     - 34.44
-     - 34.4
-     - 0.4
+     - 34.57
+     - 34.5
+     - 34.12
+     - 0.12
    * - idle_code_steps at -20 C (own)
      - ``model.idle_code_steps``
      - at most 1 step
@@ -600,9 +614,9 @@ cells extracted.
      - ``wakeup.wakeup_ns``
      - at most 200 ns
      - 107.5
-     - 112.9
+     - 112.8
      - 105.3
-     - 87.1
+     - 87.2
    * - wakeup_code_error
      - ``wakeup.error_after_release_lsb``
      - at most 1 LSB
@@ -620,10 +634,10 @@ cells extracted.
    * - active_power
      - ``power.active_power_mw``
      - at most 0.8 mW
-     - 0.395
+     - 0.402
      - not run
      - not run
-     - 0.405
+     - 0.398
 
 The calibration controller's rows come from logic simulation and from the
 OpenROAD flow. They have no analog corner, and the flow reports its own slow
@@ -664,31 +678,31 @@ and fast corners, so their figures stand under tt.
    * - flow_setup_slow
      - ``flow.setup_slack_slow_ns``
      - at least 0 ns
-     - 0.209
+     - 0.183
      - not run
      - not run
-     - 0.209
+     - 0.183
    * - flow_hold_slow
      - ``flow.hold_slack_slow_ns``
      - at least 0 ns
-     - 0.933
+     - 0.688
      - not run
      - not run
-     - 0.933
+     - 0.688
    * - flow_setup_fast
      - ``flow.setup_slack_fast_ns``
      - at least 0 ns
-     - 0.935
+     - 0.941
      - not run
      - not run
-     - 0.935
+     - 0.941
    * - flow_hold_fast
      - ``flow.hold_slack_fast_ns``
      - at least 0 ns
-     - 0.29
+     - 0.234
      - not run
      - not run
-     - 0.29
+     - 0.234
 
 The SAR logic's own rows simulate its schematic alone, driven by a stand-in
 comparator timed for the typical corner.
@@ -777,10 +791,7 @@ simulations at every corner at -20 and 85 C and then, with each parameter
 set, converts a -1 dBFS tone over 1,024 conversions with the dither on, a
 ramp over the whole range with the dither off, and the calibration from
 codes 0 and 63 over 4,096 conversions. The table gives the run at commit
-9af428c, whose bias DAC took VBN from VREF alone and used low-threshold
-sinks. The bias DAC of commit 834d77a moves every calibrated code up by
-about 10 codes, and the sweeps have not been run again with it. Every
-figure is from the model.
+71200ab, outside CI. Every figure is from the model.
 
 .. list-table::
    :header-rows: 1
@@ -797,59 +808,59 @@ figure is from the model.
      - From 63
 
    * - tt at -20 C
-     - 32
-     - 0.948
-     - 44.4
-     - 34.70
+     - 44
+     - 0.938
+     - 43.8
+     - 34.65
      - 0.22
      - 0.23
-     - 2,048
-     - 1,984
+     - 2,880
+     - 1,216
    * - tt at 85 C
-     - 36
-     - 0.982
-     - 45.3
-     - 34.76
-     - 0.16
-     - 0.26
-     - 3,904
-     - 1,728
-   * - ss at -20 C
-     - 22
-     - 1.034
-     - 45.3
-     - 34.01
-     - 0.16
-     - 0.34
-     - 1,536
+     - 42
+     - 1.021
+     - 44.9
+     - 34.68
+     - 0.25
+     - 0.24
      - 2,688
+     - 1,344
+   * - ss at -20 C
+     - 37
+     - 0.983
+     - 45.0
+     - 33.96
+     - 0.16
+     - 0.35
+     - 2,432
+     - 1,664
    * - ss at 85 C
-     - 28
-     - 1.040
-     - 45.8
-     - 34.44
-     - 0.19
-     - 0.22
-     - 1,920
-     - 3,840
-   * - ff at -20 C
      - 36
-     - 1.056
-     - 49.5
-     - 34.34
-     - 0.16
-     - 0.48
-     - not within 4,096
-     - 1,728
+     - 1.051
+     - 46.9
+     - 34.52
+     - 0.22
+     - 0.19
+     - 2,432
+     - 2,880
+   * - ff at -20 C
+     - 48
+     - 1.083
+     - 47.3
+     - 34.10
+     - 0.12
+     - 0.46
+     - 3,072
+     - 960
    * - ff at 85 C
-     - 34
-     - 0.970
-     - 47.0
-     - 34.40
+     - 43
+     - 0.985
+     - 44.0
+     - 34.22
      - 0.16
-     - 0.52
-     - 3,328
-     - 1,856
+     - 0.54
+     - 2,752
+     - 1,280
 
 Code is the median delay code of the last 1,024 conversions of the tone from
 code 63, and Window and Flag rate belong to those conversions, the rate being
@@ -858,14 +869,9 @@ are the largest over codes 1 to 62 of the ramp. From 0 and From 63 give the
 conversion after which the code first came within one step of that settled
 code.
 
-One sweep missed. At ff and -20 C the calibration from code 0 had reached
-code 33 after 4,096 conversions, still two steps below the code 35 or 36 at
-which it settled from code 63. The code rose by about one step for each 64
-conversions up to code 29, and then by about one step for each 512, the
-window that the controller takes after the step's third turn. The ``model``
-bench, whose tone runs 6,144 conversions and judges the last 1,024, met its
-rows from code 0 at that corner. The spectra's SNDR of 34.0 to 34.8 dB meets
-the stretch of 34 dB at every corner and temperature.
+Every calibration settled within 4,096 conversions from both ends. The
+spectra's SNDR of 33.96 to 34.68 dB misses the stretch of 34 dB at ss and
+-20 C only.
 
 Plots
 -----
@@ -881,7 +887,7 @@ DONE and DOUT times of the timing table.
    Delay of the delay line against the delay code at ff, -20 and 85 C, with
    the comparator's decision time at a residue of 1 LSB dashed. The code
    where a curve crosses its dashed line is the code that sets a window of
-   1 LSB. From the ``delay_step`` bench in the CI run of commit 072dad9, on
+   1 LSB. From the ``delay_step`` bench in the CI run of commit 80ac066, on
    transistors, with the comparator, flag latch and delay line from their
    extracted layouts (capacitance only) and the bias DAC from its schematic.
 
@@ -891,7 +897,7 @@ DONE and DOUT times of the timing table.
    to codes 32, 16 and 34, at tt, ss and ff. The grey band is the
    ``code_error`` row's limit of 1 LSB. The points are the conversions of
    the bisections and the fine ramps of the ``code_error`` bench in the CI
-   run of commit 072dad9, on transistors, with the comparator, flag latch
+   run of commit 80ac066, on transistors, with the comparator, flag latch
    and delay line from their extracted layouts (capacitance only) and the
    other blocks from their schematics.
 
@@ -899,7 +905,7 @@ DONE and DOUT times of the timing table.
 
    PD, CLK and DONE at the pins around the release from power-down that
    took longest at tt, with the code of each conversion at its DONE. From
-   the ``wakeup`` bench in the CI run of commit 072dad9, on transistors,
+   the ``wakeup`` bench in the CI run of commit 80ac066, on transistors,
    with the comparator, flag latch and delay line from their extracted
    layouts (capacitance only) and the other blocks from their schematics.
 
@@ -907,16 +913,15 @@ DONE and DOUT times of the timing table.
 
    Spectrum of a -1 dBFS tone over 1,024 conversions with the dither on and
    the calibration running, at tt and -20 C, from ``make model-sweeps`` at
-   commit 9af428c, with the earlier bias DAC. Model, with the block
-   parameters of that corner and temperature, not transistors.
+   commit 71200ab. Model, with the block parameters of that corner and
+   temperature, not transistors.
 
 .. figure:: model_calibration.png
 
    Flag rate over each 64 conversions and window against conversions as the
    controller converges from code 0 and from code 63, at every corner at -20
-   and 85 C, from ``make model-sweeps`` at commit 9af428c, with the earlier
-   bias DAC. Model, with the block parameters of each corner and
-   temperature, not transistors.
+   and 85 C, from ``make model-sweeps`` at commit 71200ab. Model, with the
+   block parameters of each corner and temperature, not transistors.
 
 .. figure:: ostra_cal_layout.png
 

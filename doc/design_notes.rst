@@ -788,6 +788,11 @@ up, to about 35 to 40 at ss, 40 to 45 at tt and 41 to 48 at ff with 1.9 V on
 the model, and the code step grew by about 40%. The model's race, which
 finds the flag latch's offset at one code, moved from code 32 to code 44,
 because at ff with 1.7 V the window at code 32 exceeded the race's 3 LSB.
+With VBN at 0.99 V at code 0, close to VREF, the delay at ff and -20 C falls
+by 0.8 ps from code 0 to code 8 before it rises (8 falling steps in
+``delay_step`` in the CI run of commit 80ac066). The loop passes through
+those codes only from code 0, where the window is several LSB wide, and the
+model sweeps from code 0 at that corner settled.
 
 Datasheet
 ---------
@@ -857,9 +862,10 @@ inputs near full scale by a further 0.1 to 0.35 LSB across a threshold. The
 longest delay at reset keeps the window below 1 LSB, as intended, but leaves
 no room for gain error. In the same bench with the reset code changed to 44,
 no code at ff and one at ss was 2 LSB off, the one at ss at the settled code,
-where the race's timing noise widens the window. This is open, and the logic
-bench prints 2 failures until a smaller gain spread or another reset code
-resolves it.
+where the race's timing noise widens the window. The reset code was then set
+to 44, and later to 46 with the bias DAC's supply leg (see Crossed corners),
+and the logic bench counts no code 2 LSB off with the parameters of commit
+834d77a.
 
 Real-number model
 -----------------

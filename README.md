@@ -72,7 +72,7 @@ the core's top level is not drawn yet.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 072dad9
+Every figure below comes from the clean-clone CI run of commit 80ac066
 (`bash .ci/run` with an empty HOME, `signoff run` on each configuration in
 `signoff/`). The whole-circuit rows simulate the comparator, flag latch and
 delay line from their extracted layouts (capacitance only), the other blocks
@@ -91,45 +91,50 @@ not met stand in `signoff/pending` with their figures.
 | function_mismatch | 0 bad conversions | 0 of 16 in each of 5 samples | `function`, 5 mismatch samples at tt | transistors | met |
 | code_error | 1 LSB | 1 LSB at tt, ss and ff | `code_error`, tt, ss, ff | transistors | met |
 | window_edge_decisions (own) | 0 | 0 at tt, ss and ff | `code_error`, tt, ss, ff | transistors | met |
-| conversion_time | 25 ns | 17.38 and 18.35 at tt, 24.48 and 24.00 at ss, 14.01 and 14.96 at ff (ns, -20 and 85 C); 0.52 ns of margin at ss and -20 C | `conversion`, every corner at -20 and 85 C | transistors | met |
-| conversion_time_50msps (stretch) | 20 ns | 24.48 ns at ss, -20 C | `conversion` | transistors | missed, gates nothing |
-| delay_step | 0.4 | 0.241 at -20 C, 0.194 at 85 C | `delay_step`, ff | transistors | met |
-| wakeup | 200 ns | 107.5 ns at tt, 112.9 ns at ss, 105.3 ns at ff | `wakeup`, tt, ss, ff | transistors | met |
+| conversion_time | 25 ns | 17.28 and 18.02 at tt, 24.49 and 23.89 at ss, 13.94 and 14.96 at ff (ns, -20 and 85 C); 0.51 ns of margin at ss and -20 C | `conversion`, every corner at -20 and 85 C | transistors | met |
+| conversion_time_50msps (stretch) | 20 ns | 24.49 ns at ss, -20 C | `conversion` | transistors | missed, gates nothing |
+| delay_step | 0.4 | 0.272 at -20 C, 0.285 at 85 C | `delay_step`, ff | transistors | met |
+| wakeup | 200 ns | 107.5 ns at tt, 112.8 ns at ss, 105.3 ns at ff | `wakeup`, tt, ss, ff | transistors | met |
 | wakeup_code_error (own) | 1 LSB | 0 LSB at tt, ss and ff | `wakeup`, tt, ss, ff | transistors | met |
+| reset_code_error_high_supply (own) | 1 LSB | 1 LSB, 0 of 8 inputs bad | `reset_code`, ss at 1.9 V and -20 C | transistors | met |
+| reset_code_error_low_supply (own) | 1 LSB | 1 LSB, 0 of 8 inputs bad | `reset_code`, ff at 1.7 V and -20 C | transistors | met |
 | powerdown_current | 2 uA | 1.094 uA | `powerdown`, ff at 85 C | transistors | met |
-| active_power | 0.8 mW | 0.395 mW over five conversions of a -1 dBFS sine | `power`, tt | transistors | met |
-| flag_rate | 40 to 60% | 43.4 to 47.4% over the conversions whose input lies in the codes that the controller counts (4 to 59) | `model`, every corner at -20 and 85 C, from codes 0 and 63 | model | met |
-| sndr | 32 dB | 33.96 to 34.76 dB, worst at ss and -20 C | `model`, every corner at -20 and 85 C, from codes 0 and 63 | model | met |
-| sndr_mismatch | 32 dB | 33.84 to 34.53 dB | `model`, 5 mismatch samples at tt | model | met |
-| sndr_stretch (stretch) | 34 dB | 33.96 dB at ss and -20 C from code 0, 34.01 dB from code 63 | `model` | model | missed at one corner, gates nothing |
+| active_power | 0.8 mW | 0.402 mW over five conversions of a -1 dBFS sine | `power`, tt | transistors | met |
+| flag_rate | 40 to 60% | 42.1 to 48.0% over the conversions whose input lies in the codes that the controller counts (4 to 59) | `model`, every corner at -20 and 85 C, from codes 0 and 63 | model | met |
+| sndr | 32 dB | 33.96 to 34.68 dB, worst at ss and -20 C | `model`, every corner at -20 and 85 C, from codes 0 and 63 | model | met |
+| sndr_mismatch | 32 dB | 33.73 to 34.38 dB | `model`, 5 mismatch samples at tt | model | met |
+| sndr_stretch (stretch) | 34 dB | 33.96 dB at ss and -20 C from code 63, 34.00 dB from code 0 | `model` | model | missed at one corner, gates nothing |
 | idle_code_steps (own) | 1 step | 0 at every corner and temperature | `model` | model | met |
-| model_agreement | 1 LSB | 1 LSB, 23 of 64 codes 1 LSB apart, the rest equal | `agreement`, tt | transistors and model | met |
+| model_agreement | 1 LSB | 1 LSB, 19 of 64 codes 1 LSB apart, the rest equal | `agreement`, tt | transistors and model | met |
 | logic_bench | 0 failures | 0 | `logic` | RTL | met |
 | logic_reset | 0 unknown outputs | 0 | `logic` | RTL | met |
 | flow_violations | 0 | 0 | `flow` | routed netlist | met |
-| flow_setup_slow, flow_hold_slow | 0 ns | +0.209 and +0.933 ns | `flow`, ss at -40 C and 1.60 V | routed netlist | met |
-| flow_setup_fast, flow_hold_fast | 0 ns | +0.935 and +0.290 ns | `flow`, ff at -40 C and 1.95 V | routed netlist | met |
+| flow_setup_slow, flow_hold_slow | 0 ns | +0.183 and +0.688 ns | `flow`, ss at -40 C and 1.60 V | routed netlist | met |
+| flow_setup_fast, flow_hold_fast | 0 ns | +0.941 and +0.234 ns | `flow`, ff at -40 C and 1.95 V | routed netlist | met |
 | sar_logic_codes, _equal_controls, _complements, _reset, _power_down, _bias_order, _wake_up (own) | 0 | 0 each | `sar_sequence`, tt | schematic | met |
 | sar_logic_transistors (own) | 400 | 398 | `sar_sequence`, tt | schematic | met |
 | sar_logic_cycle (own) | 0.7 ns | 1.096 ns (a 1.476 ns cycle less the stand-in comparator's 0.38 ns) | `sar_sequence`, tt | schematic | missed |
 
-Outside the rows, the same run gives a CLK-to-DONE time of 14.3 to 14.9 ns at
-tt, 19.6 to 20.3 ns at ss and 11.8 to 12.4 ns at ff (`conversion`), and
+Outside the rows, the same run gives a CLK-to-DONE time of 14.3 to 14.7 ns at
+tt, 19.4 to 20.5 ns at ss and 11.8 to 12.4 ns at ff (`conversion`), and
 tracking of 2.6 to 5.3 ns after the slowest inputs. The code searches chose
-delay codes 29 to 34 at tt, 27 to 29 at ss and 30 to 33 at ff, and 28 to 42
+delay codes 39 to 43 at tt, 39 to 40 at ss and 40 to 47 at ff, and 40 to 49
 in the mismatch samples, whose untrimmed offsets were +0.3125, +0.0625,
 +1.8125, +0.5625 and -0.8125 LSB. The untrimmed offset of the corners is
-within 0.0625 LSB. The model bench's converged window is 0.95 to 1.18 LSB.
+within 0.0625 LSB. The model bench's converged window is 0.96 to 1.12 LSB.
+The `reset_code` rows convert eight inputs near both full-scale ends at the
+delay code that RST_N sets, 46, with LOAD and CAL_EN low, and judge them
+after the offset found at that code.
 The power rows include the kit cells at the controller's inputs and outputs
 but not the controller's own logic, which runs as Verilator code and draws no
 current. The agreement bench's transistor run found an offset of +0.0625 LSB and
-delay code 32, and the model ran with the same code and the same dither bits
+delay code 43, and the model ran with the same code and the same dither bits
 from the controller's LFSR.
 
 The planted faults all fail their rows: crossed controls of the 16 LSB and 8
 LSB bits on the P side fail `function_typical` (6 of 16 conversions bad), the flag latch's inputs
 swapped in its symbol fail `flag_rate` through the model's block simulation
-(63.0 to 100% at every corner and temperature), and the calibration step
+(55.0 to 100%, 11 of its 12 values outside the limit), and the calibration step
 reversed fails `logic_bench` (21 failures).
 
 ### Drawn cells
@@ -142,7 +147,7 @@ come from the same CI run.
 |---|---|---|---|---|---|---|
 | comparator | `signoff/comparator.toml` | clean | match | `comparator_decision`, at most 608 ps | 399, 566, 307 ps | PASS |
 | flag_latch | `signoff/flag_latch.toml` | clean | match | `flag_latch_grant`, at most 607 ps | 378, 498, 309 ps | PASS |
-| delay_line | `signoff/delay_line.toml` | clean | match | `delay_line_delay`, 224 to 589 ps | 375, 546, 292 ps | PASS |
+| delay_line | `signoff/delay_line.toml` | clean | match | `delay_line_delay`, 224 to 589 ps | 351, 494, 275 ps | PASS |
 
 A crossed gate in the comparator layout, planted as a patch on a copy, fails
 its LVS. The drawn flag latch is about 1.6 times slower than its schematic,
@@ -243,21 +248,27 @@ the CPU time.
 
 ## Simulation cost
 
-The macro holds 907 transistors as simulated: 398 in the SAR logic, 277 in
+The macro holds 908 transistors as simulated: 398 in the SAR logic, 278 in
 the analog blocks of the core and 232 in the kit cells of the port buffers,
 the controller's clock delay and its output multiplexers. The controller
 itself runs as Verilator code and adds no transistor. On the schematic the
-analog blocks hold 233. The drawn comparator, flag latch and delay line split
+analog blocks hold 234. The drawn comparator, flag latch and delay line split
 their devices into fingers and add dummies, so their extracted netlists hold
 63, 28 and 34 transistors, with 103, 105 and 73 wiring capacitors. `make cost`
 converts +0.5 LSB once at tt in a 29 ns transient and prints ngspice's
 resource report. With the three cells extracted and the controller
-through d_cosim, at commit 072dad9 with one other simulation on this 8-core
-machine, that conversion took 21.7 s of analysis (3,590 Newton iterations at
+through d_cosim, at commit 072dad9 (before the bias DAC's supply switch
+added one transistor) with one other simulation on this 8-core machine, that
+conversion took 21.7 s of analysis (3,590 Newton iterations at
 773 time points, 14.5 s of it in device evaluation), and the run spent 3.8 s
 loading, expanding and parsing the netlist. Without the controller the same
 conversion took 3,466 to 3,509 iterations. The first release took about 72 to 113 s of
-analysis for one conversion.
+analysis for one conversion. On the day of the CI run of commit 80ac066,
+`make cost` at that commit and at commit cc54993, whose bias DAC took VBN
+from VREF alone, ran side by side and took 36.7 and 31.7 s of analysis with
+3,559 and 3,590 iterations, so the new bias DAC leaves the work of a
+conversion as it was, while the machine ran about 1.5 times slower than for
+the figure above.
 
 The plan counts CI as the runs of each bench times the conversions of each
 run, searches included, times the seconds of one conversion, plus one netlist
@@ -278,18 +289,23 @@ expansion a run.
 At 21.7 s a conversion and 3.8 s a run, the table counts about 293 CPU
 minutes. The `reset_code` runs convert slower than the count, about 33 s a
 conversion (500 s a run by ngspice's `rusage all` outside CI), because their
-long first tracking phase and the crossed corners take more time points. The `model` bench adds 17 runs (every corner at two temperatures,
+long first tracking phase and the crossed corners take more time points.
+The `model` bench adds 17 runs (every corner at two temperatures,
 five mismatch samples and six fault reruns) of about one CPU minute each,
 almost all of it in the block simulations, and `flow` about six minutes on
 one core. The block benches (`delay_step`, `sar_sequence`, `logic`) and the three
 drawn cells add a few minutes more, about 325 CPU minutes in all by the count.
-The clean-clone CI run of commit 072dad9 took 64 minutes of wall time on 8
-cores (3,812 s), against the aim of 45, and 331 CPU minutes in all. Its
-longest runs were those of `code_error`, 24 to 29 minutes, and `agreement`,
-27 minutes, in which one trial of the code search took about 11 (see the
-design notes). By the count, a machine with 2
-cores needs about 160 minutes, over CI's limit of 120. That has not been
-run. Both stand in `signoff/pending`.
+The clean-clone CI run of commit 80ac066 took 103 minutes of wall time on 8
+cores (6,167 s), against the aim of 45, and 554 CPU minutes in all, far
+above the count. Two to three other simulations of the same session shared
+the machine for about 30 of those minutes. Its longest runs were those of
+`code_error`, 42 to 44 minutes, and `agreement`, 37 minutes, in which one
+trial of the code search took about 30 (see the design notes). `signoff`
+starts the runs in the order of the rows, so `agreement` started 46 minutes
+in, and the fault reruns, which follow the rows, added 18 minutes. The CI run
+of commit 072dad9 had taken 64 minutes and 331 CPU minutes. By the count, a
+machine with 2 cores needs far more than CI's limit of 120 minutes. That has
+not been run. Both stand in `signoff/pending`.
 
 ## Layout of the repository
 
