@@ -38,8 +38,8 @@ module ostra_cal (
   // The window at the reset code must stay wider than the sampling gain error
   // at full scale and narrower than 2 LSB less that error, at every crossing
   // of process, supply and temperature, or codes near full scale come out 2
-  // LSB off until the loop has walked to its calibrated code. Code 46 keeps
-  // it within those bounds with the supply leg of the bias DAC.
+  // LSB off until the loop has walked to its calibrated code. Code 46 is set
+  // for the bias DAC with its supply leg and standard-threshold sink mirror.
   localparam logic [5:0] RESET_CODE = 6'd46;
 
   logic [3:0]  coarse;
