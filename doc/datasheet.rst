@@ -228,7 +228,8 @@ if the window at the reset code is wider than the sampling gain error there
 and narrower than 2 LSB less that error. A narrower window leaves the last
 bit to the sign alone, and a wider one moves the last residue, so that the
 gain error can carry a code across one more threshold. The bias DAC makes
-VBN follow the supply and the process so that code 46 meets those bounds.
+VBN follow the supply and the process, so that code 46 meets those bounds
+at every crossing that was run on transistors.
 The table gives the runs behind this. Each run of the ``reset_code`` bench
 converts eight inputs near both full-scale ends at code 46 on transistors,
 with the comparator, flag latch and delay line extracted. The model columns
